@@ -1,0 +1,69 @@
+Design review findings
+======================
+
+The following table lists the findings R1 to R9 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 24 24 24
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - Runs of the UP/DN-swap fault never end.
+     - high
+     - With the pump reversed, vctrl stays at 0 V and the VCO runs at 0.3 MHz to 1.6 MHz. An 80-cycle run at 2 kHz then costs 10 min to 20 min of CPU time.
+     - The lock bench runs in segments and gives up (lock_cycles = 81) at cycle 5 when vctrl has moved less than 50 mV, and at cycle 30 when the VCO period is still below T_ref/2. The cold-start current is limited to about ten times the largest locked I_tune ("QUARP Architecture", sections 2 and 3).
+     - The updn_swap fault run and a bench test that a swapped schematic prints 81 within five cycles. These are not built yet and are open in the pending list under quarp:fault:updn_swap and quarp:block:tunepll.
+   * - R2
+     - Device capacitance on V_bias pulls f_c/f_tune out of row 2.
+     - high
+     - M3 and M4 sized for a 1.4 mV threshold spread load V_bias with 34 fF to 64 fF against a C_bias of 100 fF, and the ratio drops to about 1.44.
+     - Both devices carry I_tune at equilibrium, so their mismatch does not move f_c. They are drawn small (about 3 µm², at most 5 fF) and left out of the mismatch budget. A bootstrapped pMOS in its own n-well is the option where more area is needed ("QUARP Architecture", section 4).
+     - Rows fc_ratio and fc_ratio_ac on the extracted netlist, and a test of the extracted V_bias capacitance against the 6 % allowance. These are not built yet and are open in the pending list under quarp:spec:fc_ratio, quarp:spec:fc_ratio_ac and quarp:block:tunepll.
+   * - R3
+     - A static phase offset moves f_c through the proportional path.
+     - high
+     - At 2 kHz and 85 °C a whole cycle of pump charge is about 3 fC. Short switches at sf, 85 °C leak 2.6 pA, which needs φ_0 = 0.44 and shifts f_c/f_tune by 18 %.
+     - The error budget carries k_p·φ_0 at 2 % or less. Leakage on C_loop is held below 2.5 % of the pump current by long switches whose off side is driven to vctrl, and the switch charge is cancelled ("QUARP Architecture", sections 3 to 5).
+     - The hand value k_p·φ_0 is computed by the analysis and checked in test_static_offset. The phase_offset_pct figure at every corner and the comparison of the measured I_tune shift with k_p·φ_0 are not built yet and are open in the pending list under quarp:block:tunepll.
+   * - R4
+     - Ripple read at every time point includes displacement current.
+     - high
+     - A micrometre of itune wire next to a net that swings 1.2 V in 1 ns carries 35 nA, which reads as about 57,000 % of a 61 pA I_tune.
+     - Ripple is taken from i(itune) averaged over T_ref/100, a window the filter cannot resolve either, and the itune net is a shielded route ("QUARP Architecture", section 2).
+     - The ripple row on the extracted netlist, and a test of the ripple measure on a synthetic waveform with a 1 ns spike. These are not built yet and are open in the pending list under quarp:spec:ripple and quarp:block:tunepll.
+   * - R5
+     - The .ac figure is not taken at the locked operating point.
+     - medium
+     - ngspice solves a fresh operating point from the DC values of the sources. A vdd given only as the start-up ramp is then 0 V, and the block is unpowered during .ac.
+     - The vdd source carries ``dc 1.2`` and the I_sens source ``dc 1u`` beside their transient functions ("QUARP Architecture", section 2).
+     - A test that the .ac operating point has vdd at 1.2 V and i(itune) within 2 % of its transient mean. This is not built yet and is open in the pending list under quarp:spec:fc_ratio_ac and quarp:block:tunepll.
+   * - R6
+     - The mismatch budget leaves no margin for the error of a 40-sample σ.
+     - medium
+     - A σ from 40 samples has a relative standard error of 11 %. A design at the former 7.1 % budget reads above 8 % for 12 % of the seeds.
+     - The design target is 6 %. M3 and M4 leave the budget, and the X and Y ratio devices are held to 1.6 %, which gives 5.0 % in total ("QUARP Architecture", section 5).
+     - Row fc_ratio_sigma, and ``make mc N=500`` set against the 40-sample figure. These are not built yet and are open in the pending list under quarp:spec:fc_ratio_sigma, quarp:flow:mc and quarp:block:tunepll.
+   * - R7
+     - The run-time budget is two to three times too small.
+     - medium
+     - ngspice needs about 1.17 ms per time point on 123 PSP devices. An 80-cycle lock run then takes 40 s to 65 s, and sign-off alone 53 min to 74 min on two cores.
+     - Lock runs end 12 cycles after lock and swap-fault runs at cycle 5. The budget is rebuilt from a timed schematic run, and benches are made cheaper instead of dropping corners ("QUARP Architecture", section 5).
+     - The timed schematic lock run, recorded in the bench report, and the duration of CI. The lock run is not built yet and is open in the pending list under quarp:spec:lock_cycles and quarp:block:tunepll.
+   * - R8
+     - Loop gains differ between lead and lag.
+     - low
+     - An UP pulse stops at the fvco edge, which the (1 + k_p) ramp brings forward. K_P and K_I are therefore 1.4 times smaller on the lag side, and settling is slower there.
+     - The analysis and the Verilog-A model keep the two sides apart ("QUARP Architecture", section 3).
+     - In part by test_lag_gains, test_response_side, test_roots_closed_form and test_settling of the hand analysis. The comparison with the schematic lock run at one point is not built yet and is open in the pending list under quarp:block:tunepll and quarp:view:veriloga.
+   * - R9
+     - Slope factors and the K_I formula were ambiguous.
+     - low
+     - The slope factor range of 1.25 to 1.4 lay below the kit's own (1.33 to 1.44 for hv nMOS and 1.49 to 1.82 for hv pMOS), and two slope factor symbols could be read either way round.
+     - The symbols are n_t for the V_thvco devices and n_i for the V-to-I device, and the current table spans the kit's range ("QUARP Architecture", section 3).
+     - In part by test_K_I, test_table_point, test_table_text and test_table_slope_order of the hand analysis. The comparison of V_thvco with the comparator's DC sweep is not built yet and is open in the pending list under quarp:block:tunepll.

@@ -1,0 +1,74 @@
+# ----------------------------------------------------------------------
+# cli.py   the quarp command
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from . import api
+from .kit import KIT, QuarpError
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="quarp", description="SG13G2 analog primitives and TunePLL")
+    groups = top.add_subparsers(dest="group", required=True)
+
+    prim = groups.add_parser("prim", help="build one primitive")
+    kinds = prim.add_subparsers(dest="primitive", required=True)
+
+    # mirror
+    mirror = kinds.add_parser("mirror", help="current mirror of unit devices with dummies")
+    mirror.add_argument("--ratio", default="1:4", help="input to output units, A:B")
+    mirror.add_argument("--w", default="1.0", help="unit width in um")
+    mirror.add_argument("--l", default="4.0", help="unit length in um")
+    mirror.add_argument("--dummies", default="2", help="dummy units at each end")
+    mirror.add_argument("--device", default="lv", help="lv or hv")
+    mirror.add_argument("--type", default="n", help="n or p")
+    mirror.add_argument("--pattern", default="interdigitated", help="interdigitated or centroid")
+    mirror.add_argument("--ring", default="ptap", help="ptap, ntap or none")
+
+    # cap array
+    array = kinds.add_parser("caparray", help="common-centroid cap_cmim unit array")
+    array.add_argument("--units", default="16", help="active units")
+    array.add_argument("--split", default="15:1", help="units of the two capacitors, A:B")
+    array.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
+                       help="common-centroid placement")
+    array.add_argument("--unit-ff", default="100", help="unit capacitance in fF")
+
+    for command in (mirror, array):
+        command.add_argument("-o", "--out", required=True, help="layout path, CELL.gds")
+        command.add_argument("--kit", default=KIT, help=f"process kit ({KIT})")
+        command.add_argument("--schematic", default="auto", choices=("auto", "hdl21", "spice"),
+                             help="schematic writer")
+    return top
+
+
+def run(arguments):
+    if arguments.primitive == "mirror":
+        return api.mirror(arguments.out, ratio=arguments.ratio, w=arguments.w, l=arguments.l,
+                          dummies=arguments.dummies, device=arguments.device, type=arguments.type,
+                          pattern=arguments.pattern, ring=arguments.ring, kit=arguments.kit,
+                          schematic=arguments.schematic)
+    return api.caparray(arguments.out, units=arguments.units, split=arguments.split,
+                        centroid=arguments.centroid, unit_ff=arguments.unit_ff, kit=arguments.kit,
+                        schematic=arguments.schematic)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        made = run(arguments)
+    except QuarpError as error:
+        print(f"quarp: error: {error}", file=sys.stderr)
+        return 2
+    for text in made.get("notes", []):
+        print(f"quarp: warning: {text}", file=sys.stderr)
+    for kind in ("gds", "spice", "json"):
+        if kind in made:
+            print(f"{kind:6s} {made[kind]}")
+    print(f"schematic written by {made['writer']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

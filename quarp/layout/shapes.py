@@ -1,0 +1,136 @@
+# ----------------------------------------------------------------------
+# shapes.py   SG13G2 layers, vias, rings and labels
+# ----------------------------------------------------------------------
+
+import pya
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal5.pin": (67, 2),
+    "TopMetal1.pin": (126, 2), "prBoundary": (189, 4),
+}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+
+# cut sizes, spacing and the metal around them, in um
+CUTS = {
+    "Cont": (0.16, 0.18, 0.07),
+    "Via1": (0.19, 0.22, 0.05),
+    "Via2": (0.19, 0.22, 0.05),
+    "Via3": (0.19, 0.22, 0.05),
+    "Via4": (0.19, 0.22, 0.05),
+}
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
+
+
+class Canvas:
+    """One cell of a layout, drawn in um."""
+
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+        self.dbu = layout.dbu
+
+    def index(self, name):
+        layer, datatype = LAYERS[name] if name in LAYERS else TEXTS[name.split(".")[0]]
+        return self.layout.layer(layer, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        shape = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.index(name)).insert(shape)
+        return shape
+
+    def frame(self, name, outer, width):
+        """A closed ring of the given width inside the outer box."""
+        x1, y1, x2, y2 = outer
+        ring = pya.Region(pya.Box(*(round(v / self.dbu) for v in (x1, y1, x2, y2))))
+        ring -= pya.Region(pya.Box(*(round(v / self.dbu) for v in (x1 + width, y1 + width, x2 - width, y2 - width))))
+        self.cell.shapes(self.index(name)).insert(ring)
+
+    def cuts(self, name, x1, y1, x2, y2):
+        """As many cuts as fit in the box, centred, with the rule's enclosure."""
+        size, space, enclosure = CUTS[name]
+        span_x, span_y = x2 - x1 - 2 * enclosure, y2 - y1 - 2 * enclosure
+        count_x = max(1, int((span_x + space) / (size + space) + 1e-6))
+        count_y = max(1, int((span_y + space) / (size + space) + 1e-6))
+        start_x = (x1 + x2) / 2 - (count_x * size + (count_x - 1) * space) / 2
+        start_y = (y1 + y2) / 2 - (count_y * size + (count_y - 1) * space) / 2
+        for i in range(count_x):
+            for j in range(count_y):
+                x = grid(start_x + i * (size + space))
+                y = grid(start_y + j * (size + space))
+                self.box(name, x, y, x + size, y + size)
+
+    def via(self, low, high, x, y, size=0.3):
+        """A via stack from one metal to another, centred on (x, y), with square pads."""
+        first, last = STACK.index(low), STACK.index(high)
+        half = size / 2
+        for name in STACK[first:last + 1]:
+            if name.startswith("Via"):
+                self.cuts(name, x - half, y - half, x + half, y + half)
+            else:
+                self.box(name, x - half, y - half, x + half, y + half)
+
+    def label(self, metal, text, x, y, pin=None):
+        self.cell.shapes(self.index(f"{metal}.text")).insert(pya.DText(text, pya.DTrans(x, y)))
+        if pin:
+            self.box(f"{metal}.pin", *pin)
+
+    def place(self, child, x, y, mirror=False):
+        trans = pya.DCplxTrans(1, 0, mirror, x, y)
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+
+
+def grid(value, step=0.005):
+    return round(round(value / step) * step, 3)
+
+
+def shapes_of(layout, cell, layer):
+    """Boxes of one layer in a cell and its children, in um."""
+    index = layout.find_layer(*layer)
+    if index is None:
+        return []
+    found = []
+    walk = cell.begin_shapes_rec(index)
+    while not walk.at_end():
+        found.append(walk.shape().dbox.transformed(walk.dtrans()))
+        walk.next()
+    return found
+
+
+def extent(layout, cell):
+    box = cell.dbbox()
+    return box.left, box.bottom, box.right, box.top
+
+
+def tap_ring(canvas, inner, kind, width=0.5, closed=True):
+    """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box."""
+    x1, y1, x2, y2 = inner
+    outer = (grid(x1 - width), grid(y1 - width), grid(x2 + width), grid(y2 + width))
+    ox1, oy1, ox2, oy2 = outer
+    if closed:
+        pieces = [(ox1, oy1, ox2, oy2)]
+        canvas.frame("Activ", outer, width)
+        canvas.frame("Metal1", outer, width)
+    else:
+        pieces = [(ox1, oy1, ox1 + width, oy2), (ox2 - width, oy1, ox2, oy2)]
+        for piece in pieces:
+            canvas.box("Activ", *piece)
+            canvas.box("Metal1", *piece)
+    for px1, py1, px2, py2 in pieces:
+        if kind == "ptap" and closed:
+            canvas.frame("pSD", (px1 - 0.03, py1 - 0.03, px2 + 0.03, py2 + 0.03), width + 0.06)
+        elif kind == "ptap":
+            canvas.box("pSD", px1 - 0.03, py1 - 0.03, px2 + 0.03, py2 + 0.03)
+    if kind == "ntap":
+        canvas.box("NWell", ox1 - 0.31, oy1 - 0.31, ox2 + 0.31, oy2 + 0.31)
+
+    # contacts, the corners left to the horizontal rows
+    canvas.cuts("Cont", ox1, oy1 + width + 0.1, ox1 + width, oy2 - width - 0.1)
+    canvas.cuts("Cont", ox2 - width, oy1 + width + 0.1, ox2, oy2 - width - 0.1)
+    if closed:
+        canvas.cuts("Cont", ox1, oy1, ox2, oy1 + width)
+        canvas.cuts("Cont", ox1, oy2 - width, ox2, oy2)
+    return outer

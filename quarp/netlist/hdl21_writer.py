@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------
+# hdl21_writer.py   Hdl21 schematic of a plan (own venv)
+# ----------------------------------------------------------------------
+
+import json
+import sys
+
+import hdl21 as h
+import ihp_hdl21
+from hdl21.prefix import µ
+from hdl21.primitives import MosFamily, MosType, MosVth
+
+FAMILIES = {"lv": MosFamily.CORE, "hv": MosFamily.IO}
+TYPES = {"n": MosType.NMOS, "p": MosType.PMOS}
+
+
+def module(plan):
+    ports = {name: h.Port() for name in plan["ports"]}
+    nets = dict(ports)
+    built = h.Module(name=plan["cell"])
+    for name, port in ports.items():
+        built.add(port, name=name)
+
+    def net(name):
+        if name not in nets:
+            nets[name] = built.add(h.Signal(), name=name)
+        return nets[name]
+
+    if plan["primitive"] == "mirror":
+        # one instance a unit: ihp-hdl21 drops npar, so parallel units are written out
+        for device in plan["devices"]:
+            mos = h.Mos(tp=TYPES[plan["type"]], family=FAMILIES[plan["device"]], vth=MosVth.STD,
+                        w=plan["w"] * µ, l=plan["l"] * µ)
+            built.add(mos(d=net(device["d"]), g=net(device["g"]), s=net(device["s"]), b=net(device["b"])), name=device["name"])
+    elif plan["primitive"] == "caparray":
+        for unit in plan["units"]:
+            cap = h.PhysicalCapacitor(model=plan["model"], w=unit["w"] * µ, l=unit["l"] * µ)
+            built.add(cap(p=net(unit["top"]), n=net(unit["bottom"])), name=unit["name"])
+    else:
+        raise ValueError(f"no Hdl21 writer for {plan['primitive']}")
+    return built
+
+
+def main(plan_path, spice_path):
+    plan = json.loads(open(plan_path).read())
+    built = module(plan)
+    ihp_hdl21.compile(built)
+    with open(spice_path, "w") as out:
+        h.netlist(built, out, fmt="spice")
+
+
+if __name__ == "__main__":
+    main(*sys.argv[1:3])

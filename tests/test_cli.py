@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------
+# test_cli.py   quarp command: builds and refused requests
+# ----------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from quarp import build
+from quarp.cli import main
+from quarp.kit import QuarpError
+
+needs_klayout = pytest.mark.skipif(shutil.which("klayout") is None, reason="klayout is not installed")
+
+
+def refused(arguments, folder, capsys, says):
+    """The command exits non-zero, says why, and leaves no file behind."""
+    code = main(arguments)
+    error = capsys.readouterr().err
+    assert code != 0
+    assert says in error
+    assert not [path for path in Path(folder).rglob("*") if path.is_file()]
+
+
+# ======================================================================
+# Refused requests
+# ======================================================================
+
+@pytest.mark.parametrize("ratio", ["1:0", "0:4", "abc", "1:", "1.5:3"])
+def test_bad_ratio(tmp_path, capsys, ratio):
+    refused(["prim", "mirror", "--ratio", ratio, "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, "ratio")
+
+
+@pytest.mark.parametrize("option, value, says", [
+    ("--w", "-1", "positive"), ("--w", "0", "positive"), ("--l", "-4", "positive"), ("--l", "0", "positive"),
+    ("--w", "nan", "positive"), ("--l", "four", "not a number"),
+    ("--l", "0.1", "minimum"), ("--w", "0.1", "minimum"),
+])
+def test_bad_size(tmp_path, capsys, option, value, says):
+    refused(["prim", "mirror", option, value, "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, says)
+
+
+def test_hv_length_under_its_own_minimum(tmp_path, capsys):
+    refused(["prim", "mirror", "--device", "hv", "--l", "0.3", "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, "minimum")
+
+
+def test_unknown_device_family(tmp_path, capsys):
+    refused(["prim", "mirror", "--device", "mv", "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, "device family")
+
+
+def test_unknown_device_type(tmp_path, capsys):
+    refused(["prim", "mirror", "--type", "x", "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, "device type")
+
+
+@pytest.mark.parametrize("primitive", ["mirror", "caparray"])
+def test_unknown_kit(tmp_path, capsys, primitive):
+    refused(["prim", primitive, "--kit", "nokit", "-o", str(tmp_path / "x.gds")], tmp_path, capsys, "nokit")
+
+
+@pytest.mark.parametrize("split", ["14:1", "15:2", "abc", "16:0"])
+def test_bad_split(tmp_path, capsys, split):
+    refused(["prim", "caparray", "--units", "16", "--split", split, "-o", str(tmp_path / "c.gds")], tmp_path, capsys, "split")
+
+
+def test_output_folder_cannot_be_made(tmp_path, capsys):
+    blocker = tmp_path / "file"
+    blocker.write_text("not a folder")
+    code = main(["prim", "mirror", "-o", str(blocker / "mir.gds")])
+    assert code != 0 and "cannot be" in capsys.readouterr().err
+    assert [path.name for path in tmp_path.iterdir()] == ["file"]
+
+
+def test_output_must_be_gds(tmp_path, capsys):
+    refused(["prim", "mirror", "-o", str(tmp_path / "mir.oas")], tmp_path, capsys, ".gds")
+
+
+def test_failed_layout_leaves_nothing(tmp_path, monkeypatch, capsys):
+    def broken(plan_path, gds_path):
+        Path(gds_path).write_bytes(b"half")
+        raise QuarpError("klayout could not draw the layout: planted")
+
+    monkeypatch.setattr(build, "draw_layout", broken)
+    refused(["prim", "mirror", "-o", str(tmp_path / "mir.gds")], tmp_path, capsys, "planted")
+
+
+def test_argparse_refuses_missing_output(capsys):
+    with pytest.raises(SystemExit) as stop:
+        main(["prim", "mirror"])
+    assert stop.value.code != 0
+
+
+# ======================================================================
+# Builds
+# ======================================================================
+
+@needs_klayout
+def test_mirror_builds_all_three_files(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "quarp.cli", "prim", "mirror", "--ratio", "1:2", "--dummies", "1",
+                             "--schematic", "spice", "-o", str(tmp_path / "m12.gds")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["m12.gds", "m12.json", "m12.spice"]
+    assert ".subckt m12 in out vss" in (tmp_path / "m12.spice").read_text()
+
+
+@needs_klayout
+def test_layout_holds_one_labelled_top_cell(tmp_path):
+    import klayout.db as db
+
+    main(["prim", "mirror", "--schematic", "spice", "-o", str(tmp_path / "mir.gds")])
+    layout = db.Layout()
+    layout.read(str(tmp_path / "mir.gds"))
+    assert [cell.name for cell in layout.top_cells()] == ["mir"]
+    texts = {text.string for index in layout.layer_indexes() for text in layout.top_cell().shapes(index).each()
+             if text.is_text() for text in [text.text]}
+    assert {"in", "out", "vss"} <= texts
