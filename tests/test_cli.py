@@ -65,10 +65,11 @@ def test_bad_split(tmp_path, capsys, split):
     refused(["prim", "caparray", "--units", "16", "--split", split, "-o", str(tmp_path / "c.gds")], tmp_path, capsys, "split")
 
 
-def test_output_folder_cannot_be_made(tmp_path, capsys):
+@pytest.mark.parametrize("primitive", ["mirror", "caparray"])
+def test_output_folder_cannot_be_made(tmp_path, capsys, primitive):
     blocker = tmp_path / "file"
     blocker.write_text("not a folder")
-    code = main(["prim", "mirror", "-o", str(blocker / "mir.gds")])
+    code = main(["prim", primitive, "-o", str(blocker / "x.gds")])
     assert code != 0 and "cannot be" in capsys.readouterr().err
     assert [path.name for path in tmp_path.iterdir()] == ["file"]
 

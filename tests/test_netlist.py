@@ -6,7 +6,7 @@ import pytest
 
 from quarp import build
 from quarp.netlist import spice
-from quarp.prims import mirror
+from quarp.prims import caparray, mirror
 
 needs_hdl21 = pytest.mark.skipif(build.hdl21_python() is None, reason="the Hdl21 venv is not set up")
 
@@ -14,6 +14,8 @@ PLANS = {
     "mir": lambda: mirror.plan(cell="mir"),
     "mir_hv": lambda: mirror.plan(cell="mir_hv", ratio_text="1:1", device="hv", kind="p", ring="ntap"),
     "mir_odd": lambda: mirror.plan(cell="mir_odd", ratio_text="3:5", w=0.3, l=0.45, device="hv", dummies=1),
+    "cvco_cbias": lambda: caparray.plan(),
+    "cap_row": lambda: caparray.plan(cell="cap_row", units=4, split_text="3:1", centroid=False, unit_ff=50),
 }
 
 
