@@ -45,7 +45,7 @@ $(PRIMS)/mir.gds: venv $(wildcard quarp/*.py quarp/*/*.py)
 	$(QUARP) prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap -o $@
 
 $(PRIMS)/mir_hv.gds: venv $(wildcard quarp/*.py quarp/*/*.py)
-	$(QUARP) prim mirror --ratio 1:1 --w 1.0 --l 4.0 --dummies 2 --device hv --type p --ring ntap -o $@
+	$(QUARP) prim mirror --ratio 1:1 --w 5.0 --l 5.5 --dummies 2 --device hv --type p --ring ntap -o $@
 
 $(PRIMS)/cvco_cbias.gds: venv $(wildcard quarp/*.py quarp/*/*.py)
 	$(QUARP) prim caparray --units 16 --split 15:1 --centroid -o $@

@@ -40,7 +40,7 @@ def test_cap_ratio_spread_against_the_kit_model():
 
 
 def test_hv_pmos_copy_spread_in_weak_inversion():
-    area = 1.0 * 4.0
+    area = 5.0 * 5.5
     threshold = HV_PMOS_VT / math.sqrt(area)
     low = 100 * math.sqrt(2) * threshold / (1.82 * THERMAL)
     high = 100 * math.sqrt(2) * threshold / (1.49 * THERMAL)
