@@ -4,12 +4,12 @@
 
 The first cells of the library are the two matched structures that set TunePLL's f_c/f_tune: the current mirrors that copy I_tune and the 15:1 cap_cmim array that sets C_vco/C_bias. Three more mirrors exercise the generator at its corners (a common-centroid row with tap bars, and the smallest lv and hv devices). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
 
-The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit dae2417 (2026-12-20).
+The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 6f12cf2 (2026-12-20).
 
 | Cell | Command | Devices | Area (µm²) | Wiring (fF) |
 |------|---------|---------|-----------|-------------|
 | mir | `quarp prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap` | sg13_lv_nmos, 5 units and 4 dummies, ptap ring | 352.9 | 14.8 |
-| mir_hv | `quarp prim mirror --ratio 1:1 --w 1.0 --l 4.0 --dummies 2 --device hv --type p --ring ntap` | sg13_hv_pmos, 2 units and 4 dummies, ntap ring | 273.9 | 7.9 |
+| mir_hv | `quarp prim mirror --ratio 1:1 --w 5.0 --l 5.5 --dummies 2 --device hv --type p --ring ntap` | sg13_hv_pmos, 2 units and 4 dummies, ntap ring | 522.2 | 13.4 |
 | cvco_cbias | `quarp prim caparray --units 16 --split 15:1 --centroid` | cap_cmim, 16 units of 99.96 fF and 20 dummies | 10,295 | 338.4 |
 | mir_cc | `quarp prim mirror --ratio 2:2 --pattern centroid --device hv --ring none` | sg13_hv_nmos, ABBA row, tap bars | 319.4 | 11.4 |
 | mir_pmin | `quarp prim mirror --ratio 1:3 --type p --w 0.15 --l 0.13 --ring none` | sg13_lv_pmos at the kit's minimum size | 106.3 | 4.1 |
@@ -17,13 +17,13 @@ The cells are listed in the following table. Areas and wiring capacitances are s
 
 ## 2. Sign-off
 
-The run of `signoff run signoff/prims.toml` at commit dae2417 ended in SIGNOFF PASS. It found no DRC violation in any of the six cells with the kit's KLayout deck, matched every cell in LVS with device sizes, extracted each with Magic (parasitics "c") and met both locked rows at the corners typ, slow and fast on the extracted netlists. Antenna and density rules are not run on these cells, and no LEF or fault is listed for them yet.
+The run of `signoff run signoff/prims.toml` at commit 6f12cf2 ended in SIGNOFF PASS. It found no DRC violation in any of the six cells with the kit's KLayout deck, matched every cell in LVS with device sizes, extracted each with Magic (parasitics "c") and met both locked rows at the corners typ, slow and fast on the extracted netlists. Antenna and density rules are not run on these cells, and no LEF or fault is listed for them yet.
 
 The margins of the two rows are given below, as written by `make report` after that run.
 
 | Row | Limit | Nearest value | Where | Margin |
 |---|---|---|---|---|
-| mirror_ratio | -2 to 2 % | -0.00450602 % | fast temp=85 | 1.995 % |
+| mirror_ratio | -2 to 2 % | -0.004506 % | fast temp=85 | 1.995 % |
 | cap_ratio | 14.85 to 15.15 | 14.9997 | fast | 0.1497 |
 
 The mirror bench (benches/mirror.sp) drives the input with 100 nA and holds every output drain at its diode's voltage, as the row asks. The units are identical PCells with the same orientation, so the systematic error left after extraction is below 0.005 %. The row holds every drawn mirror, the three corner cells included.
@@ -45,13 +45,15 @@ The array takes 118.5 µm × 86.9 µm, and MIM covers only about a quarter of it
 
 ## 4. Mismatch
 
-Mismatch is no row of the primitive library, but it sets TunePLL's budget for the I_tune copies (3 %) and for C_vco/C_bias (0.5 %). The spreads below were run by `make prims-mc` (signoff sim, 40 fixed-seed samples at typ, 27 °C, extracted netlists) at commit dae2417, and recorded in tests/cases/prims_mismatch.txt.
+Mismatch is no row of the primitive library, but it sets TunePLL's budget for the I_tune copies (3 %) and for C_vco/C_bias (0.5 %). The ratio of f_c to f_tune carries the ratio of two copies of one master, so the figure to hold is the spread of a 1:1 mirror of the copy devices. The spreads below were run by `make prims-mc` (signoff sim, 40 fixed-seed samples at typ, 27 °C, extracted netlists) at commit 6f12cf2, and recorded in tests/cases/prims_mismatch.txt.
 
 | Cell | 1σ at 100 nA | 1σ at 100 pA | Hand value |
 |------|-------------|-------------|------------|
 | mir, lv nMOS 1:4, 4 µm² units | 5.09 % | 7.05 % | |
-| mir_hv, hv pMOS 1:1, 4 µm² units | 2.79 % | 6.68 % | 6.8 % to 8.3 % at 100 pA (n = 1.82 to 1.49) |
+| mir_hv, hv pMOS 1:1, 27.5 µm² units | 1.38 % | 2.23 % | 2.6 % to 3.2 % at 100 pA (n = 1.82 to 1.49) |
 | mir_cc, hv nMOS 2:2, 4 µm² units | 5.29 % | 8.38 % | |
 | cvco_cbias, C_vco/C_bias | 0.129 % | | 0.127 % |
 
-The hand values come from the kit's mismatch models. For sg13_hv_pmos, σ(V_T) = 4.5 mV·µm/√(WL), and a pair in weak inversion spreads by √2·σ(V_T)/(n·U_t). For cap_cmim, σ(C)/C = 1 %·µm divided by the unit's side, and the split adds a factor √(1 + 1/15). The measured 6.68 % lies just under the hand range, within the error of a 40-sample σ. tests/test_mismatch.py holds the recorded spreads to them within the 35 % that a 40-sample σ allows. The hv pMOS copy of 4 µm² spreads by 6.7 % at the pA currents of TunePLL, so the 3 % allowance for the I_tune copies needs about five times that gate area. The array's 0.13 % leaves the 0.5 % allowance of C_vco/C_bias with room.
+The hand values come from the kit's mismatch models. For sg13_hv_pmos, σ(V_T) = 4.5 mV·µm/√(WL), and a pair in weak inversion spreads by √2·σ(V_T)/(n·U_t). For cap_cmim, σ(C)/C = 1 %·µm divided by the unit's side, and the split adds a factor √(1 + 1/15). tests/test_mismatch.py holds the recorded spreads to them within the 35 % that a 40-sample σ allows.
+
+mir_hv was first drawn with 1 µm × 4 µm units, which spread by 6.68 % at 100 pA in the same run at commit af1311f. The 3 % allowance needs about 27 µm² of gate for each copy device, so the cell now has 5 µm × 5.5 µm units, and its 2.23 % sits below the allowance. The array's 0.13 % leaves the 0.5 % allowance of C_vco/C_bias with room.
