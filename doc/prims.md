@@ -56,4 +56,4 @@ Mismatch is no row of the primitive library, but it sets TunePLL's budget for th
 
 The hand values come from the kit's mismatch models. For sg13_hv_pmos, σ(V_T) = 4.5 mV·µm/√(WL), and a pair in weak inversion spreads by √2·σ(V_T)/(n·U_t). For cap_cmim, σ(C)/C = 1 %·µm divided by the unit's side, and the split adds a factor √(1 + 1/15). tests/test_mismatch.py holds the recorded spreads to them within the 35 % that a 40-sample σ allows.
 
-mir_hv was first drawn with 1 µm × 4 µm units, which spread by 6.68 % at 100 pA in the same run at commit af1311f. The 3 % allowance needs about 27 µm² of gate for each copy device, so the cell now has 5 µm × 5.5 µm units, and its 2.23 % sits below the allowance. The array's 0.13 % leaves the 0.5 % allowance of C_vco/C_bias with room.
+mir_hv was first drawn with 1 µm × 4 µm units, which spread by 6.68 % at 100 pA in a run of `make prims-mc` at commit dae2417. The 3 % allowance needs about 27 µm² of gate for each copy device, so the cell now has 5 µm × 5.5 µm units, and its 2.23 % sits below the allowance. The array's 0.13 % leaves the 0.5 % allowance of C_vco/C_bias with room.
