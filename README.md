@@ -15,7 +15,7 @@ make ci       # set-up, builds, unit tests, signoff run of every configuration, 
 
 ```
 quarp prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap -o build/mir.gds
-quarp prim mirror --ratio 1:1 --device hv --type p --ring ntap -o build/mir_hv.gds
+quarp prim mirror --ratio 1:1 --w 5.0 --l 5.5 --device hv --type p --ring ntap -o build/mir_hv.gds
 quarp prim caparray --units 16 --split 15:1 --centroid -o build/cvco_cbias.gds
 ```
 
