@@ -23,3 +23,30 @@ def caparray(out, units=16, split="15:1", centroid=True, unit_ff=100.0, kit="ihp
     made = build(plan, out, writer=schematic)
     made["notes"] = caparray_plan.balance_notes(plan)
     return made
+
+
+def pair(out, w=2.0, l=1.0, fingers=4, dummies=2, device="lv", type="n", pattern="interdigitated",
+         rows=1, ring="ptap", kit="ihp-sg13g2", schematic="auto"):
+    """Builds a matched MOS or rppd pair; returns the paths of its plan, schematic and layout."""
+    from .prims import pair as pair_plan
+    _, cell = output_paths(out)
+    plan = pair_plan.plan(cell=cell, w=w, l=l, fingers=fingers, dummies=dummies, device=device, kind=type,
+                          pattern=pattern, rows=rows, ring=ring, kit=kit)
+    return build(plan, out, writer=schematic)
+
+
+def ring(out, type="ptap", w=10.0, h=10.0, kit="ihp-sg13g2", schematic="auto"):
+    """Builds a closed guard ring around an inner box; returns the paths of its files."""
+    from .prims import ring as ring_plan
+    _, cell = output_paths(out)
+    return build(ring_plan.plan(cell=cell, kind=type, w=w, h=h, kit=kit), out, writer=schematic)
+
+
+def route(out, length=20.0, layer="Metal3", shield="vss", width=None, aggressors=False, kit="ihp-sg13g2",
+          schematic="auto"):
+    """Builds a shielded route; returns the paths of its files."""
+    from .prims import route as route_plan
+    _, cell = output_paths(out)
+    plan = route_plan.plan(cell=cell, length_um=length, layer=layer, shield=shield, width=width,
+                           aggressors=aggressors, kit=kit)
+    return build(plan, out, writer=schematic)

@@ -35,7 +35,34 @@ def parser():
                        help="common-centroid placement")
     array.add_argument("--unit-ff", default="100", help="unit capacitance in fF")
 
-    for command in (mirror, array):
+    # pair
+    pair = kinds.add_parser("pair", help="matched MOS or rppd pair with dummies")
+    pair.add_argument("--w", default="2.0", help="unit width in um")
+    pair.add_argument("--l", default="1.0", help="unit length in um")
+    pair.add_argument("--fingers", default="4", help="unit devices of each side")
+    pair.add_argument("--dummies", default="2", help="dummy units at each end of every row")
+    pair.add_argument("--device", default="lv", help="lv, hv or rppd")
+    pair.add_argument("--type", default="n", help="n or p (MOS only)")
+    pair.add_argument("--pattern", default="interdigitated", help="interdigitated or centroid")
+    pair.add_argument("--rows", default="1", help="1, or 2 for the cross-coupled quad")
+    pair.add_argument("--ring", default="ptap", help="ptap, ntap or none")
+
+    # ring
+    ring = kinds.add_parser("ring", help="closed, contacted ptap or ntap guard ring")
+    ring.add_argument("--type", default="ptap", help="ptap or ntap")
+    ring.add_argument("--w", default="10", help="inner width in um")
+    ring.add_argument("--h", default="10", help="inner height in um")
+
+    # shielded route
+    route = kinds.add_parser("route", help="signal wire with shield wires and planes")
+    route.add_argument("--length", default="20", help="shielded length in um")
+    route.add_argument("--layer", default="Metal3", help="signal metal, Metal2 to TopMetal1")
+    route.add_argument("--shield", default="vss", help="shield net, vss or vdd")
+    route.add_argument("--width", default=None, help="signal width in um (the layer's minimum)")
+    route.add_argument("--aggressors", action="store_true",
+                       help="add vdd wires beside the shield and across the upper plane, for coupling tests")
+
+    for command in (mirror, array, pair, ring, route):
         command.add_argument("-o", "--out", required=True, help="layout path, CELL.gds")
         command.add_argument("--kit", default=KIT, help=f"process kit ({KIT})")
         command.add_argument("--schematic", default="auto", choices=("auto", "hdl21", "spice"),
@@ -44,14 +71,22 @@ def parser():
 
 
 def run(arguments):
+    common = {"kit": arguments.kit, "schematic": arguments.schematic}
     if arguments.primitive == "mirror":
         return api.mirror(arguments.out, ratio=arguments.ratio, w=arguments.w, l=arguments.l,
                           dummies=arguments.dummies, device=arguments.device, type=arguments.type,
-                          pattern=arguments.pattern, ring=arguments.ring, kit=arguments.kit,
-                          schematic=arguments.schematic)
+                          pattern=arguments.pattern, ring=arguments.ring, **common)
+    if arguments.primitive == "pair":
+        return api.pair(arguments.out, w=arguments.w, l=arguments.l, fingers=arguments.fingers,
+                        dummies=arguments.dummies, device=arguments.device, type=arguments.type,
+                        pattern=arguments.pattern, rows=arguments.rows, ring=arguments.ring, **common)
+    if arguments.primitive == "ring":
+        return api.ring(arguments.out, type=arguments.type, w=arguments.w, h=arguments.h, **common)
+    if arguments.primitive == "route":
+        return api.route(arguments.out, length=arguments.length, layer=arguments.layer, shield=arguments.shield,
+                         width=arguments.width, aggressors=arguments.aggressors, **common)
     return api.caparray(arguments.out, units=arguments.units, split=arguments.split,
-                        centroid=arguments.centroid, unit_ff=arguments.unit_ff, kit=arguments.kit,
-                        schematic=arguments.schematic)
+                        centroid=arguments.centroid, unit_ff=arguments.unit_ff, **common)
 
 
 def main(argv=None):

@@ -2,6 +2,8 @@
 # kit.py   SG13G2 device families and minimum sizes
 # ----------------------------------------------------------------------
 
+import functools
+import json
 import os
 from pathlib import Path
 
@@ -25,6 +27,10 @@ PCELLS = {
 MIN_W = {"lv": 0.15, "hv": 0.30}
 MIN_L = {("lv", "n"): 0.13, ("lv", "p"): 0.13, ("hv", "n"): 0.45, ("hv", "p"): 0.40}
 MAX_SIZE = 100.0
+
+# rppd: smallest body of the kit's PCell, in um
+RPPD_MIN_W = 0.5
+RPPD_MIN_L = 0.5
 
 # cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of edge
 CMIM_AREA_FF = 1.5
@@ -50,6 +56,23 @@ def pdk_root():
     if not (root / KIT).is_dir():
         raise QuarpError(f"{KIT} is not installed under PDK_ROOT ({root})")
     return root
+
+
+@functools.cache
+def _rules():
+    table = pdk_root() / KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    try:
+        return json.loads(table.read_text())["drc_rules"]
+    except (OSError, ValueError, KeyError) as error:
+        raise QuarpError(f"the kit's rule table {table} cannot be read: {error}") from None
+
+
+def rule(name):
+    """A value of the kit's DRC rule table by its rule name (Cnt_a, Mn_b), in um."""
+    rules = _rules()
+    if name not in rules:
+        raise QuarpError(f"the kit's rule table has no rule {name!r}")
+    return rules[name]
 
 
 def snap(value):

@@ -10,9 +10,9 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from quarp.layout import caparray, mirror  # noqa: E402
+from quarp.layout import caparray, mirror, pair, ring, route  # noqa: E402
 
-DRAWERS = {"mirror": mirror.draw, "caparray": caparray.draw}
+DRAWERS = {"mirror": mirror.draw, "caparray": caparray.draw, "pair": pair.draw, "ring": ring.draw, "route": route.draw}
 
 
 def main(plan_path, gds_path):

@@ -2,25 +2,31 @@
 # shapes.py   SG13G2 layers, vias, rings and labels
 # ----------------------------------------------------------------------
 
+import math
+
 import pya
+
+from quarp.kit import rule
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "ThickGateOx": (44, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
     "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "MIM": (36, 0), "Vmim": (129, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal5.pin": (67, 2),
-    "TopMetal1.pin": (126, 2), "prBoundary": (189, 4),
+    "TopVia2": (133, 0), "TopMetal2": (134, 0), "PolyRes": (128, 0), "SalBlock": (28, 0), "EXTBlock": (111, 0),
+    "Metal1.pin": (8, 2), "Metal2.pin": (10, 2), "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "Metal5.pin": (67, 2),
+    "TopMetal1.pin": (126, 2), "TopMetal2.pin": (134, 2), "prBoundary": (189, 4),
 }
-TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal5": (67, 25), "TopMetal1": (126, 25)}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25),
+         "TopMetal1": (126, 25), "TopMetal2": (134, 25)}
 
-# cut sizes, spacing and the metal around them, in um
+# cut size, spacing and the metal's reach past them, by the kit's rule names
 CUTS = {
-    "Cont": (0.16, 0.18, 0.07),
-    "Via1": (0.19, 0.22, 0.05),
-    "Via2": (0.19, 0.22, 0.05),
-    "Via3": (0.19, 0.22, 0.05),
-    "Via4": (0.19, 0.22, 0.05),
+    "Cont": (rule("Cnt_a"), rule("Cnt_b"), rule("Cnt_c")),
+    "Via1": (rule("V1_a"), rule("V1_b"), rule("V1_c1")),
+    "Via2": (rule("Vn_a"), rule("Vn_b"), rule("Vn_c1")),
+    "Via3": (rule("Vn_a"), rule("Vn_b"), rule("Vn_c1")),
+    "Via4": (rule("Vn_a"), rule("Vn_b"), rule("Vn_c1")),
 }
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
@@ -64,12 +70,17 @@ class Canvas:
                 self.box(name, x, y, x + size, y + size)
 
     def via(self, low, high, x, y, size=0.3):
-        """A via stack from one metal to another, centred on (x, y), with square pads."""
+        """A via stack from one metal to another, centred on (x, y), with square pads.
+
+        Pads on the metals between the two ends carry nothing else, so they are
+        grown to the kit's minimum metal area.
+        """
         first, last = STACK.index(low), STACK.index(high)
-        half = size / 2
-        for name in STACK[first:last + 1]:
+        inner = max(size, math.ceil(math.sqrt(rule("Mn_d")) / 0.01) * 0.01)
+        for position, name in enumerate(STACK[first:last + 1], start=first):
+            half = (inner if first < position < last else size) / 2
             if name.startswith("Via"):
-                self.cuts(name, x - half, y - half, x + half, y + half)
+                self.cuts(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
             else:
                 self.box(name, x - half, y - half, x + half, y + half)
 
@@ -105,8 +116,27 @@ def extent(layout, cell):
     return box.left, box.bottom, box.right, box.top
 
 
+def row_of_cuts(canvas, axis, low, high, across, size, space):
+    """Cuts centred on the line 'across', spread evenly from low to high along x or y, each on the grid."""
+    room = high - low
+    count = max(1, int((room + space + 0.01) / (size + space + 0.01) + 1e-6))
+    pitch = (room - size) / (count - 1) if count > 1 else 0.0
+    first = low if count > 1 else (low + high - size) / 2
+    for k in range(count):
+        along = grid(first + k * pitch)
+        side = grid(across - size / 2)
+        if axis == "x":
+            canvas.box("Cont", along, side, along + size, side + size)
+        else:
+            canvas.box("Cont", side, along, side + size, along + size)
+
+
 def tap_ring(canvas, inner, kind, width=0.5, closed=True):
-    """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box."""
+    """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box.
+
+    The contacts run at one even pitch along every side and through the corners, so that no
+    stretch of the ring is left with room for a missing contact.
+    """
     x1, y1, x2, y2 = inner
     outer = (grid(x1 - width), grid(y1 - width), grid(x2 + width), grid(y2 + width))
     ox1, oy1, ox2, oy2 = outer
@@ -127,10 +157,16 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True):
     if kind == "ntap":
         canvas.box("NWell", ox1 - 0.31, oy1 - 0.31, ox2 + 0.31, oy2 + 0.31)
 
-    # contacts, the corners left to the horizontal rows
-    canvas.cuts("Cont", ox1, oy1 + width + 0.1, ox1 + width, oy2 - width - 0.1)
-    canvas.cuts("Cont", ox2 - width, oy1 + width + 0.1, ox2, oy2 - width - 0.1)
+    # contacts: full rows along the bottom and top, the side columns between them
+    size, space = CUTS["Cont"][:2]
+    edge = (width - size) / 2
+    middle = width / 2
     if closed:
-        canvas.cuts("Cont", ox1, oy1, ox2, oy1 + width)
-        canvas.cuts("Cont", ox1, oy2 - width, ox2, oy2)
+        row_of_cuts(canvas, "x", ox1 + edge, ox2 - edge, oy1 + middle, size, space)
+        row_of_cuts(canvas, "x", ox1 + edge, ox2 - edge, oy2 - middle, size, space)
+        low, high = oy1 + edge + size + space, oy2 - edge - size - space
+    else:
+        low, high = oy1 + edge, oy2 - edge
+    row_of_cuts(canvas, "y", low, high, ox1 + middle, size, space)
+    row_of_cuts(canvas, "y", low, high, ox2 - middle, size, space)
     return outer

@@ -26,12 +26,18 @@ def module(plan):
             nets[name] = built.add(h.Signal(), name=name)
         return nets[name]
 
-    if plan["primitive"] == "mirror":
+    if plan["primitive"] in ("mirror", "pair") and plan["device"] != "rppd":
         # one instance a unit: ihp-hdl21 drops npar, so parallel units are written out
         for device in plan["devices"]:
             mos = h.Mos(tp=TYPES[plan["type"]], family=FAMILIES[plan["device"]], vth=MosVth.STD,
                         w=plan["w"] * µ, l=plan["l"] * µ)
             built.add(mos(d=net(device["d"]), g=net(device["g"]), s=net(device["s"]), b=net(device["b"])), name=device["name"])
+    elif plan["primitive"] == "pair":
+        for device in plan["devices"]:
+            res = h.ThreeTerminalResistor(model=plan["model"], w=plan["w"] * µ, l=plan["l"] * µ)
+            built.add(res(p=net(device["p"]), n=net(device["n"]), b=net(device["b"])), name=device["name"])
+    elif plan["primitive"] in ("ring", "route"):
+        pass
     elif plan["primitive"] == "caparray":
         for unit in plan["units"]:
             cap = h.PhysicalCapacitor(model=plan["model"], w=unit["w"] * µ, l=unit["l"] * µ)

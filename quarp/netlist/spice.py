@@ -13,12 +13,24 @@ def mirror(plan):
     return lines
 
 
+def pair(plan):
+    if plan["device"] != "rppd":
+        return mirror(plan)
+    return [f"x{device['name']} {device['p']} {device['n']} {device['b']} rppd w={plan['w']:g}u l={plan['l']:g}u m=1"
+            for device in plan["devices"]]
+
+
+def wires(plan):
+    """Rings and routes hold no device, only their ports."""
+    return []
+
+
 def caparray(plan):
     return [f"x{unit['name']} {unit['top']} {unit['bottom']} {plan['model']} w={unit['w']:g}u l={unit['l']:g}u m=1"
             for unit in plan["units"]]
 
 
-WRITERS = {"mirror": mirror, "caparray": caparray}
+WRITERS = {"mirror": mirror, "caparray": caparray, "pair": pair, "ring": wires, "route": wires}
 
 
 def netlist(plan):

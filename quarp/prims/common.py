@@ -19,7 +19,7 @@ def ratio(text, what="ratio"):
     return parts
 
 
-def length(value, what, least):
+def length(value, what, least, most=MAX_SIZE):
     """A drawn length in um, at least the kit's minimum."""
     try:
         number = float(value)
@@ -29,8 +29,8 @@ def length(value, what, least):
         raise QuarpError(f"{what} must be a positive length in um, not {value!r}")
     if number < least - 1e-9:
         raise QuarpError(f"{what} = {number:g} um is under the kit's minimum of {least:g} um")
-    if number > MAX_SIZE:
-        raise QuarpError(f"{what} = {number:g} um is over the {MAX_SIZE:g} um that a unit may have")
+    if number > most:
+        raise QuarpError(f"{what} = {number:g} um is over the {most:g} um allowed here")
     return number
 
 
