@@ -66,12 +66,26 @@ def margins(rows, measured):
     return worst
 
 
+def merged(paths):
+    """The binding rows of several limits files, each row named once."""
+    rows = {}
+    for path in paths:
+        for name, row in limits(path).items():
+            if name in rows:
+                raise QuarpError(f"row {name!r} of {path} is named in an earlier limits file too")
+            rows[name] = row
+    return rows
+
+
 def markdown(rows, worst, run):
     lines = [f"The margins below come from {run}. The margin is the distance from the value nearest a limit to that limit,",
              "over every corner and temperature, on the extracted netlists.", "",
              "| Row | Limit | Nearest value | Where | Margin |", "|---|---|---|---|---|"]
     for name, (low, high, unit, _) in rows.items():
-        limit = " to ".join(f"{bound:g}" for bound in (low, high) if math.isfinite(bound))
+        if math.isfinite(low) and math.isfinite(high):
+            limit = f"{low:g} to {high:g}"
+        else:
+            limit = f"at most {high:g}" if math.isfinite(high) else f"at least {low:g}"
         if worst[name] is None:
             lines.append(f"| {name} | {limit} {unit} | not measured | | |")
             continue
@@ -83,12 +97,12 @@ def markdown(rows, worst, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m quarp.report")
-    parser.add_argument("limits")
+    parser.add_argument("limits", nargs="+", help="limits files or configurations with [[spec]] rows")
     parser.add_argument("values")
     parser.add_argument("--run", required=True, help="words that name the run")
     arguments = parser.parse_args(argv)
     try:
-        rows = limits(arguments.limits)
+        rows = merged(arguments.limits)
         print(markdown(rows, margins(rows, values(arguments.values)), arguments.run), end="")
     except QuarpError as error:
         print(f"quarp report: {error}", file=sys.stderr)

@@ -71,3 +71,21 @@ def test_missing_files_fail(tmp_path):
 
 def test_command_exits_non_zero_on_bad_input(tmp_path):
     assert report.main([str(tmp_path / "none.toml"), str(tmp_path / "none.csv"), "--run", "x"]) == 1
+
+
+def test_rows_of_two_files_are_merged(tmp_path):
+    (tmp_path / "a.toml").write_text(LIMITS)
+    (tmp_path / "b.toml").write_text('[[spec]]\nname = "coupling"\nfigure = "r.coupling"\nmax = 10\n')
+    assert list(report.merged([tmp_path / "a.toml", tmp_path / "b.toml"])) == ["ratio", "error", "coupling"]
+
+
+def test_a_row_named_twice_fails(tmp_path):
+    (tmp_path / "a.toml").write_text(LIMITS)
+    with pytest.raises(QuarpError, match="earlier"):
+        report.merged([tmp_path / "a.toml", tmp_path / "a.toml"])
+
+
+def test_one_sided_limits_read_as_such():
+    rows = {"low": (1.0, float("inf"), "%", ""), "high": (float("-inf"), 2.0, "%", ""), "both": (-1.0, 1.0, "%", "")}
+    text = report.markdown(rows, dict.fromkeys(rows), "a run")
+    assert "| low | at least 1 % |" in text and "| high | at most 2 % |" in text and "| both | -1 to 1 % |" in text
