@@ -117,3 +117,46 @@ def test_layout_holds_one_labelled_top_cell(tmp_path):
     texts = {text.string for index in layout.layer_indexes() for text in layout.top_cell().shapes(index).each()
              if text.is_text() for text in [text.text]}
     assert {"in", "out", "vss"} <= texts
+
+
+# ======================================================================
+# Pair, ring and route: refused requests
+# ======================================================================
+
+@pytest.mark.parametrize("arguments, says", [
+    (["pair", "--w", "0"], "positive"), (["pair", "--l", "-1"], "positive"),
+    (["pair", "--w", "0.1"], "minimum"), (["pair", "--device", "rppd", "--w", "0.45", "--l", "10"], "minimum"),
+    (["pair", "--fingers", "0"], "fingers"), (["pair", "--fingers", "3", "--pattern", "centroid"], "even"),
+    (["pair", "--device", "mv"], "device family"), (["pair", "--type", "p", "--ring", "ptap"], "ring"),
+    (["pair", "--kit", "nokit"], "nokit"),
+    (["ring", "--w", "0"], "positive"), (["ring", "--h", "-2"], "positive"), (["ring", "--w", "0.1"], "minimum"),
+    (["ring", "--type", "nplus"], "ring type"), (["ring", "--kit", "nokit"], "nokit"),
+    (["route", "--length", "0"], "positive"), (["route", "--length", "-3"], "positive"),
+    (["route", "--width", "0.1"], "minimum"), (["route", "--layer", "Metal1"], "below"),
+    (["route", "--layer", "TopMetal2"], "above"), (["route", "--kit", "nokit"], "nokit"),
+])
+def test_new_primitives_refuse(tmp_path, capsys, arguments, says):
+    refused(["prim", *arguments, "-o", str(tmp_path / "cell.gds")], tmp_path, capsys, says)
+
+
+# ======================================================================
+# Pair, ring and route: builds
+# ======================================================================
+
+@needs_klayout
+@pytest.mark.parametrize("arguments", [
+    ["pair", "--device", "hv", "--pattern", "centroid", "--rows", "2"],
+    ["pair", "--type", "p", "--ring", "ntap", "--fingers", "2"],
+    ["pair", "--device", "rppd", "--w", "0.5", "--l", "4", "--fingers", "2", "--dummies", "1", "--pattern", "centroid"],
+    ["pair", "--ring", "none", "--fingers", "1", "--dummies", "0"],
+    ["ring", "--type", "ntap", "--w", "3", "--h", "5"],
+    ["route", "--length", "8", "--layer", "Metal2", "--aggressors"],
+])
+def test_built_cells_pass_the_ring_and_shield_check(tmp_path, arguments):
+    from quarp.checks import run
+
+    gds = tmp_path / "cell.gds"
+    assert main(["prim", *arguments, "--schematic", "spice", "-o", str(gds)]) == 0
+    outcome = run(gds)
+    assert outcome.passed, outcome.failures
+    assert outcome.applicable == (arguments[-1] != "none" and "none" not in arguments)
