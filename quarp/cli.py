@@ -9,6 +9,17 @@ from . import api
 from .kit import KIT, QuarpError
 
 
+def unit_options(command, w, l, devices):
+    """Unit size, dummies, device family and type, pattern and ring, as the mirror and the pair take them."""
+    command.add_argument("--w", default=w, help="unit width in um")
+    command.add_argument("--l", default=l, help="unit length in um")
+    command.add_argument("--dummies", default="2", help="dummy units at each end of every row")
+    command.add_argument("--device", default="lv", help=devices)
+    command.add_argument("--type", default="n", help="n or p")
+    command.add_argument("--pattern", default="interdigitated", help="interdigitated or centroid")
+    command.add_argument("--ring", default="ptap", help="ptap, ntap or none")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="quarp", description="SG13G2 analog primitives and TunePLL")
     groups = top.add_subparsers(dest="group", required=True)
@@ -19,13 +30,7 @@ def parser():
     # mirror
     mirror = kinds.add_parser("mirror", help="current mirror of unit devices with dummies")
     mirror.add_argument("--ratio", default="1:4", help="input to output units, A:B")
-    mirror.add_argument("--w", default="1.0", help="unit width in um")
-    mirror.add_argument("--l", default="4.0", help="unit length in um")
-    mirror.add_argument("--dummies", default="2", help="dummy units at each end")
-    mirror.add_argument("--device", default="lv", help="lv or hv")
-    mirror.add_argument("--type", default="n", help="n or p")
-    mirror.add_argument("--pattern", default="interdigitated", help="interdigitated or centroid")
-    mirror.add_argument("--ring", default="ptap", help="ptap, ntap or none")
+    unit_options(mirror, "1.0", "4.0", "lv or hv")
 
     # cap array
     array = kinds.add_parser("caparray", help="common-centroid cap_cmim unit array")
@@ -37,15 +42,9 @@ def parser():
 
     # pair
     pair = kinds.add_parser("pair", help="matched MOS or rppd pair with dummies")
-    pair.add_argument("--w", default="2.0", help="unit width in um")
-    pair.add_argument("--l", default="1.0", help="unit length in um")
+    unit_options(pair, "2.0", "1.0", "lv, hv or rppd")
     pair.add_argument("--fingers", default="4", help="unit devices of each side")
-    pair.add_argument("--dummies", default="2", help="dummy units at each end of every row")
-    pair.add_argument("--device", default="lv", help="lv, hv or rppd")
-    pair.add_argument("--type", default="n", help="n or p (MOS only)")
-    pair.add_argument("--pattern", default="interdigitated", help="interdigitated or centroid")
     pair.add_argument("--rows", default="1", help="1, or 2 for the cross-coupled quad")
-    pair.add_argument("--ring", default="ptap", help="ptap, ntap or none")
 
     # ring
     ring = kinds.add_parser("ring", help="closed, contacted ptap or ntap guard ring")
