@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The following table lists the findings R1 to R9 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it.
+The following table lists the findings R1 to R14 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review).
 
 .. list-table::
    :header-rows: 1
@@ -67,3 +67,33 @@ The following table lists the findings R1 to R9 of the "Design review of the QUA
      - The slope factor range of 1.25 to 1.4 lay below the kit's own (1.33 to 1.44 for hv nMOS and 1.49 to 1.82 for hv pMOS), and two slope factor symbols could be read either way round.
      - The symbols are n_t for the V_thvco devices and n_i for the V-to-I device, and the current table spans the kit's range ("QUARP Architecture", section 3).
      - In part by test_K_I, test_table_point, test_table_text and test_table_slope_order of the hand analysis. The comparison of V_thvco with the comparator's DC sweep is not built yet and is open in the pending list under quarp:block:tunepll.
+   * - R10
+     - The gate of M2 loads V_bias and stood in no budget.
+     - high
+     - M2 carries I_sens = 1 µA with its gate on V_bias. An lv nMOS of 10 µm by 1 µm puts 31 fF there, which pulls f_c/f_tune to about 1.48.
+     - M1 and M2 are matched lv devices near the minimum size in moderate inversion. The 6 % line of the error budget holds every capacitance on V_bias (M2, M3, M4 and wiring), and only junctions on pA nodes must be thick-oxide ("QUARP Architecture", sections 4 and 5).
+     - The V_bias share printed by the core's bench, and rows fc_ratio and fc_ratio_ac on the extracted netlist. These are not built yet and are open in the pending list under quarp:block:tunepll, quarp:spec:fc_ratio and quarp:spec:fc_ratio_ac.
+   * - R11
+     - Open-loop benches that fix vctrl do not fix I_tune.
+     - medium
+     - An hv pMOS of 1 µm by 10 µm at vctrl = 0.75 V gives 0.15 pA at ss, −40 °C and 1.32 nA at ff, 85 °C, a span of 8,600, where the locked I_tune at 2 kHz spans 65 pA to 137 pA.
+     - The open-loop benches force I_tune into the master of the copies at 2·V_thvco·C_vco·f, with V_thvco measured at that corner, and the V-to-I is characterised apart ("QUARP Architecture", section 3).
+     - The open-loop ratio table at 30 points with the I_tune of each. This is not built yet and is open in the pending list under quarp:block:tunepll.
+   * - R12
+     - The C_unit study had no column for node parasitics.
+     - medium
+     - 6 % of C_bias is 6.0 fF at 100 fF and 3.9 fF at 65 fF, so 5 fF of M3 and M4 alone break the line below about 85 fF, before M2 and wiring are counted.
+     - The study gives the fixed capacitance on V_bias as a share of C_bias and rejects any unit above 6 % ("QUARP Architecture", section 5).
+     - The study's table in the C_unit report, and the core's V_bias share. The study is not written yet and is open in the pending list under quarp:cell:caparray_area.
+   * - R13
+     - The C_unit study needed switches that no work item had sized.
+     - medium
+     - The leakage limit on C_loop falls from 0.12 pA at 100 fF to 0.06 pA at 50 fF, against 2.8 pA for an hv pMOS of 1 µm by 1 µm at ff, 85 °C.
+     - The study gives off current against channel length and the switch length each unit needs, the arrays stay parametric in C_unit, and the charge-pump work confirms the choice ("QUARP Architecture", section 5).
+     - The study's leakage table and the charge pump's leakage at ff and sf, 85 °C. These are not built yet and are open in the pending list under quarp:cell:caparray_area and quarp:block:tunepll.
+   * - R14
+     - Shielding every pA node would load V_bias.
+     - medium
+     - A Metal3 route between side shields and Metal2 and Metal4 planes costs about 0.5 fF/µm, so 10 µm on V_bias takes the whole 6 % line at 100 fF. The shields also use Metal2 to Metal4, the only metal under the arrays.
+     - Only itune and the node of C_loop are shielded. V_bias and C_vco stay short inside the outline of the array and count in the 6 % line ("QUARP Architecture", sections 2 and 5).
+     - In part by the route bench (benches/route.sp), which prints cap_af_per_um of the extracted route_test cell at every corner of the primitive library. The extracted V_bias share is not built yet and is open in the pending list under quarp:block:tunepll.

@@ -1,6 +1,6 @@
 # QUARP
 
-QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner, the current mirror and the common-centroid cap_cmim array, together with the hand analysis of the loop. TunePLL itself is not built yet.
+QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner (the current mirror and the common-centroid cap_cmim array), the matched MOS and rppd pairs, the guard rings and the shielded route, the project's own ring and shield check, and the hand analysis of the loop. TunePLL itself is not built yet.
 
 ## 1. Set-up and use
 
@@ -17,12 +17,19 @@ make ci       # set-up, builds, unit tests, signoff run of every configuration, 
 quarp prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap -o build/mir.gds
 quarp prim mirror --ratio 1:1 --w 5.0 --l 5.5 --device hv --type p --ring ntap -o build/mir_hv.gds
 quarp prim caparray --units 16 --split 15:1 --centroid -o build/cvco_cbias.gds
+quarp prim pair --w 2 --l 1 --fingers 4 --dummies 2 --pattern centroid --ring ptap -o build/pair.gds
+quarp prim pair --device rppd --w 0.5 --l 10 --fingers 4 --dummies 1 -o build/pair_rppd.gds
+quarp prim ring --type ptap --w 10 --h 10 -o build/ring.gds
+quarp prim route --length 20 --layer Metal3 --shield vss -o build/route.gds
 ```
 
 ```python
-from quarp.api import mirror, caparray
+from quarp.api import mirror, caparray, pair, ring, route
 mirror("build/mir.gds", ratio="1:4", w=1.0, l=4.0, dummies=2, ring="ptap")
 caparray("build/cvco_cbias.gds", units=16, split="15:1", centroid=True, unit_ff=100)
+pair("build/pair.gds", w=2, l=1, fingers=4, dummies=2, device="hv", pattern="centroid", rows=2, ring="ptap")
+ring("build/ring.gds", type="ntap", w=10, h=10)
+route("build/route.gds", length=20, layer="Metal3", shield="vss")
 ```
 
 Each call writes CELL.gds, CELL.spice and the plan CELL.json into the output folder, and the cell takes its name from the GDS file. A request that the generators refuse (a ratio such as 1:0, a size under the kit's minimum, an unknown device family or kit) ends with a message and a non-zero exit, and leaves no file behind.
@@ -39,6 +46,18 @@ The options of the mirror are listed in the following table.
 | --pattern | interdigitated or centroid | interdigitated |
 | --ring | ptap (nMOS), ntap (pMOS) or none (tap bars at the row's ends) | ptap |
 | --schematic | auto, hdl21 or spice | auto |
+
+The pair takes the options of the mirror (--w, --l, --dummies, --device, --type, --pattern, --ring, --schematic) and those in the following table. Its ports are da, db, ga, gb and s, with the ring's net (vss or vdd), or a1, a2, b1 and b2 (the two ends of each resistor) and vss for rppd. The interdigitated pattern is ABAB in one row, the centroid pattern ABBA in one row, and two rows make the cross-coupled quad (ABBA over BAAB). Every row has its dummies at both ends, and the a and b buses run the same length between the same neighbours (a rail track on one side, the other net's track on the other).
+
+| Option | Values | Default |
+|--------|--------|---------|
+| --device | lv, hv or rppd (unit segments of the kit's rppd, in parallel) | lv |
+| --fingers | unit devices of each side (even for a centroid) | 4 |
+| --rows | 1, or 2 for the cross-coupled quad (centroid, MOS only) | 1 |
+
+The ring takes --type ptap or ntap (an ntap ring sits in its own NWell) and the inner box --w and --h in µm. Its contacts run at one even pitch along every side and through the corners, and the mirror and the pair draw their rings with the same code. The route takes --length (the shielded span in µm), --layer (the signal metal, Metal2 to TopMetal1), --shield (vss or vdd) and --width (the layer's minimum). It draws shield wires beside the signal at the minimum space and shield planes on the metals below and above, tied by cuts at most 5 µm apart and open only at the signal's two ends. The option --aggressors adds the vdd wires of the coupling test cell. A shielded route loads its signal heavily (the measured capacitance per µm is given in "QUARP primitive library", section 5), so TunePLL shields only the itune net and C_loop's node.
+
+`make check-rings` runs the project's own layout check on every built primitive. It fails unless each device of a ringed cell lies inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS), contacted on every side with no gap that would hold another contact, and unless each shielded route has unbroken shield wires on both sides, planes above and below along its whole span, ties from each wire to each plane and no cut on the signal. A missing or unreadable layout or plan fails too.
 
 ## 2. Tools
 
@@ -61,8 +80,9 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/prims | plans of the primitives: devices, nets and placement |
 | quarp/layout | klayout.db drawing of the plans (run by `klayout -zz -r`) |
 | quarp/netlist | Hdl21 and plain SPICE schematics |
+| quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
 | quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`) |
 | benches | ngspice decks that sign-off runs |
 | signoff | sign-off configurations, copies of the locked limits, open items |
 | doc | the primitive report and the design review table |
-| tests | pytest tests, cases/ (own inputs), fixtures/, faults/ |
+| tests | pytest tests, cases/ (own inputs), faults/ (patches of the planted faults) |
