@@ -1,10 +1,10 @@
-# QUARP primitive library, first cells
+# QUARP primitive library
 
 ## 1. Cells
 
-The first cells of the library are the two matched structures that set TunePLL's f_c/f_tune: the current mirrors that copy I_tune and the 15:1 cap_cmim array that sets C_vco/C_bias. Three more mirrors exercise the generator at its corners (a common-centroid row with tap bars, and the smallest lv and hv devices). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
+The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune and the 15:1 cap_cmim array sets C_vco/C_bias. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors exercise the generator at its corners (a common-centroid row with tap bars, and the smallest lv and hv devices). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
 
-The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 6f12cf2 (2026-12-20).
+The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 0cdde5a (2026-12-20).
 
 | Cell | Command | Devices | Area (µm²) | Wiring (fF) |
 |------|---------|---------|-----------|-------------|
@@ -14,17 +14,27 @@ The cells are listed in the following table. Areas and wiring capacitances are s
 | mir_cc | `quarp prim mirror --ratio 2:2 --pattern centroid --device hv --ring none` | sg13_hv_nmos, ABBA row, tap bars | 319.4 | 11.4 |
 | mir_pmin | `quarp prim mirror --ratio 1:3 --type p --w 0.15 --l 0.13 --ring none` | sg13_lv_pmos at the kit's minimum size | 106.3 | 4.1 |
 | mir_hvmin | `quarp prim mirror --ratio 3:5 --device hv --w 0.3 --l 0.45 --dummies 1` | sg13_hv_nmos at the kit's minimum size | 129.1 | 7.3 |
+| pair | `quarp prim pair --device hv --w 2 --l 1 --fingers 4 --dummies 2 --pattern centroid --rows 2 --ring ptap` | sg13_hv_nmos, cross-coupled quad (ABBA over BAAB), 8 dummies, ptap ring | 328.8 | 43.6 |
+| pair_p | `quarp prim pair --type p --w 2 --l 1 --fingers 4 --dummies 2 --pattern interdigitated --ring ntap` | sg13_lv_pmos, ABABABAB, 4 dummies, ntap ring | 275.9 | 29.3 |
+| pair_rppd | `quarp prim pair --device rppd --w 0.5 --l 10 --fingers 4 --dummies 1 --pattern centroid` | rppd, 4 segments a side in parallel (ABABBABA), 2 dummies, ptap ring | 323.4 | 25.8 |
+| ring_ptap | `quarp prim ring --type ptap --w 10 --h 10` | closed ptap ring around a 10 µm × 10 µm box | 122.3 | 0 |
+| ring_ntap | `quarp prim ring --type ntap --w 10 --h 10` | closed ntap ring in its own NWell | 135.0 | 1.7 |
+| route_test | `quarp prim route --length 20 --layer Metal3 --shield vss --aggressors` | shielded Metal3 route, vdd wires beside the shields and a Metal5 wire across | 48.4 | 24.9 |
 
 ## 2. Sign-off
 
-The run of `signoff run signoff/prims.toml` at commit 6f12cf2 ended in SIGNOFF PASS. It found no DRC violation in any of the six cells with the kit's KLayout deck, matched every cell in LVS with device sizes, extracted each with Magic (parasitics "c") and met both locked rows at the corners typ, slow and fast on the extracted netlists. Antenna and density rules are not run on these cells, and no LEF or fault is listed for them yet.
+The run of `signoff run signoff/prims.toml` at commit 0cdde5a ended in SIGNOFF OPEN. It found no DRC violation in any of the twelve cells with the kit's KLayout deck, extracted each with Magic (parasitics "c"), and met every row at the corners typ, slow and fast on the extracted netlists. LVS matched the nine cells that hold devices. It refused the three that hold none (ring_ptap, ring_ntap and route_test), because signoff's lvs needs at least one device in the schematic. These items stand open in signoff/pending as tool rows. In their place, `make check-rings` checks the rings and the route (section 6), and the extraction of route_test keeps sig, vss and vdd as three separate nets. All three faults were caught (section 6). Antenna and density rules are not run on these cells.
 
-The margins of the two rows are given below, as written by `make report` after that run.
+The margins of the rows are given below, as written by `make report` after that run. The first two rows are locked; the other four are the library's own, and signoff/prims.toml gives the reason for each.
 
 | Row | Limit | Nearest value | Where | Margin |
 |---|---|---|---|---|
 | mirror_ratio | -2 to 2 % | -0.004506 % | fast temp=85 | 1.995 % |
 | cap_ratio | 14.85 to 15.15 | 14.9997 | fast | 0.1497 |
+| pair_drain_cap | at most 2 % | 0.289879 % | fast temp=-40 | 1.71 % |
+| pair_gate_cap | at most 2 % | 0.0759945 % | slow temp=-40 | 1.924 % |
+| rppd_ratio | -1 to 1 % | 4.44089e-14 % | typ temp=27 | 1 % |
+| coupling | at most 10 aF | 4.40531e-20 aF | typ temp=-40 | 10 aF |
 
 The mirror bench (benches/mirror.sp) drives the input with 100 nA and holds every output drain at its diode's voltage, as the row asks. The units are identical PCells with the same orientation, so the systematic error left after extraction is below 0.005 %. The row holds every drawn mirror, the three corner cells included.
 
@@ -43,9 +53,53 @@ The hand estimate and Magic's extraction of the same layouts are given below. Bo
 
 The array takes 118.5 µm × 86.9 µm, and MIM covers only about a quarter of it. TunePLL's area budget gives C_vco and C_bias 1600 µm², so the block needs a denser array or a smaller unit. That item stands open in signoff/pending (quarp:cell:caparray_area). Splits other than 15:1 are drawn too, but their routing cannot always be balanced within the widest bus: the plan's estimate puts 8:8 at +4.2 % and 12:4 at +1.5 %. The command then prints a warning, and the item stands open as quarp:miss:caparray_split_balance.
 
-## 4. Mismatch
+## 4. Pairs
 
-Mismatch is no row of the primitive library, but it sets TunePLL's budget for the I_tune copies (3 %) and for C_vco/C_bias (0.5 %). The ratio of f_c to f_tune carries the ratio of two copies of one master, so the figure to hold is the spread of a 1:1 mirror of the copy devices. The spreads below were run by `make prims-mc` (signoff sim, 40 fixed-seed samples at typ, 27 °C, extracted netlists) at commit 6f12cf2, and recorded in tests/cases/prims_mismatch.txt.
+A pair is a row of unit devices with dummies at both ends. In the interdigitated pattern the units alternate (ABAB), and in the centroid pattern each row is its own mirror image (ABBA). The cross-coupled quad puts half of each device in each of two rows, with A and B exchanged in the upper row (ABBA over BAAB), so that both devices share one centroid in x and in y. The upper row is drawn as the mirror image of the lower one, and both face one channel of tracks between them.
+
+Every row faces its own four tracks, in the order rail, a, b, rail, counted outward from the row. The gates run on Metal1 tracks and the drains on Metal3 tracks, so each a or b track lies between one rail track and the other net's track. Every gate poly runs up through both gate tracks and is contacted on its own, and every drain riser runs through both drain tracks and is cut to its own, so the two sides carry the same length of wiring past the same neighbours. In the quad, vertical straps at the two ends of the channel join the two tracks of each net, Metal2 for the gates and Metal4 for the drains, and two Metal4 straps join the source buses of the two rows. The rail tracks and the dummies' bars run out to the ring.
+
+The rppd pair is built the same way from the kit's rppd PCell. The segments of each resistor are joined in parallel, the upper ends to Metal3 tracks above the row (a1, b1) and the lower ends to tracks below it (a2, b2).
+
+The bench benches/pair.sp measures every node capacitance by .ac at 1 MHz, with gates and drains at 0.6 V and the sources on their rail. The figures at typ, 27 °C, from the run at commit 0cdde5a, are given in the following table. The two rows hold at every corner and temperature (section 2).
+
+| Cell | C(da) (fF) | C(ga) (fF) | Drain difference | Gate difference |
+|------|-----------|-----------|------------------|-----------------|
+| pair, hv nMOS quad | 16.59 | 31.24 | 0.144 % | 0.063 % |
+| pair_p, lv pMOS interdigitated | 12.47 | 74.26 | 0.287 % | 0.037 % |
+
+The rppd pair (benches/rppd.sp) measures 1.305 kΩ a side at typ, 27 °C, near a quarter of the 5.278 kΩ that the kit's PCell states for one segment (1.320 kΩ). Its two sides agree to the simulator's precision at every corner, because the segments are identical PCells and Magic extracts them identically. The ratio row therefore guards the drawing (a segment joined to the wrong side, a missing segment), and the spread of the ratio is left to the kit's mismatch model.
+
+## 5. Rings and the shielded route
+
+A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus.
+
+The shielded route draws the signal at the layer's minimum width between shield wires at the minimum space, and covers wires and signal with planes on the metals below and above. Each shield wire is tied to both planes by cuts at most 5 µm apart, and the signal leaves the shield only at its two ends. The test cell route_test adds vdd wires at the minimum space outside both shield wires, and a Metal5 wire across the upper plane.
+
+The route bench (benches/route.sp) prints the following figures at every corner and temperature of the run at commit 0cdde5a. The extraction is the same at every corner, so the figures are too.
+
+| Figure | Value |
+|--------|-------|
+| coupling from the vdd aggressors into the signal | below 1e-19 aF (Magic extracts no capacitance between them) |
+| the signal's own capacitance per µm of shielded span | 509.7 aF/µm |
+
+The signal's own capacitance is the plan's "about 0.5 fF/µm" (design review R14). 10 µm of such a route on V_bias would take 5.1 fF, 85 % of the 6 % line at C_bias = 100 fF, which is why V_bias and C_vco are kept short and unshielded.
+
+## 6. Ring and shield check
+
+`make check-rings` runs quarp/checks on every built primitive with its plan. For a ringed cell it finds the devices in the layout (gates over Activ, rppd bodies) and fails unless they all lie inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS) whose Metal1 closes too, with contacts on every side and no gap between neighbouring contacts of Cnt_a + 2·Cnt_b (0.52 µm) or more. For a shielded route it fails unless shield wires run unbroken on both sides over the whole span, planes cover the span and the shields' width above and below, a cut ties each wire to each plane, and no cut lands on the signal. A missing or unreadable layout or plan fails too. tests/test_checks.py holds the cases, drawn apart from the generators.
+
+The faults are planted as patches on a copy of the project, which is then rebuilt. In the run at commit 0cdde5a every fault was caught, as listed below.
+
+| Fault | Patch | Caught by |
+|-------|-------|-----------|
+| no_guard_ring | tests/faults/no_guard_ring.patch: the mirror is drawn with tap bars in place of its ring | `make check-rings` ("no closed ptap ring" on mir and mir_hvmin, "no closed ntap ring" on mir_hv) |
+| no_shield | tests/faults/no_shield.patch: the route is drawn without its lower shield wire | `make check-rings` ("no lower shield wire on Metal3 runs unbroken") |
+| no_shield_coupling | the same patch | the coupling row of route_test |
+
+## 7. Mismatch
+
+Mismatch is no row of the primitive library, but it sets TunePLL's budget for the I_tune copies (3 %) and for C_vco/C_bias (0.5 %). The ratio of f_c to f_tune carries the ratio of two copies of one master, so the figure to hold is the spread of a 1:1 mirror of the copy devices. The spreads below were run by `make prims-mc` (signoff sim, 40 fixed-seed samples at typ, 27 °C, extracted netlists) at commit 514e226, and recorded in tests/cases/prims_mismatch.txt. The mirror and array figures equal those of the first run at commit 6f12cf2.
 
 | Cell | 1σ at 100 nA | 1σ at 100 pA | Hand value |
 |------|-------------|-------------|------------|
@@ -55,5 +109,14 @@ Mismatch is no row of the primitive library, but it sets TunePLL's budget for th
 | cvco_cbias, C_vco/C_bias | 0.129 % | | 0.127 % |
 
 The hand values come from the kit's mismatch models. For sg13_hv_pmos, σ(V_T) = 4.5 mV·µm/√(WL), and a pair in weak inversion spreads by √2·σ(V_T)/(n·U_t). For cap_cmim, σ(C)/C = 1 %·µm divided by the unit's side, and the split adds a factor √(1 + 1/15). tests/test_mismatch.py holds the recorded spreads to them within the 35 % that a 40-sample σ allows.
+
+The offset of a pair is the difference in V_GS of its two sides, each diode-connected and carrying 100 nA (benches/pair.sp). Both pairs are then in weak inversion, where the offset is the threshold difference, and the kit's β spread adds less than 0.1 mV. The figures of the same run are given in the following table.
+
+| Cell | Gate area a side | 1σ of offset | Hand value √2·σ(V_T) |
+|------|------------------|--------------|----------------------|
+| pair, hv nMOS quad | 4 × 2 µm × 1 µm | 3.25 mV | 3.50 mV (σ(V_T) = 7 mV·µm/√(WL)) |
+| pair_p, lv pMOS | 4 × 2 µm × 1 µm | 1.09 mV | 1.10 mV (σ(V_T) = 2.2 mV·µm/√(WL)) |
+
+tests/test_mismatch.py holds both to the hand value as it does the mirror. The capacitance rows of section 2 are systematic. Under mismatch the gate capacitance difference of the quad spreads to 2.40 % in the worst of the 40 samples (1σ 0.47 %), because a threshold shift moves the inversion charge at the bench's 0.6 V gate bias. The drain difference stays between 0.12 % and 0.38 % in both pairs.
 
 mir_hv was first drawn with 1 µm × 4 µm units, which spread by 6.68 % at 100 pA in a run of `make prims-mc` at commit dae2417. The 3 % allowance needs about 27 µm² of gate for each copy device, so the cell now has 5 µm × 5.5 µm units, and its 2.23 % sits below the allowance. The array's 0.13 % leaves the 0.5 % allowance of C_vco/C_bias with room.
