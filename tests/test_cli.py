@@ -160,3 +160,9 @@ def test_built_cells_pass_the_ring_and_shield_check(tmp_path, arguments):
     outcome = run(gds)
     assert outcome.passed, outcome.failures
     assert outcome.applicable == (arguments[-1] != "none" and "none" not in arguments)
+
+
+@needs_klayout
+def test_long_row_without_a_ring_is_refused(tmp_path, capsys):
+    refused(["prim", "pair", "--device", "hv", "--w", "5", "--l", "5", "--fingers", "3", "--dummies", "1", "--ring", "none",
+             "--schematic", "spice", "-o", str(tmp_path / "long.gds")], tmp_path, capsys, "latch-up")

@@ -147,3 +147,33 @@ def test_route_length_just_past_its_minimum():
     assert route.plan(length_um=0.58)["length"] == 0.58
     with pytest.raises(QuarpError, match="minimum"):
         route.plan(length_um=0.575)
+
+
+@pytest.mark.parametrize("kind, w, h, says", [
+    ("ptap", 0.555, 0.56, "pSD.l"), ("ptap", 0.56, 0.555, "pSD.l"),
+    ("ntap", 0.21, 0.71, "Act.e"), ("ntap", 0.71, 0.21, "Act.e"), ("ptap", 0.365, 5, "minimum of 0.37"),
+])
+def test_ring_hole_just_under_the_enclosed_area_rules(kind, w, h, says):
+    with pytest.raises(QuarpError, match=says):
+        ring.plan(kind=kind, w=w, h=h)
+
+
+@pytest.mark.parametrize("kind, w, h", [("ptap", 0.56, 0.56), ("ntap", 0.21, 0.72), ("ntap", 0.72, 0.21), ("ptap", 0.37, 5)])
+def test_ring_hole_at_the_enclosed_area_rules(kind, w, h):
+    assert ring.plan(kind=kind, w=w, h=h)["inner"] == [0.0, 0.0, w, h]
+
+
+def test_route_wide_lines_keep_the_wide_spacing():
+    plan = route.plan(layer="Metal5", length_um=3)
+    signal = next(shape["box"] for shape in plan["shapes"] if shape["kind"] == "signal")
+    shield = next(shape["box"] for shape in plan["shapes"] if shape["kind"] == "shield" and shape["box"][1] > 0)
+    assert plan["shield_width"] > 0.39
+    assert shield[1] - signal[3] == pytest.approx(0.24)
+
+
+def test_route_stack_pad_keeps_the_upper_layer_space_from_its_plane():
+    plan = route.plan(layer="Metal5", length_um=3, aggressors=True)
+    plane = next(shape["box"] for shape in plan["shapes"] if shape["kind"] == "plane" and shape["layer"] == "TopMetal1")
+    pads = [shape["box"] for shape in plan["shapes"] if shape["kind"] == "stack" and shape["layer"] == "TopMetal1"]
+    assert len(pads) == 2
+    assert min(min(abs(pad[1] - plane[3]), abs(plane[1] - pad[3])) for pad in pads) >= 1.64 - 1e-9

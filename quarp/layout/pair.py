@@ -40,7 +40,7 @@ def draw(layout, plan):
     body = top.dbbox()
     inner = (grid(body.left - MARGIN), grid(body.bottom - MARGIN), grid(body.right + MARGIN), grid(body.top + MARGIN))
     kind = plan["ring"] if plan["ring"] != "none" else ("ntap" if plan["type"] == "p" else "ptap")
-    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none")
+    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none", mos=plan["device"] != "rppd")
     for shape in first["to_rail"]:
         _out_to_ring(canvas, shape, outer, 1)
     if len(rows) == 2:
@@ -81,12 +81,12 @@ def _tracks(ceiling):
     return [grid(ceiling + 0.3 + TRACK / 2 + k * PITCH) for k in range(len(TRACKS))]
 
 
-def _track_wires(canvas, layer, tracks, left, right, rail_left, rail_right):
-    """The a and b tracks from left to right, and the rail guards out to the ring's side."""
+def _track_wires(canvas, layer, tracks, left, right):
+    """Draws the a and b tracks from left to right; returns the rail tracks, open at both ends for the ring."""
     wires = []
     for role, y in zip(TRACKS, tracks):
         if role == "rail":
-            wires.append((layer, rail_left, y - TRACK / 2, rail_right, y + TRACK / 2))
+            wires.append((layer, None, y - TRACK / 2, None, y + TRACK / 2))
         else:
             canvas.box(layer, left, y - TRACK / 2, right, y + TRACK / 2)
     return wires
@@ -147,20 +147,14 @@ def mos_row(layout, canvas, unit, plan, index, roles):
     right = actives[-1] + drain.right + 0.3
     source_bus = (actives[0] + source.left, RAIL_Y[0], actives[-1] + source.right, RAIL_Y[1])
     canvas.box("Metal1", *source_bus)
-    dummies = [x for x, role in lanes if role == "dummy"]
-    low_side = [x for x in dummies if x < actives[0]]
-    high_side = [x for x in dummies if x > actives[-1]]
-    if low_side:
-        to_rail.append(("Metal1", None, RAIL_Y[0], low_side[-1] + drain.right, RAIL_Y[1]))
-    if high_side:
-        to_rail.append(("Metal1", high_side[0] + source.left, RAIL_Y[0], None, RAIL_Y[1]))
+    to_rail += _dummy_bars(lanes, actives, source.left, drain.right, *RAIL_Y)
 
     # channel tracks: gates on Metal1, drains on Metal3
     strap = _strap_x(lanes, poly, drain) if len(plan["rows"]) == 2 else None
     if strap:
         left, right = min(left, strap[0] - 0.3), max(right, strap[1] + 0.3)
-    to_rail += _track_wires(canvas, "Metal1", tracks, left, right, None, None)
-    to_rail += _track_wires(canvas, "Metal3", tracks, left, right, None, None)
+    to_rail += _track_wires(canvas, "Metal1", tracks, left, right)
+    to_rail += _track_wires(canvas, "Metal3", tracks, left, right)
 
     labels = {}
     if index == 0:
@@ -236,17 +230,11 @@ def resistor_row(layout, canvas, unit, plan, index, roles):
             canvas.via("Metal2", "Metal3", cx, own)
 
     # dummy heads out to the ring on Metal1
-    dummies = [x for x, role in lanes if role == "dummy"]
     for head in heads:
-        low_side = [x for x in dummies if x < actives[0]]
-        high_side = [x for x in dummies if x > actives[-1]]
-        if low_side:
-            to_rail.append(("Metal1", None, head.bottom, low_side[-1] + head.right, head.top))
-        if high_side:
-            to_rail.append(("Metal1", high_side[0] + head.left, head.bottom, None, head.top))
+        to_rail += _dummy_bars(lanes, actives, head.left, head.right, head.bottom, head.top)
 
-    to_rail += _track_wires(canvas, "Metal3", above, left, right, None, None)
-    to_rail += _track_wires(canvas, "Metal3", below, left, right, None, None)
+    to_rail += _track_wires(canvas, "Metal3", above, left, right)
+    to_rail += _track_wires(canvas, "Metal3", below, left, right)
     labels = {
         "a1": ("Metal3", left + 0.2, above[1]), "b1": ("Metal3", left + 0.2, above[2]),
         "a2": ("Metal3", left + 0.2, below[1]), "b2": ("Metal3", left + 0.2, below[2]),
@@ -257,6 +245,22 @@ def resistor_row(layout, canvas, unit, plan, index, roles):
 # ======================================================================
 # Rail connections
 # ======================================================================
+
+def _dummy_bars(lanes, actives, near, far, y1, y2):
+    """Metal1 bars from each end's dummies to the ring, open at the ring's side.
+
+    near and far are the unit's left and right edges of what the bar must reach.
+    """
+    dummies = [x for x, role in lanes if role == "dummy"]
+    low = [x for x in dummies if x < actives[0]]
+    high = [x for x in dummies if x > actives[-1]]
+    bars = []
+    if low:
+        bars.append(("Metal1", None, y1, low[-1] + far, y2))
+    if high:
+        bars.append(("Metal1", high[0] + near, y1, None, y2))
+    return bars
+
 
 def _out_to_ring(canvas, shape, outer, sign, offset=0.0):
     """A rail wire of a row (its open ends marked None) carried out to the ring; Metal3 drops to it by a via stack."""

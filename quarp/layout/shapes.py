@@ -131,13 +131,18 @@ def row_of_cuts(canvas, axis, low, high, across, size, space):
             canvas.box("Cont", side, along, side + size, along + size)
 
 
-def tap_ring(canvas, inner, kind, width=0.5, closed=True):
+def tap_ring(canvas, inner, kind, width=0.5, closed=True, mos=True):
     """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box.
 
     The contacts run at one even pitch along every side and through the corners, so that no
-    stretch of the ring is left with room for a missing contact.
+    stretch of the ring is left with room for a missing contact. Side bars alone must reach
+    every MOS device of the row within the kit's latch-up distance.
     """
     x1, y1, x2, y2 = inner
+    reach = rule("LU_b" if kind == "ptap" else "LU_a")
+    if not closed and mos and (x2 - x1) / 2 > reach:
+        raise RuntimeError(f"without a ring, the middle of the row lies {(x2 - x1) / 2:.1f} um from the tap bars "
+                           f"at its ends, beyond the kit's {reach:g} um latch-up distance; draw it with a ring")
     outer = (grid(x1 - width), grid(y1 - width), grid(x2 + width), grid(y2 + width))
     ox1, oy1, ox2, oy2 = outer
     if closed:
@@ -150,10 +155,11 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True):
             canvas.box("Activ", *piece)
             canvas.box("Metal1", *piece)
     for px1, py1, px2, py2 in pieces:
+        margin = rule("pSD_c1")
         if kind == "ptap" and closed:
-            canvas.frame("pSD", (px1 - 0.03, py1 - 0.03, px2 + 0.03, py2 + 0.03), width + 0.06)
+            canvas.frame("pSD", (px1 - margin, py1 - margin, px2 + margin, py2 + margin), width + 2 * margin)
         elif kind == "ptap":
-            canvas.box("pSD", px1 - 0.03, py1 - 0.03, px2 + 0.03, py2 + 0.03)
+            canvas.box("pSD", px1 - margin, py1 - margin, px2 + margin, py2 + margin)
     if kind == "ntap":
         canvas.box("NWell", ox1 - 0.31, oy1 - 0.31, ox2 + 0.31, oy2 + 0.31)
 

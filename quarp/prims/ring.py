@@ -19,9 +19,18 @@ def plan(cell="ring", kind="ptap", w=10.0, h=10.0, kit="ihp-sg13g2"):
     """A closed, contacted guard ring around an inner box of w by h um."""
     check_kit(kit)
     kind = choice(kind, "ring type", ("ptap", "ntap"))
-    least = rule("Act_b")
+
+    # the hole must pass the Activ rules, and for ptap those of the pSD frame's own hole
+    margin = rule("pSD_c1") if kind == "ptap" else 0.0
+    least = max(rule("Act_b"), rule("pSD_b") + 2 * margin if margin else 0.0)
     inner_w = snap(length(w, "w", least, SIDE_LIMIT))
     inner_h = snap(length(h, "h", least, SIDE_LIMIT))
+    if inner_w * inner_h < rule("Act_e") - 1e-9:
+        raise QuarpError(f"the inner box of {inner_w:g} x {inner_h:g} um is under the kit's minimum enclosed Activ area "
+                         f"of {rule('Act_e'):g} um2 (Act.e)")
+    if margin and (inner_w - 2 * margin) * (inner_h - 2 * margin) < rule("pSD_l") - 1e-9:
+        raise QuarpError(f"the inner box of {inner_w:g} x {inner_h:g} um leaves the pSD frame a hole under the kit's "
+                         f"minimum enclosed area of {rule('pSD_l'):g} um2 (pSD.l)")
     net = NETS[kind]
     return {
         "primitive": "ring", "cell": cell, "kit": kit,

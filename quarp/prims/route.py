@@ -12,6 +12,10 @@ VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 # width and space rule names of each metal
 METAL_RULES = {"Metal1": ("M1_a", "M1_b"), "TopMetal1": ("TM1_a", "TM1_b"), "TopMetal2": ("TM2_a", "TM2_b")}
+# wider spacing of wide lines over a long parallel run: space, width and run rule names
+WIDE_RULES = {"Metal1": (("M1_e", "M1_e_w", "M1_e_cr"), ("M1_f", "M1_f_w", "M1_f_cr")),
+              "TopMetal1": (), "TopMetal2": ()}
+WIDE_METALN = (("Mn_e", "Mn_e_w", "Mn_e_cr"), ("Mn_f", "Mn_f_w", "Mn_f_cr"))
 # size, space and the metal's enclosure of each cut, by rule name
 VIA_RULES = {"Via1": ("V1_a", "V1_b", "V1_c1"), "TopVia1": ("TV1_a", "TV1_b", "TV1_d"),
              "TopVia2": ("TV2_a", "TV2_b", "TV2_d")}
@@ -24,6 +28,15 @@ MAX_LENGTH = 1000.0
 def metal_rules(name):
     width, space = METAL_RULES.get(name, ("Mn_a", "Mn_b"))
     return rule(width), rule(space)
+
+
+def spacing(name, widths, run):
+    """Space between two parallel lines of these widths over this run, wide-line rules included."""
+    space = metal_rules(name)[1]
+    for value, wide, parallel in WIDE_RULES.get(name, WIDE_METALN):
+        if max(widths) >= rule(wide) - 1e-9 and run > rule(parallel):
+            space = max(space, rule(value))
+    return space
 
 
 def via_rules(name):
@@ -79,6 +92,7 @@ def plan(cell="route", length_um=20.0, layer="Metal3", shield="vss", width=None,
     down, up = cut_between(below, layer), cut_between(layer, above)
     shield_width = max(least, pad(down, up))
     run = snap(length(length_um, "length", 2 * pad(down, up), MAX_LENGTH))
+    space = spacing(layer, (signal_width, shield_width), run + 2 * EXIT)
     half = signal_width / 2
     inner = snap(half + space)
     outer = snap(inner + shield_width)
@@ -106,20 +120,30 @@ def plan(cell="route", length_um=20.0, layer="Metal3", shield="vss", width=None,
         stack = cut_between(above, top)
         side = max(least, pad(up, stack))
         top_width = max(metal_rules(top)[0], pad(stack))
-        far = snap(outer + space + side)
+        gap = spacing(layer, (shield_width, side), run)
+        near, wire_far = snap(outer + gap), snap(outer + gap + side)
+
+        # the stack's pad on the upper layer keeps that layer's space from its plane
+        lowest = snap(outer + metal_rules(above)[1])
+        centre = max(near + side / 2, lowest + side / 2)
+        far = snap(max(wire_far, centre + side / 2))
         middle = snap(run / 2)
+        along = max(side, math.ceil(rule("Mn_d") / side / 0.01) * 0.01)
         for sign in (-1, 1):
-            y1, y2 = sorted((sign * snap(outer + space), sign * far))
+            y1, y2 = sorted((sign * near, sign * wire_far))
             shapes.append({"layer": layer, "net": "vdd", "kind": "aggressor", "box": [0.0, y1, run, y2]})
-            centre = (y1 + y2) / 2
+            s1, s2 = sorted((sign * snap(centre - side / 2), sign * snap(centre + side / 2)))
+            if far > wire_far:
+                stub = sorted((sign * near, sign * far))
+                shapes.append({"layer": layer, "net": "vdd", "kind": "stack",
+                               "box": [snap(middle - along / 2), stub[0], snap(middle + along / 2), stub[1]]})
             for cut in (up, stack):
-                shapes.append({"layer": cut, "net": "vdd", "kind": "stack", "box": square(middle, centre, via_rules(cut)[0])})
-            along = max(side, math.ceil(rule("Mn_d") / side / 0.01) * 0.01)
+                shapes.append({"layer": cut, "net": "vdd", "kind": "stack", "box": square(middle, sign * centre, via_rules(cut)[0])})
             shapes.append({"layer": above, "net": "vdd", "kind": "stack",
-                           "box": [snap(middle - along / 2), y1, snap(middle + along / 2), y2]})
+                           "box": [snap(middle - along / 2), s1, snap(middle + along / 2), s2]})
         shapes.append({"layer": top, "net": "vdd", "kind": "crossing",
                        "box": [snap(middle - top_width / 2), -far, snap(middle + top_width / 2), far]})
-        labels.append({"layer": layer, "net": "vdd", "x": run / 4, "y": (snap(outer + space) + far) / 2})
+        labels.append({"layer": layer, "net": "vdd", "x": run / 4, "y": (near + wire_far) / 2})
         ports.append("vdd")
 
     return {
