@@ -39,7 +39,8 @@ $(HDL21_VENV)/.done:
 # Primitive library
 # ======================================================================
 
-CELLS := mir mir_hv cvco_cbias mir_cc mir_pmin mir_hvmin pair pair_p pair_rppd ring_ptap ring_ntap route_test
+CELLS := mir mir_hv cvco_cbias mir_cc mir_pmin mir_hvmin pair pair_p pair_rppd ring_ptap ring_ntap route_test \
+         pair_min pair_hvpmin
 SOURCES = $(wildcard quarp/*.py quarp/*/*.py)
 prims: $(CELLS:%=$(PRIMS)/%.gds)
 
@@ -80,6 +81,13 @@ $(PRIMS)/ring_ntap.gds: $(SOURCES) | venv
 
 $(PRIMS)/route_test.gds: $(SOURCES) | venv
 	$(QUARP) prim route --length 20 --layer Metal3 --shield vss --aggressors -o $@
+
+# pair generator corners: smallest lv nMOS, smallest hv pMOS quad without dummies
+$(PRIMS)/pair_min.gds: $(SOURCES) | venv
+	$(QUARP) prim pair --w 0.15 --l 0.13 --fingers 1 --dummies 1 --ring ptap -o $@
+
+$(PRIMS)/pair_hvpmin.gds: $(SOURCES) | venv
+	$(QUARP) prim pair --device hv --type p --w 0.3 --l 0.4 --fingers 2 --dummies 0 --pattern centroid --rows 2 --ring ntap -o $@
 
 # ======================================================================
 # Tests and sign-off
