@@ -40,7 +40,7 @@ def draw(layout, plan):
     body = top.dbbox()
     inner = (grid(body.left - MARGIN), grid(body.bottom - MARGIN), grid(body.right + MARGIN), grid(body.top + MARGIN))
     kind = plan["ring"] if plan["ring"] != "none" else ("ntap" if plan["type"] == "p" else "ptap")
-    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none", mos=plan["device"] != "rppd")
+    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none")
     for shape in first["to_rail"]:
         _out_to_ring(canvas, shape, outer, 1)
     if len(rows) == 2:

@@ -131,18 +131,24 @@ def row_of_cuts(canvas, axis, low, high, across, size, space):
             canvas.box("Cont", side, along, side + size, along + size)
 
 
-def tap_ring(canvas, inner, kind, width=0.5, closed=True, mos=True):
+def tap_ring(canvas, inner, kind, width=0.5, closed=True):
     """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box.
 
     The contacts run at one even pitch along every side and through the corners, so that no
-    stretch of the ring is left with room for a missing contact. Side bars alone must reach
-    every MOS device of the row within the kit's latch-up distance.
+    stretch of the ring is left with room for a missing contact. Side bars alone must come
+    within the kit's latch-up distance of every Activ already drawn in the cell.
     """
     x1, y1, x2, y2 = inner
-    reach = rule("LU_b" if kind == "ptap" else "LU_a")
-    if not closed and mos and (x2 - x1) / 2 > reach:
-        raise RuntimeError(f"without a ring, the middle of the row lies {(x2 - x1) / 2:.1f} um from the tap bars "
-                           f"at its ends, beyond the kit's {reach:g} um latch-up distance; draw it with a ring")
+    if not closed:
+        reach = rule("LU_b" if kind == "ptap" else "LU_a")
+        drawn = pya.Region()
+        for box in shapes_of(canvas.layout, canvas.cell, LAYERS["Activ"]):
+            drawn.insert(box.to_itype(canvas.dbu))
+        actives = [polygon.bbox().to_dtype(canvas.dbu) for polygon in drawn.each_merged()]
+        farthest = max((min(box.left - x1, x2 - box.right) for box in actives), default=0.0)
+        if farthest > reach:
+            raise RuntimeError(f"without a ring, a device of the row lies {farthest:.1f} um from the tap bars "
+                               f"at its ends, beyond the kit's {reach:g} um latch-up distance; draw it with a ring")
     outer = (grid(x1 - width), grid(y1 - width), grid(x2 + width), grid(y2 + width))
     ox1, oy1, ox2, oy2 = outer
     if closed:
