@@ -2,9 +2,9 @@
 
 ## 1. Cells
 
-The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune and the 15:1 cap_cmim array sets C_vco/C_bias. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors exercise the generator at its corners (a common-centroid row with tap bars, and the smallest lv and hv devices). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
+The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune and the 15:1 cap_cmim array sets C_vco/C_bias. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors and two more pairs exercise the generators at their corners (a common-centroid row with tap bars, and the smallest lv and hv devices). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
 
-The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 0cdde5a (2026-12-20).
+The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit fba56b4 (2026-12-20).
 
 | Cell | Command | Devices | Area (µm²) | Wiring (fF) |
 |------|---------|---------|-----------|-------------|
@@ -20,10 +20,12 @@ The cells are listed in the following table. Areas and wiring capacitances are s
 | ring_ptap | `quarp prim ring --type ptap --w 10 --h 10` | closed ptap ring around a 10 µm × 10 µm box | 122.3 | 0 |
 | ring_ntap | `quarp prim ring --type ntap --w 10 --h 10` | closed ntap ring in its own NWell | 135.0 | 1.7 |
 | route_test | `quarp prim route --length 20 --layer Metal3 --shield vss --aggressors` | shielded Metal3 route, vdd wires beside the shields and a Metal5 wire across | 48.4 | 24.9 |
+| pair_min | `quarp prim pair --w 0.15 --l 0.13 --fingers 1 --dummies 1 --ring ptap` | sg13_lv_nmos at the kit's minimum size, AB | 54.8 | 3.6 |
+| pair_hvpmin | `quarp prim pair --device hv --type p --w 0.3 --l 0.4 --fingers 2 --dummies 0 --pattern centroid --rows 2 --ring ntap` | sg13_hv_pmos at the kit's minimum size, AB over BA, no dummies | 96.2 | 14.9 |
 
 ## 2. Sign-off
 
-The run of `signoff run signoff/prims.toml` at commit 0cdde5a ended in SIGNOFF OPEN. It found no DRC violation in any of the twelve cells with the kit's KLayout deck, extracted each with Magic (parasitics "c"), and met every row at the corners typ, slow and fast on the extracted netlists. LVS matched the nine cells that hold devices. It refused the three that hold none (ring_ptap, ring_ntap and route_test), because signoff's lvs needs at least one device in the schematic. These items stand open in signoff/pending as tool rows. In their place, `make check-rings` checks the rings and the route (section 6), and the extraction of route_test keeps sig, vss and vdd as three separate nets. All three faults were caught (section 6). Antenna and density rules are not run on these cells.
+The run of `signoff run signoff/prims.toml` at commit fba56b4 ended in SIGNOFF OPEN. It found no DRC violation in any of the fourteen cells with the kit's KLayout deck, extracted each with Magic (parasitics "c"), and met every row at the corners typ, slow and fast on the extracted netlists. LVS matched the eleven cells that hold devices. It refused the three that hold none (ring_ptap, ring_ntap and route_test), because signoff's lvs needs at least one device in the schematic. These items stand open in signoff/pending as tool rows. In their place, `make check-rings` checks the rings and the route (section 6), and the extraction of route_test keeps sig, vss and vdd as three separate nets. All three faults were caught (section 6). Antenna and density rules are not run on these cells.
 
 The margins of the rows are given below, as written by `make report` after that run. The first two rows are locked; the other four are the library's own, and signoff/prims.toml gives the reason for each.
 
@@ -61,7 +63,7 @@ Every row faces its own four tracks, in the order rail, a, b, rail, counted outw
 
 The rppd pair is built the same way from the kit's rppd PCell. The segments of each resistor are joined in parallel, the upper ends to Metal3 tracks above the row (a1, b1) and the lower ends to tracks below it (a2, b2).
 
-The bench benches/pair.sp measures every node capacitance by .ac at 1 MHz, with gates and drains at 0.6 V and the sources on their rail. The figures at typ, 27 °C, from the run at commit 0cdde5a, are given in the following table. The two rows hold at every corner and temperature (section 2).
+The bench benches/pair.sp measures every node capacitance by .ac at 1 MHz, with gates and drains at 0.6 V and the sources on their rail. The figures at typ, 27 °C, from the run at commit fba56b4, are given in the following table. The two rows hold at every corner and temperature (section 2).
 
 | Cell | C(da) (fF) | C(ga) (fF) | Drain difference | Gate difference |
 |------|-----------|-----------|------------------|-----------------|
@@ -72,11 +74,11 @@ The rppd pair (benches/rppd.sp) measures 1.305 kΩ a side at typ, 27 °C, near a
 
 ## 5. Rings and the shielded route
 
-A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus.
+A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus. Drawn with `--ring none`, they get tap bars at the two ends of the row instead, and a row whose Activ lies farther from both bars than the kit's latch-up distance (20 µm, LU.b) is refused with a message. The smallest ring hole follows the enclosed-area rules of Activ and, for ptap, of the pSD frame (Act.e and pSD.l), which a 0.21 µm hole breaks.
 
 The shielded route draws the signal at the layer's minimum width between shield wires at the minimum space, and covers wires and signal with planes on the metals below and above. Each shield wire is tied to both planes by cuts at most 5 µm apart, and the signal leaves the shield only at its two ends. The test cell route_test adds vdd wires at the minimum space outside both shield wires, and a Metal5 wire across the upper plane.
 
-The route bench (benches/route.sp) prints the following figures at every corner and temperature of the run at commit 0cdde5a. The extraction is the same at every corner, so the figures are too.
+The route bench (benches/route.sp) prints the following figures at every corner and temperature of the run at commit fba56b4. The extraction is the same at every corner, so the figures are too.
 
 | Figure | Value |
 |--------|-------|
@@ -89,13 +91,13 @@ The signal's own capacitance is the plan's "about 0.5 fF/µm" (design review R14
 
 `make check-rings` runs quarp/checks on every built primitive with its plan. For a ringed cell it finds the devices in the layout (gates over Activ, rppd bodies) and fails unless they all lie inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS) whose Metal1 closes too, with contacts on every side and no gap between neighbouring contacts of Cnt_a + 2·Cnt_b (0.52 µm) or more. For a shielded route it fails unless shield wires run unbroken on both sides over the whole span, planes cover the span and the shields' width above and below, a cut ties each wire to each plane, and no cut lands on the signal. A missing or unreadable layout or plan fails too. tests/test_checks.py holds the cases, drawn apart from the generators.
 
-The faults are planted as patches on a copy of the project, which is then rebuilt. In the run at commit 0cdde5a every fault was caught, as listed below.
+The faults are planted as patches on a copy of the project, which is then rebuilt. In the run at commit fba56b4 every fault was caught, as listed below.
 
 | Fault | Patch | Caught by |
 |-------|-------|-----------|
-| no_guard_ring | tests/faults/no_guard_ring.patch: the mirror is drawn with tap bars in place of its ring | `make check-rings` ("no closed ptap ring" on mir and mir_hvmin, "no closed ntap ring" on mir_hv) |
+| no_guard_ring | tests/faults/no_guard_ring.patch: the mirror is drawn without its ring | `make check-rings` ("no closed ptap ring" on mir and mir_hvmin, "no closed ntap ring" on mir_hv) |
 | no_shield | tests/faults/no_shield.patch: the route is drawn without its lower shield wire | `make check-rings` ("no lower shield wire on Metal3 runs unbroken") |
-| no_shield_coupling | the same patch | the coupling row of route_test |
+| no_shield_coupling | the same patch | the coupling row of route_test (1068.6 aF, against at most 10 aF) |
 
 ## 7. Mismatch
 
