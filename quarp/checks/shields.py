@@ -4,16 +4,14 @@
 
 import klayout.db as db
 
+from ..prims.route import METALS, VIAS
 from .rings import number
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
-CUTS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 
 
 def cut_between(low, high):
     """The cut layer that joins two neighbouring metals, or None."""
     first, second = sorted((METALS.index(low), METALS.index(high)))
-    return CUTS[first] if second == first + 1 else None
+    return VIAS[first] if second == first + 1 else None
 
 
 def bands(metal, x0, x1):

@@ -160,8 +160,8 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True):
         for piece in pieces:
             canvas.box("Activ", *piece)
             canvas.box("Metal1", *piece)
+    margin = rule("pSD_c1")
     for px1, py1, px2, py2 in pieces:
-        margin = rule("pSD_c1")
         if kind == "ptap" and closed:
             canvas.frame("pSD", (px1 - margin, py1 - margin, px2 + margin, py2 + margin), width + 2 * margin)
         elif kind == "ptap":
