@@ -63,12 +63,16 @@ def draw_layout(plan_path, gds_path):
     klayout = shutil.which("klayout")
     if klayout is None:
         raise QuarpError("klayout is not on PATH, so no layout can be drawn")
-    environment = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / KIT / "libs.tech" / "klayout"))
     command = [klayout, "-zz", "-rd", f"plan={plan_path}", "-rd", f"out={gds_path}", "-r", str(ROOT / "quarp/layout/draw.py")]
-    try:
-        result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=KLAYOUT_TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise QuarpError(f"klayout did not finish drawing within {KLAYOUT_TIMEOUT} s") from None
+
+    # The kit's PCell library writes its modules to fixed names in the temporary
+    # folder and deletes them again, so each run gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="quarp-klayout.") as private:
+        environment = dict(os.environ, KLAYOUT_PATH=str(pdk_root() / KIT / "libs.tech" / "klayout"), TMPDIR=private)
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, env=environment, timeout=KLAYOUT_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise QuarpError(f"klayout did not finish drawing within {KLAYOUT_TIMEOUT} s") from None
     if result.returncode != 0 or not Path(gds_path).exists():
         raise QuarpError(f"klayout could not draw the layout: {(result.stderr or result.stdout).strip()[-400:]}")
 

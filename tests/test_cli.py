@@ -166,3 +166,22 @@ def test_built_cells_pass_the_ring_and_shield_check(tmp_path, arguments):
 def test_long_row_without_a_ring_is_refused(tmp_path, capsys):
     refused(["prim", "pair", "--device", "hv", "--w", "5", "--l", "5", "--fingers", "3", "--dummies", "1", "--ring", "none",
              "--schematic", "spice", "-o", str(tmp_path / "long.gds")], tmp_path, capsys, "latch-up")
+
+
+def test_each_drawing_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    import tempfile
+
+    seen = []
+
+    def fake_run(command, env, **options):
+        seen.append(env["TMPDIR"])
+        assert Path(env["TMPDIR"]).is_dir()
+        Path(command[command.index("-rd") + 3].split("=", 1)[1]).write_bytes(b"gds")
+        return subprocess.CompletedProcess(command, 0, "", "")
+
+    monkeypatch.setattr(build.shutil, "which", lambda name: "/bin/klayout")
+    monkeypatch.setattr(build.subprocess, "run", fake_run)
+    for name in ("a", "b"):
+        build.draw_layout(tmp_path / f"{name}.json", tmp_path / f"{name}.gds")
+    assert len(set(seen)) == 2 and tempfile.gettempdir() not in seen
+    assert not any(Path(folder).exists() for folder in seen)
