@@ -57,7 +57,7 @@ The pair takes the options of the mirror (--w, --l, --dummies, --device, --type,
 
 The ring takes --type ptap or ntap (an ntap ring sits in its own NWell) and the inner box --w and --h in µm. Its contacts run at one even pitch along every side and through the corners, and the mirror and the pair draw their rings with the same code. The route takes --length (the shielded span in µm), --layer (the signal metal, Metal2 to TopMetal1), --shield (vss or vdd) and --width (the layer's minimum). It draws shield wires beside the signal at the minimum space and shield planes on the metals below and above, tied by cuts at most 5 µm apart and open only at the signal's two ends. The option --aggressors adds the vdd wires of the coupling test cell. A shielded route loads its signal heavily (the measured capacitance per µm is given in "QUARP primitive library", section 5), so TunePLL shields only the itune net and C_loop's node.
 
-`make check-rings` runs the project's own layout check on every built primitive. It fails unless each device of a ringed cell lies inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS), contacted on every side with no gap that would hold another contact, and unless each shielded route has unbroken shield wires on both sides, planes above and below along its whole span, ties from each wire to each plane and no cut on the signal. A missing or unreadable layout or plan fails too.
+`make render` writes a picture of each built primitive to build/render, drawn with the kit's layer colours. `make check-rings` runs the project's own layout check on every built primitive. It fails unless each device of a ringed cell lies inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS), contacted on every side with no gap that would hold another contact, and unless each shielded route has unbroken shield wires on both sides, planes above and below along its whole span, ties from each wire to each plane and no cut on the signal. A missing or unreadable layout or plan fails too.
 
 ## 2. Tools
 
