@@ -85,7 +85,7 @@ def plan(cell="route", length_um=20.0, layer="Metal3", shield="vss", width=None,
     check_kit(kit)
     below, above = neighbours(layer)
     shield = choice(shield, "shield net", ("vss", "vdd"))
-    least, space = metal_rules(layer)
+    least = metal_rules(layer)[0]
     signal_width = snap(length(least if width is None else width, "width", least, 10.0))
 
     # shield wires hold the cuts to both planes, at least two along each
@@ -125,7 +125,7 @@ def plan(cell="route", length_um=20.0, layer="Metal3", shield="vss", width=None,
 
         # the stack's pad on the upper layer keeps that layer's space from its plane
         lowest = snap(outer + metal_rules(above)[1])
-        centre = max(near + side / 2, lowest + side / 2)
+        centre = max(near, lowest) + side / 2
         far = snap(max(wire_far, centre + side / 2))
         middle = snap(run / 2)
         along = max(side, math.ceil(rule("Mn_d") / side / 0.01) * 0.01)
