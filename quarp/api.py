@@ -15,11 +15,13 @@ def mirror(out, ratio="1:4", w=1.0, l=4.0, dummies=2, device="lv", type="n",
     return build(plan, out, writer=schematic)
 
 
-def caparray(out, units=16, split="15:1", centroid=True, unit_ff=100.0, kit="ihp-sg13g2", schematic="auto"):
+def caparray(out, units=16, split="15:1", centroid=True, unit_ff=100.0, style="compact", nets=None, columns=None,
+             edge=True, kit="ihp-sg13g2", schematic="auto"):
     """Builds a unit cap_cmim array; returns the paths of its plan, schematic and layout."""
     from .prims import caparray as caparray_plan
     _, cell = output_paths(out)
-    plan = caparray_plan.plan(cell=cell, units=units, split_text=split, centroid=centroid, unit_ff=unit_ff, kit=kit)
+    plan = caparray_plan.plan(cell=cell, units=units, split_text=split, centroid=centroid, unit_ff=unit_ff,
+                              style=style, nets=nets, columns=columns, edge=edge, kit=kit)
     made = build(plan, out, writer=schematic)
     made["notes"] = caparray_plan.balance_notes(plan)
     return made

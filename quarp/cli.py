@@ -39,6 +39,12 @@ def parser():
     array.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
                        help="common-centroid placement")
     array.add_argument("--unit-ff", default="100", help="unit capacitance in fF")
+    array.add_argument("--style", default="compact",
+                       help="compact (units at MIM spacing on one bottom plate) or shielded (a wall around every unit)")
+    array.add_argument("--nets", default=None, help="capacitor nets, A,B (cvco,cbias), or one name for a split with a 0 side")
+    array.add_argument("--columns", default=None, help="core columns of the compact style (near-square)")
+    array.add_argument("--edge", action=argparse.BooleanOptionalAction, default=True,
+                       help="dummy MIM strips around the compact core")
 
     # pair
     pair = kinds.add_parser("pair", help="matched MOS or rppd pair with dummies")
@@ -85,7 +91,8 @@ def run(arguments):
         return api.route(arguments.out, length=arguments.length, layer=arguments.layer, shield=arguments.shield,
                          width=arguments.width, aggressors=arguments.aggressors, **common)
     return api.caparray(arguments.out, units=arguments.units, split=arguments.split,
-                        centroid=arguments.centroid, unit_ff=arguments.unit_ff, **common)
+                        centroid=arguments.centroid, unit_ff=arguments.unit_ff, style=arguments.style,
+                        nets=arguments.nets, columns=arguments.columns, edge=arguments.edge, **common)
 
 
 def main(argv=None):

@@ -236,3 +236,11 @@ def test_command():
     assert "1.93595" in result.stdout
     assert "1.54876 to 2.32314" in result.stdout
     assert TABLE in result.stdout
+
+
+def test_range_takes_the_prefix_of_its_higher_value():
+    from quarp.analysis.table import scaled
+
+    assert scaled(813e-12, 1112e-12, "A") == "0.8 to 1.1 nA"
+    assert scaled(65e-12, 89e-12, "A") == "65 to 89 pA"
+    assert scaled(84e-12, 115e-12, "A") == "84 to 115 pA"

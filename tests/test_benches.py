@@ -166,6 +166,34 @@ def test_route_coupling(tmp_path, ground, coupling, per_um):
 
 
 # ======================================================================
+# caparray.sp
+# ======================================================================
+
+def array_cell(vco, bias, coupling):
+    """Stand-in array: capacitances in fF to ground from each top plate, and between them."""
+    return (".subckt cvco_cbias cvco cbias vss\n"
+            f"cv cvco vss {vco}f\ncb cbias vss {bias}f\ncc cvco cbias {coupling}f\n"
+            ".ends cvco_cbias\n")
+
+
+# C_vco and C_bias each hold the coupling, so the ratio is (1500 + c)/(100 + c) and the share c/(100 + c)
+@pytest.mark.parametrize("coupling, ratio, share", [(0.44, 1500.44 / 100.44, 100 * 0.44 / 100.44),
+                                                    (1.02, 1501.02 / 101.02, 100 * 1.02 / 101.02)],
+                         ids=["within", "past_row_limit"])
+def test_array_ratio_and_coupling(tmp_path, coupling, ratio, share):
+    figures = simulate("caparray.sp", array_cell(1500, 100, coupling), tmp_path, ["ratio", "coupling_pct"])
+    assert figures["ratio"] == pytest.approx([ratio], rel=TIGHT)
+    assert figures["coupling_pct"] == pytest.approx([share], rel=TIGHT)
+
+
+def test_array_plates_told_apart(tmp_path):
+    # C_bias larger than C_vco: the ratio falls below 1, so the plates are not read the wrong way round
+    figures = simulate("caparray.sp", array_cell(100, 1500, 0.5), tmp_path, ["ratio", "coupling_pct"])
+    assert figures["ratio"] == pytest.approx([100.5 / 1500.5], rel=TIGHT)
+    assert figures["coupling_pct"] == pytest.approx([100 * 0.5 / 1500.5], rel=TIGHT)
+
+
+# ======================================================================
 # Runner
 # ======================================================================
 

@@ -65,6 +65,17 @@ def test_bad_split(tmp_path, capsys, split):
     refused(["prim", "caparray", "--units", "16", "--split", split, "-o", str(tmp_path / "c.gds")], tmp_path, capsys, "split")
 
 
+@pytest.mark.parametrize("options, says", [
+    (["--style", "dense"], "style 'dense' is not one of compact, shielded"),
+    (["--units", "7", "--split", "7:0", "--nets", "cvco,cbias"], "has a side of 0"),
+    (["--units", "7", "--split", "7:0"], "has a side of 0"),
+    (["--unit-ff", "172"], "over the 50 um that the compact style allows"),
+    (["--unit-ff", "1000", "--style", "shielded"], "over the 200 um that the shielded style allows"),
+])
+def test_bad_array_request(tmp_path, capsys, options, says):
+    refused(["prim", "caparray", *options, "-o", str(tmp_path / "c.gds")], tmp_path, capsys, says)
+
+
 @pytest.mark.parametrize("primitive", ["mirror", "caparray"])
 def test_output_folder_cannot_be_made(tmp_path, capsys, primitive):
     blocker = tmp_path / "file"
@@ -185,3 +196,17 @@ def test_each_drawing_gets_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
         build.draw_layout(tmp_path / f"{name}.json", tmp_path / f"{name}.gds")
     assert len(set(seen)) == 2 and tempfile.gettempdir() not in seen
     assert not any(Path(folder).exists() for folder in seen)
+
+
+@needs_klayout
+def test_compact_array_draws_nothing_below_metal5(tmp_path):
+    import klayout.db as db
+
+    assert main(["prim", "caparray", "--unit-ff", "50", "--schematic", "spice", "-o", str(tmp_path / "cc.gds")]) == 0
+    layout = db.Layout()
+    layout.read(str(tmp_path / "cc.gds"))
+    used = {(layout.get_info(index).layer, layout.get_info(index).datatype) for index in layout.layer_indexes()
+            if not layout.top_cell().bbox_per_layer(index).empty()}
+    # Metal5 and its text, MIM, Vmim, TopVia1, TopMetal1 and its text
+    assert used == {(67, 0), (67, 25), (36, 0), (129, 0), (125, 0), (126, 0), (126, 25)}
+    assert [cell.name for cell in layout.top_cells()] == ["cc"] and layout.cells() == 1

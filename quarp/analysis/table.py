@@ -53,9 +53,9 @@ def current_table(temperatures=TEMPERATURES, slope_factors=SLOPE_FACTORS, freque
 # ======================================================================
 
 def scaled(low, high, unit):
-    """'65 to 89 pA', with the prefix of the lower value."""
+    """'65 to 89 pA', with the prefix of the higher value, so that neither reads 1000 or more."""
     for factor, prefix in reversed(PREFIXES):
-        if abs(low) >= factor:
+        if abs(high) >= factor:
             break
     digits = 0 if abs(low) / factor >= 10 else 1
     return f"{low / factor:.{digits}f} to {high / factor:.{digits}f} {prefix}{unit}"

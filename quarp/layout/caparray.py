@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# caparray.py   drawing of a cap_cmim unit array with its shields
+# caparray.py   drawing of a cap_cmim unit array
 # ----------------------------------------------------------------------
 
 from .shapes import Canvas, shapes_of
@@ -8,6 +8,8 @@ TOLERANCE = 0.0005
 
 
 def draw(layout, plan):
+    if plan["style"] == "compact":
+        return _compact(layout, plan)
     top = layout.create_cell(plan["cell"])
     canvas = Canvas(layout, top)
 
@@ -28,6 +30,24 @@ def draw(layout, plan):
         canvas.box("TopVia1", *via)
 
     # ports
+    for label in plan["labels"]:
+        canvas.label(label["layer"], label["net"], label["x"], label["y"])
+    return top
+
+
+def _compact(layout, plan):
+    """MIMs drawn as boxes, each with its own column of Vmim cuts under a TopMetal1 strip."""
+    top = layout.create_cell(plan["cell"])
+    canvas = Canvas(layout, top)
+    canvas.box("Metal5", *plan["plane"])
+    for box in plan["mims"]:
+        canvas.box("MIM", *box)
+    for box in plan["vmims"]:
+        canvas.box("Vmim", *box)
+    for wire in plan["wires"]:
+        canvas.box("TopMetal1", *wire["box"])
+    for via in plan["vias"]:
+        canvas.box("TopVia1", *via)
     for label in plan["labels"]:
         canvas.label(label["layer"], label["net"], label["x"], label["y"])
     return top

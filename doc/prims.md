@@ -40,20 +40,40 @@ The margins of the rows are given below, as written by `make report` after that 
 
 The mirror bench (benches/mirror.sp) drives the input with 100 nA and holds every output drain at its diode's voltage, as the row asks. The units are identical PCells with the same orientation, so the systematic error left after extraction is below 0.005 %. The row holds every drawn mirror, the three corner cells included.
 
-## 3. The cap array
+## 3. The cap arrays
+
+The arrays come in two styles. TunePLL uses the compact style, which stacks over the block's devices, and the shielded style stays in the library for a capacitor ratio that must hold apart from any wiring.
+
+### 3.1 Compact style
+
+The units are square cap_cmim plates at the kit's MIM spacing (Mim.b, 0.6 µm) on one Metal5 bottom plate on vss. A strip of dummy MIM, tied to vss at the four corners, runs one MIM space outside the core on every side, so that every unit sees MIM at the same distance on all four sides. Nothing is drawn below Metal5, so the array can sit over transistors, and its bottom plate shields them from the top plates.
+
+Each unit carries one TopMetal1 strip of the minimum width down its middle, over a column of Vmim cuts. The strips of a net are joined where two units of that net touch, by carrying the strip across the gap or by a bar at mid-height between two strips. The columns are joined first and then the rows from the top, so that every net is one piece with as little wiring as that needs. The strips end 1.04 µm inside their MIM (TM1.b less Mim.e), so a strip keeps the TopMetal1 space to a foreign strip or tie across any gap. A unit with a full top plate would face its neighbours over 1.2 µm of thick TopMetal1, and a C_bias unit surrounded by C_vco units would couple to them by about 1.3 fF. The strips cut that to 0.44 fF. The pins are labels on the strip of each net's unit nearest the centre, where TunePLL reaches them from TopMetal2.
+
+C_bias takes one of the four centre units of the 4 × 4 core. The C_vco units are joined by 14 links, and C_bias by none, so the wiring per unit is nearly equal without any balancing. The ratio reads 14.994 at typ, slow and fast, and the coupling between the two nets is 0.44 % of C_bias at typ and 0.48 % at fast, against the row's 1 %. A split whose units of one net do not touch (8:8 in centroid placement puts C_vco in the two outer columns) cannot be joined on TopMetal1 alone, and the compact style refuses it. The split 12:4 is balanced to +0.10 % by the plan's estimate.
+
+The plan estimates each net's wiring from Magic's TopMetal1 coefficients. Magic holds a MIM in place of Metal5, so TopMetal1 over a MIM counts to substrate, and the estimate follows it. The estimate and Magic's extraction are recorded in tests/cases/caparray_compact_extracted.txt (written by `make caparray-wiring` from the sign-off netlists) and given below for the units of the C_unit study.
+
+| Cell | Unit | C_vco wiring, hand / Magic (fF) | C_bias wiring, hand / Magic (fF) | Coupling, hand / Magic (fF) |
+|------|------|------|------|------|
+| cvco_cbias | 99.96 fF | 10.68 / 9.41 | 0.307 / 0.251 | 0.440 / 0.440 |
+
+C_loop is a single capacitor of seven units (`--split 7:0 --nets cloop`). Its value sets the integral gain but needs no match to another capacitor, so it is drawn without the dummy edge (`--no-edge`), as two rows of four with one place left empty (`--columns 4`). With the edge a filler unit would take that place, tied to vss through the edge strip.
+
+### 3.2 Shielded style
 
 C_bias sits at one of the four centre units of the 4 × 4 core, and a ring of dummies, top and bottom plates on vss, surrounds the core. Every plate lies one TopMetal1 space inside a grounded TopMetal1 wall, so that each unit sees the same surroundings and the two top plates never face each other. The C_vco units reach four buses that run the full height of the array into a shielded collector at the top edge, where the cvco pin is. C_bias runs straight down to the cbias pin at the bottom edge.
 
-The ratio is set by the node capacitances, routing included. One femtofarad of unmatched wiring on C_bias moves the ratio by 1 %, the whole tolerance, so the wiring is balanced per unit instead of being kept small. The plan estimates each net's wiring from Magic's TopMetal1 coefficients (area, fringe and sidewall) and widens the C_vco buses until both nets carry the same wiring per unit. With every bus at the minimum width of 1.64 µm the array would read 14.70 and fail the row. The balance is set by 3.435 µm C_vco buses. A trimmed C_bias unit was rejected, because the cap corners move the MIM and not the wiring, which would shift the ratio by about ±0.23 % at slow and fast.
+The ratio is set by the node capacitances, routing included. One femtofarad of unmatched wiring on C_bias moves the ratio by 1 %, the whole tolerance, so the wiring is balanced per unit instead of being kept small. The plan widens the C_vco buses until both nets carry the same wiring per unit by its estimate. With every bus at the minimum width of 1.64 µm the array would read 14.70 and fail the row. A trimmed C_bias unit was rejected, because the cap corners move the MIM and not the wiring, which would shift the ratio by about ±0.23 % at slow and fast.
 
-The hand estimate and Magic's extraction of the same layouts are given below. Both are recorded in tests/cases/caparray_extracted.txt with the runs that made them, and tests/test_caparray.py holds the estimate to them.
+The hand estimate and Magic's extraction of the same layouts are given below. Both are recorded in tests/cases/caparray_extracted.txt with the runs that made them, and tests/test_caparray.py holds the estimate to them within 3 %.
 
 | Layout | C_vco wiring, hand / Magic (fF) | C_bias wiring, hand / Magic (fF) | Ratio at typ |
 |--------|------------------|------------------|--------------|
-| balanced, as built | 217.35 / 217.90 | 14.49 / 14.53 | 14.9998 |
-| every bus 1.64 µm | 183.27 / 183.82 | 14.49 / 14.53 | 14.70 |
+| balanced, as built | 222.6 / 217.9 | 14.84 / 14.53 | 14.9998 |
+| every bus 1.64 µm | 188.6 / 183.8 | 14.84 / 14.53 | 14.70 |
 
-The array takes 118.5 µm × 86.9 µm, and MIM covers only about a quarter of it. TunePLL's area budget gives C_vco and C_bias 1600 µm², so the block needs a denser array or a smaller unit. That item stands open in signoff/pending (quarp:cell:caparray_area). Splits other than 15:1 are drawn too, but their routing cannot always be balanced within the widest bus: the plan's estimate puts 8:8 at +4.2 % and 12:4 at +1.5 %. The command then prints a warning, and the item stands open as quarp:miss:caparray_split_balance.
+The shielded array takes 118.5 µm × 86.9 µm, and MIM covers only about a quarter of it. Splits other than 15:1 cannot always be balanced within the widest bus: the plan's estimate puts 8:8 at +4.2 % and 12:4 at +1.5 %. The command then prints a warning, and the item stands open as quarp:miss:caparray_split_balance.
 
 ## 4. Pairs
 
