@@ -8,18 +8,23 @@ TOLERANCE = 0.0005
 
 
 def draw(layout, plan):
-    if plan["style"] == "compact":
-        return _compact(layout, plan)
     top = layout.create_cell(plan["cell"])
     canvas = Canvas(layout, top)
 
-    # one PCell variant a unit size, its plate where the plan expects it
-    variants = {}
-    for unit in plan["units"]:
-        key = (unit["w"], unit["l"])
-        if key not in variants:
-            variants[key] = _unit(layout, plan["pcell"], *key, unit["plate"])
-        canvas.place(variants[key], unit["x"], unit["y"])
+    # shielded: one PCell variant a unit size, its plate where the plan expects it;
+    # compact: MIMs drawn as boxes, each with its own column of Vmim cuts under a strip
+    if plan["style"] == "shielded":
+        variants = {}
+        for unit in plan["units"]:
+            key = (unit["w"], unit["l"])
+            if key not in variants:
+                variants[key] = _unit(layout, plan["pcell"], *key, unit["plate"])
+            canvas.place(variants[key], unit["x"], unit["y"])
+    else:
+        for box in plan["mims"]:
+            canvas.box("MIM", *box)
+        for box in plan["vmims"]:
+            canvas.box("Vmim", *box)
 
     # bottom plates, shields and top-plate routing
     canvas.box("Metal5", *plan["plane"])
@@ -30,24 +35,6 @@ def draw(layout, plan):
         canvas.box("TopVia1", *via)
 
     # ports
-    for label in plan["labels"]:
-        canvas.label(label["layer"], label["net"], label["x"], label["y"])
-    return top
-
-
-def _compact(layout, plan):
-    """MIMs drawn as boxes, each with its own column of Vmim cuts under a TopMetal1 strip."""
-    top = layout.create_cell(plan["cell"])
-    canvas = Canvas(layout, top)
-    canvas.box("Metal5", *plan["plane"])
-    for box in plan["mims"]:
-        canvas.box("MIM", *box)
-    for box in plan["vmims"]:
-        canvas.box("Vmim", *box)
-    for wire in plan["wires"]:
-        canvas.box("TopMetal1", *wire["box"])
-    for via in plan["vias"]:
-        canvas.box("TopVia1", *via)
     for label in plan["labels"]:
         canvas.label(label["layer"], label["net"], label["x"], label["y"])
     return top

@@ -1,6 +1,6 @@
 # QUARP
 
-QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner (the current mirror and the common-centroid cap_cmim array), the matched MOS and rppd pairs, the guard rings and the shielded route, the project's own ring and shield check, and the hand analysis of the loop. TunePLL itself is not built yet.
+QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner (the current mirror and the common-centroid cap_cmim array, in a compact style that fits TunePLL and a shielded one), the loop capacitor C_loop, the study that chose their unit capacitance, the matched MOS and rppd pairs, the guard rings and the shielded route, the project's own ring and shield check, and the hand analysis of the loop. TunePLL itself is not built yet.
 
 ## 1. Set-up and use
 
@@ -16,7 +16,8 @@ make ci       # set-up, builds, unit tests, signoff run of every configuration, 
 ```
 quarp prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap -o build/mir.gds
 quarp prim mirror --ratio 1:1 --w 5.0 --l 5.5 --device hv --type p --ring ntap -o build/mir_hv.gds
-quarp prim caparray --units 16 --split 15:1 --centroid -o build/cvco_cbias.gds
+quarp prim caparray --units 16 --split 15:1 --centroid --style compact -o build/cvco_cbias.gds
+quarp prim caparray --units 7 --split 7:0 --nets cloop --columns 4 --no-edge -o build/cloop.gds
 quarp prim pair --w 2 --l 1 --fingers 4 --dummies 2 --pattern centroid --ring ptap -o build/pair.gds
 quarp prim pair --device rppd --w 0.5 --l 10 --fingers 4 --dummies 1 -o build/pair_rppd.gds
 quarp prim ring --type ptap --w 10 --h 10 -o build/ring.gds
@@ -26,7 +27,7 @@ quarp prim route --length 20 --layer Metal3 --shield vss -o build/route.gds
 ```python
 from quarp.api import mirror, caparray, pair, ring, route
 mirror("build/mir.gds", ratio="1:4", w=1.0, l=4.0, dummies=2, ring="ptap")
-caparray("build/cvco_cbias.gds", units=16, split="15:1", centroid=True, unit_ff=100)
+caparray("build/cvco_cbias.gds", units=16, split="15:1", centroid=True, unit_ff=100, style="compact")
 pair("build/pair.gds", w=2, l=1, fingers=4, dummies=2, device="hv", pattern="centroid", rows=2, ring="ptap")
 ring("build/ring.gds", type="ntap", w=10, h=10)
 route("build/route.gds", length=20, layer="Metal3", shield="vss")
@@ -55,7 +56,22 @@ The pair takes the options of the mirror (--w, --l, --dummies, --device, --type,
 | --fingers | unit devices of each side (even for a centroid) | 4 |
 | --rows | 1, or 2 for the cross-coupled quad (centroid, MOS only) | 1 |
 
+The cap array's options are listed in the following table. Its ports are the two capacitors' nets and vss, the common bottom plate. The compact style puts the units at the kit's MIM spacing on one Metal5 plate, with dummy MIM strips around the core and one TopMetal1 strip on each unit, and draws nothing below Metal5, so that it can sit over the block's devices. Its pins are on the strips of the units nearest the centre. The shielded style surrounds every unit with a grounded TopMetal1 wall and a ring of dummy units, and widens its buses until both nets carry the same wiring per unit. A split whose units of one net do not touch cannot be joined in the compact style and is refused. A style other than these two, a split with a side of 0 where two nets are named, and a unit too large for the outline that its style allows (50 µm for compact, 200 µm for shielded) are refused too.
+
+| Option | Values | Default |
+|--------|--------|---------|
+| --units | active units, 2 to 64 | 16 |
+| --split | units of the two capacitors, A:B; one side may be 0 for a single capacitor | 15:1 |
+| --centroid, --no-centroid | the smaller capacitor from the centre and fillers from the corners, in mirrored pairs | centroid |
+| --unit-ff | unit capacitance in fF | 100 |
+| --style | compact or shielded | compact |
+| --nets | the capacitors' nets, A,B, or one name for a split with a side of 0 | cvco,cbias |
+| --columns | core columns of the compact style | near-square |
+| --edge, --no-edge | dummy MIM strips around the compact core | edge |
+
 The ring takes --type ptap or ntap (an ntap ring sits in its own NWell) and the inner box --w and --h in µm. Its contacts run at one even pitch along every side and through the corners, and the mirror and the pair draw their rings with the same code. The route takes --length (the shielded span in µm), --layer (the signal metal, Metal2 to TopMetal1), --shield (vss or vdd) and --width (the layer's minimum). It draws shield wires beside the signal at the minimum space and shield planes on the metals below and above, tied by cuts at most 5 µm apart and open only at the signal's two ends. The option --aggressors adds the vdd wires of the coupling test cell. A shielded route loads its signal heavily (the measured capacitance per µm is given in "QUARP primitive library", section 5), so TunePLL shields only the itune net and C_loop's node.
+
+`make cunit` simulates the switch off currents and the V_bias device capacitances of the C_unit study with the kit's models, records them in tests/cases, and prints the study's tables. `make caparray-wiring` records Magic's wiring on the compact arrays from the netlists of the last sign-off run. Both name the commit they ran at, and "QUARP C_unit study" gives the figures and the choice.
 
 `make render` writes a picture of each built primitive to build/render, drawn with the kit's layer colours. `make check-rings` runs the project's own layout check on every built primitive. It fails unless each device of a ringed cell lies inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS), contacted on every side with no gap that would hold another contact, and unless each shielded route has unbroken shield wires on both sides, planes above and below along its whole span, ties from each wire to each plane and no cut on the signal. A missing or unreadable layout or plan fails too.
 
@@ -81,8 +97,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/layout | klayout.db drawing of the plans (run by `klayout -zz -r`) |
 | quarp/netlist | Hdl21 and plain SPICE schematics |
 | quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
-| quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`) |
-| benches | ngspice decks that sign-off runs |
+| quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`) and the C_unit study (`python -m quarp.analysis.cunit`) |
+| benches | ngspice decks that sign-off runs, and in study/ those of the C_unit study |
 | signoff | sign-off configurations, copies of the locked limits, open items |
-| doc | the primitive report and the design review table |
+| doc | the primitive report, the C_unit study and the design review table |
 | tests | pytest tests, cases/ (own inputs), faults/ (patches of the planted faults) |
