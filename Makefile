@@ -45,7 +45,7 @@ STUDY_UNITS := 50 65 80
 STUDY       := $(STUDY_UNITS:%=cvco_cbias_u%) $(STUDY_UNITS:%=cloop_u%)
 
 CELLS := mir mir_hv cvco_cbias mir_cc mir_pmin mir_hvmin pair pair_p pair_rppd ring_ptap ring_ntap route_test \
-         pair_min pair_hvpmin cvco_cbias_shielded cloop $(STUDY)
+         pair_min pair_hvpmin cvco_cbias_shielded cloop cap_min cap_fill $(STUDY)
 
 SOURCES = $(wildcard quarp/*.py quarp/*/*.py quarp/*/*/*.py)
 prims: $(CELLS:%=$(PRIMS)/%.gds)
@@ -65,6 +65,13 @@ $(PRIMS)/cloop.gds: $(SOURCES) | venv
 
 $(PRIMS)/cvco_cbias_shielded.gds: $(SOURCES) | venv
 	$(QUARP) prim caparray --units 16 --split 15:1 --centroid --style shielded --unit-ff $(C_UNIT) -o $@
+
+# compact generator corners: the smallest unit its strips allow, and fillers tied through the edge
+$(PRIMS)/cap_min.gds: $(SOURCES) | venv
+	$(QUARP) prim caparray --units 4 --split 3:1 --centroid --style compact --unit-ff 21.4 -o $@
+
+$(PRIMS)/cap_fill.gds: $(SOURCES) | venv
+	$(QUARP) prim caparray --units 7 --split 7:0 --nets cap --style compact --unit-ff 21.4 -o $@
 
 # the same arrays at the study's other units
 $(PRIMS)/cvco_cbias_u%.gds: $(SOURCES) | venv

@@ -115,6 +115,13 @@ def test_limits_accepted():
     assert caparray.unit_side(2400) <= 40
 
 
+def test_smallest_compact_unit():
+    # strips of 1.64 um that end 1.04 um inside their MIM need 3.72 um sides: 21.4 fF gives 3.725 um, 21.3 fF 3.715 um
+    assert caparray.plan(units=4, split_text="3:1", unit_ff=21.4)["side"] == 3.725
+    with pytest.raises(QuarpError, match="3.72 um or more"):
+        caparray.plan(units=4, split_text="3:1", unit_ff=21.3)
+
+
 def test_outline_limit_of_each_style():
     # 16 units of 171 fF (10.625 um) give a 49.98 um compact array, 172 fF (10.655 um) one of 50.1 um
     assert caparray.plan(unit_ff=171)["size_um"] == [49.98, 49.98]
@@ -213,7 +220,7 @@ def test_compact_estimate_against_magic(cell, unit_ff):
 
 def test_extracted_wiring_by_hand():
     text = "X1 cvco vss cap_cmim\nCw0 cbias cvco 4.4e-16\nCw1 cvco vss 2e-15\nCw2 vss cvco 1e-15\nCw3 cbias vss 1e-16\n"
-    caps = caparray.estimate_module.extracted(text, ("cvco", "cbias"))
+    caps = caparray.extracted(text, ("cvco", "cbias"))
     assert caps["cvco"] == {"cbias": pytest.approx(0.44), "vss": pytest.approx(3.0)}
     assert caps["cbias"] == {"cvco": pytest.approx(0.44), "vss": pytest.approx(0.1)}
 
@@ -222,7 +229,7 @@ def test_extracted_wiring_by_hand():
                                   "Cw0 cvco vss -1e-15\n", "Cw0 cvco vss 1e-15\n"])
 def test_extracted_wiring_garbled(text):
     with pytest.raises(ValueError):
-        caparray.estimate_module.extracted(text, ("cvco", "cbias"))
+        caparray.extracted(text, ("cvco", "cbias"))
 
 
 # ======================================================================
@@ -299,3 +306,11 @@ MISS = pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:caparray_sp
 ])
 def test_other_splits_balance(style, split):
     assert caparray.balance_notes(caparray.plan(split_text=split, style=style)) == []
+
+
+@pytest.mark.parametrize("split, centre, ratio", [("15:1", "cbias", 15), ("1:15", "cvco", 1 / 15)])
+def test_smaller_group_takes_the_centre_in_either_order(split, centre, ratio):
+    plan = caparray.plan(split_text=split)
+    middle = [(unit["row"], unit["column"]) for unit in core_units(plan) if unit["top"] == centre]
+    assert len(middle) == 1 and middle[0] in MIDDLE
+    assert plan["estimate"]["ratio"] == pytest.approx(ratio, rel=0.005)

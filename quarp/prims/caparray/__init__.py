@@ -7,8 +7,7 @@ import re
 from ...kit import QuarpError, check_kit
 from ..common import count
 from . import compact, shielded
-from . import estimate as estimate_module
-from .estimate import RAIL, estimate, wiring
+from .estimate import RAIL, estimate, extracted, wiring
 from .placement import core_shape, placement
 from .units import plate, unit_cap, unit_side
 
@@ -129,5 +128,5 @@ def plan(cell="cvco_cbias", units=16, split_text="15:1", centroid=True, unit_ff=
     }
 
 
-__all__ = ["NETS", "RAIL", "STYLES", "OUTLINE", "MAX_UNITS", "balance_notes", "core_shape", "estimate", "placement",
-           "plan", "plate", "split", "unit_cap", "unit_side", "wiring"]
+__all__ = ["NETS", "RAIL", "STYLES", "OUTLINE", "MAX_UNITS", "balance_notes", "compact", "core_shape", "estimate",
+           "extracted", "placement", "plan", "plate", "shielded", "split", "unit_cap", "unit_side", "wiring"]

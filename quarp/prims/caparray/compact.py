@@ -73,6 +73,9 @@ def geometry(grid, side, nets, edge):
     right, top = snap(left + width), snap(bottom + height)
     half = STRIP / 2
 
+    # one offset on the grid from a unit's corner to its middle, so that strips and links meet exactly
+    middle_of = snap(side / 2)
+
     mims, vmims, vias, wires, units = [], [], [], [], []
 
     def add(net, kind, x1, y1, x2, y2):
@@ -85,11 +88,14 @@ def geometry(grid, side, nets, edge):
     def origin(row, column):
         return snap(left + column * pitch), snap(bottom + row * pitch)
 
-    # units: MIM, a column of Vmim cuts and one TopMetal1 strip down the middle
+    # units: MIM, a column of Vmim cuts and one TopMetal1 strip down the middle; the strip must be
+    # as long as it is wide, and keep the TopMetal1 space to a tie beside its unit
     length = snap(side - 2 * END)
     cuts = math.floor((length - 2 * TV1_OVER + VMIM_SPACE) / (VMIM_SIZE + VMIM_SPACE) + 1e-6)
-    if cuts < 1 or side < STRIP + 2 * VMIM_ENCLOSURE:
-        raise QuarpError(f"a unit of {side:g} um is too small for the compact style's strip and its Vmim cut")
+    least = snap(2 * END + STRIP)
+    if side < least - 1e-9 or cuts < 1:
+        raise QuarpError(f"a unit of {side:g} um is too small for the compact style, whose strips need "
+                         f"units of {least:g} um or more")
     span = cuts * VMIM_SIZE + (cuts - 1) * VMIM_SPACE
     for row in range(rows):
         for column in range(columns):
@@ -97,10 +103,10 @@ def geometry(grid, side, nets, edge):
             if net is None and not edge:
                 continue
             x, y = origin(row, column)
-            centre = snap(x + side / 2)
+            centre = snap(x + middle_of)
             mims.append([x, y, snap(x + side), snap(y + side)])
             add(net or RAIL, "strip", centre - half, y + END, centre + half, y + side - END)
-            first = y + side / 2 - span / 2 + VMIM_SIZE / 2
+            first = y + middle_of - span / 2 + VMIM_SIZE / 2
             for index in range(cuts):
                 vmim(centre, first + index * (VMIM_SIZE + VMIM_SPACE))
             units.append({"row": row, "column": column, "role": net or "filler", "top": net or RAIL, "bottom": RAIL,
@@ -113,11 +119,11 @@ def geometry(grid, side, nets, edge):
         if net == RAIL and not edge:
             continue
         x, y = origin(row, column)
-        centre = snap(x + side / 2)
+        centre = snap(x + middle_of)
         if next_row != row:
             add(net, "link", centre - half, y + side - END, centre + half, y + side + GAP + END)
         else:
-            middle = snap(y + side / 2)
+            middle = snap(y + middle_of)
             add(net, "link", centre + half, middle - half, centre + pitch - half, middle + half)
     for group in groups:
         net = grid[group[0][0]][group[0][1]]
@@ -152,23 +158,30 @@ def geometry(grid, side, nets, edge):
 
             # onto the end of the row strip beside the corner and of the column strip
             row_strip, column_strip = strips[along], strips[across]
+            # an edge strip too short for two ties a TopMetal1 space apart carries one, corner to corner
+            short_row = width < 2 * reach + TM1_SPACE
+            short_column = height < 2 * reach + TM1_SPACE
             end_x = left + reach if across == "west" else right - reach
+            if short_row:
+                end_x = right if across == "west" else left
             corner_column = 0 if across == "west" else columns - 1
             corner_row = 0 if along == "south" else rows - 1
             if grid[corner_row][corner_column] is None:
-                centre = origin(corner_row, corner_column)[0] + side / 2
-                end_x = centre + half if across == "west" else centre - half
+                centre = origin(corner_row, corner_column)[0] + middle_of
+                end_x = max(end_x, centre + half) if across == "west" else min(end_x, centre - half)
             add(RAIL, "tie", x + EDGE / 2, row_strip[1], end_x, row_strip[3])
             vmim(left + VMIM_ENCLOSURE + VMIM_SIZE / 2 if across == "west" else right - VMIM_ENCLOSURE - VMIM_SIZE / 2,
                  (row_strip[1] + row_strip[3]) / 2)
             end_y = bottom + reach if along == "south" else top - reach
+            if short_column:
+                end_y = top if along == "south" else bottom
             add(RAIL, "tie", column_strip[0], y + EDGE / 2, column_strip[2], end_y)
             vmim((column_strip[0] + column_strip[2]) / 2,
                  bottom + VMIM_ENCLOSURE + VMIM_SIZE / 2 if along == "south" else top - VMIM_ENCLOSURE - VMIM_SIZE / 2)
 
         # fillers reach the nearest row strip straight down or up
         for group in groups:
-            (row, column) = group[0]
+            row, column = group[0]
             if grid[row][column] is not None:
                 continue
             outer = [cell for cell in group if cell[0] in (0, rows - 1)]
@@ -176,7 +189,7 @@ def geometry(grid, side, nets, edge):
                 raise QuarpError("a filler of this placement lies inside the core, where the compact style cannot tie it")
             row, column = min(outer)
             x, y = origin(row, column)
-            centre = snap(x + side / 2)
+            centre = snap(x + middle_of)
             strip = strips["south" if row == 0 else "north"]
             if row == 0:
                 add(RAIL, "link", centre - half, strip[1], centre + half, y + END)
@@ -195,7 +208,7 @@ def geometry(grid, side, nets, edge):
         row, column = min(((row, column) for row in range(rows) for column in range(columns) if grid[row][column] == net),
                           key=lambda cell: ((cell[0] - middle[0]) ** 2 + (cell[1] - middle[1]) ** 2, cell))
         x, y = origin(row, column)
-        labels.append({"net": net, "layer": "TopMetal1", "x": snap(x + side / 2), "y": snap(y + side / 2)})
+        labels.append({"net": net, "layer": "TopMetal1", "x": snap(x + middle_of), "y": snap(y + middle_of)})
     labels.append({"net": RAIL, "layer": "Metal5", "x": snap(plane[0] + RIM / 2), "y": snap((plane[1] + plane[3]) / 2)})
 
     return {"units": units, "mims": mims, "vmims": vmims, "vias": vias, "wires": wires, "plane": plane,
