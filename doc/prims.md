@@ -2,9 +2,9 @@
 
 ## 1. Cells
 
-The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune, the 15:1 cap_cmim array sets C_vco/C_bias, and a single array of seven units is C_loop. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors and two more pairs exercise the generators at their corners (a common-centroid row with tap bars, and the smallest lv and hv devices). The arrays are drawn once more in the shielded style and at the other units of the C_unit study (50, 65 and 80 fF), so that the study's outlines are those of signed-off cells. Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
+The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune, the 15:1 cap_cmim array sets C_vco/C_bias, and a single array of seven units is C_loop. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors and two more pairs exercise the generators at their corners (a common-centroid row with tap bars, and the smallest lv and hv devices). The arrays are drawn once more in the shielded style and at the other units of the C_unit study (50, 65 and 80 fF), so that the study's outlines are those of signed-off cells, and two more compact arrays exercise its corners (the smallest unit, and fillers tied through the edge). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
 
-The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 38774d0 (2026-12-20).
+The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 5430d1c (2026-12-20).
 
 | Cell | Command | Devices | Area (µm²) | Wiring (fF) |
 |------|---------|---------|-----------|-------------|
@@ -24,12 +24,14 @@ The cells are listed in the following table. Areas and wiring capacitances are s
 | pair_hvpmin | `quarp prim pair --device hv --type p --w 0.3 --l 0.4 --fingers 2 --dummies 0 --pattern centroid --rows 2 --ring ntap` | sg13_hv_pmos at the kit's minimum size, AB over BA, no dummies | 96.2 | 14.9 |
 | cvco_cbias_shielded | `quarp prim caparray --units 16 --split 15:1 --centroid --style shielded --unit-ff 100` | cap_cmim, 16 units of 99.96 fF and 20 dummies, a wall around every unit | 10,295 | 338.4 |
 | cloop | `quarp prim caparray --units 7 --split 7:0 --nets cloop --columns 4 --no-edge --unit-ff 100` | cap_cmim, 7 units of 99.96 fF | 638.6 | 12.4 |
+| cap_min | `quarp prim caparray --units 4 --split 3:1 --centroid --style compact --unit-ff 21.4` | cap_cmim, 4 units of 21.41 fF, the smallest the compact style draws | 188.5 | 5.7 |
+| cap_fill | `quarp prim caparray --units 7 --split 7:0 --nets cap --style compact --unit-ff 21.4` | cap_cmim, 7 units of 21.41 fF and 2 fillers tied to vss through the edge | 326.0 | 8.8 |
 | cvco_cbias_u50, _u65, _u80 | as cvco_cbias, with `--unit-ff` 50, 65 and 80 | cap_cmim, 16 units of 49.99, 65.01 and 80.00 fF, 4 dummy edge strips | 921.7, 1129.0, 1330.8 | 19.0, 21.7, 24.2 |
 | cloop_u50, _u65, _u80 | as cloop, with `--unit-ff` 50, 65 and 80 | cap_cmim, 7 units of 49.99, 65.01 and 80.00 fF | 342.7, 432.7, 521.6 | 8.2, 9.5, 10.8 |
 
 ## 2. Sign-off
 
-The run of `signoff run signoff/prims.toml` at commit 38774d0 ended in SIGNOFF OPEN. It found no DRC violation in any of the 22 cells with the kit's KLayout deck, extracted each with Magic (parasitics "c"), and met every row at the corners typ, slow and fast on the extracted netlists. Both goals on the arrays' area passed, cvco_cbias at 1593.6 µm² (at most 1600) and cloop at 638.6 µm² (at most 700). LVS matched the 19 cells that hold devices. It refused the three that hold none (ring_ptap, ring_ntap and route_test), because signoff's lvs needs at least one device in the schematic. These items stand open in signoff/pending as tool rows. In their place, `make check-rings` checks the rings and the route (section 6), and the extraction of route_test keeps sig, vss and vdd as three separate nets. All four faults were caught (section 6). Antenna and density rules are not run on these cells.
+The run of `signoff run signoff/prims.toml` at commit 5430d1c ended in SIGNOFF OPEN. It found no DRC violation in any of the 24 cells with the kit's KLayout deck, extracted each with Magic (parasitics "c"), and met every row at the corners typ, slow and fast on the extracted netlists. Both goals on the arrays' area passed, cvco_cbias at 1593.6 µm² (at most 1600) and cloop at 638.6 µm² (at most 700). LVS matched the 21 cells that hold devices. It refused the three that hold none (ring_ptap, ring_ntap and route_test), because signoff's lvs needs at least one device in the schematic. These items stand open in signoff/pending as tool rows. In their place, `make check-rings` checks the rings and the route (section 6), and the extraction of route_test keeps sig, vss and vdd as three separate nets. All four faults were caught (section 6). Antenna and density rules are not run on these cells.
 
 The margins of the rows are given below, as written by `make report` after that run. The first two rows are locked; the other five are the library's own, and signoff/prims.toml gives the reason for each.
 
@@ -53,7 +55,7 @@ The arrays come in two styles. TunePLL uses the compact style, which stacks over
 
 The units are square cap_cmim plates at the kit's MIM spacing (Mim.b, 0.6 µm) on one Metal5 bottom plate on vss. A strip of dummy MIM, tied to vss at the four corners, runs one MIM space outside the core on every side, so that every unit sees MIM at the same distance on all four sides. Nothing is drawn below Metal5, so the array can sit over transistors, and its bottom plate shields them from the top plates.
 
-Each unit carries one TopMetal1 strip of the minimum width down its middle, over a column of Vmim cuts. The strips of a net are joined where two units of that net touch, by carrying the strip across the gap or by a bar at mid-height between two strips. The columns are joined first and then the rows from the top, so that every net is one piece with as little wiring as that needs. The strips end 1.04 µm inside their MIM (TM1.b less Mim.e), so a strip keeps the TopMetal1 space to a foreign strip or tie across any gap. Units with full top plates would face each other across thick TopMetal1, and the C_bias unit, surrounded by C_vco units, would couple to them by 1.16 % to 1.41 % of C_bias (the wide_plates fault of the run at 38774d0). The strips cut that to 0.44 fF. The pins are labels on the strip of each net's unit nearest the centre, where TunePLL reaches them from TopMetal2.
+Each unit carries one TopMetal1 strip of the minimum width down its middle, over a column of Vmim cuts. The strips of a net are joined where two units of that net touch, by carrying the strip across the gap or by a bar at mid-height between two strips. The columns are joined first and then the rows from the top, so that every net is one piece with as little wiring as that needs. The strips end 1.04 µm inside their MIM (TM1.b less Mim.e), so a strip keeps the TopMetal1 space to a foreign strip or tie across any gap. A strip must be as long as its width, so the compact style needs units of 3.72 µm or more (21.4 fF), and the cell cap_min is drawn at that unit. Units with full top plates would face each other across thick TopMetal1, and the C_bias unit, surrounded by C_vco units, would couple to them by 1.16 % to 1.41 % of C_bias (the wide_plates fault of the run at 38774d0). The strips cut that to 0.44 fF. The pins are labels on the strip of each net's unit nearest the centre, where TunePLL reaches them from TopMetal2.
 
 C_bias takes one of the four centre units of the 4 × 4 core. The C_vco units are joined by 14 links, and C_bias by none, so the wiring per unit is nearly equal without any balancing. In the run at 38774d0 the ratio reads 14.994 at typ, slow and fast, and the coupling between the two nets is 0.44 % of C_bias at typ and 0.48 % at fast, against the row's 1 %. A split whose units of one net do not touch (8:8 in centroid placement puts C_vco in the two outer columns) cannot be joined on TopMetal1 alone, and the compact style refuses it. The split 12:4 is balanced to +0.10 % by the plan's estimate.
 
@@ -121,7 +123,7 @@ The signal's own capacitance is the plan's "about 0.5 fF/µm" (design review R14
 
 `make check-rings` runs quarp/checks on every built primitive with its plan. For a ringed cell it finds the devices in the layout (gates over Activ, rppd bodies) and fails unless they all lie inside one closed ring of the right type (ptap around nMOS and rppd, ntap in NWell around pMOS) whose Metal1 closes too, with contacts on every side and no gap between neighbouring contacts of Cnt_a + 2·Cnt_b (0.52 µm) or more. For a shielded route it fails unless shield wires run unbroken on both sides over the whole span, planes cover the span and the shields' width above and below, a cut ties each wire to each plane, and no cut lands on the signal. A missing or unreadable layout or plan fails too. tests/test_checks.py holds the cases, drawn apart from the generators.
 
-The faults are planted as patches on a copy of the project, which is then rebuilt. In the run at commit 38774d0 every fault was caught, as listed below.
+The faults are planted as patches on a copy of the project, which is then rebuilt. In the run at commit 5430d1c every fault was caught, as listed below.
 
 | Fault | Patch | Caught by |
 |-------|-------|-----------|
