@@ -8,14 +8,16 @@ import re
 from ..kit import MAX_SIZE, QuarpError
 
 
-def ratio(text, what="ratio"):
-    """'1:4' as (1, 4), both whole and positive."""
+def ratio(text, what="ratio", least=1):
+    """'1:4' as (1, 4), both whole and at least least; with least = 0 one side may be 0, not both."""
     match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", str(text))
     if not match:
         raise QuarpError(f"{what} {text!r} is not of the form A:B with whole numbers")
     parts = int(match[1]), int(match[2])
-    if min(parts) < 1:
-        raise QuarpError(f"{what} {text!r} needs both sides of at least 1")
+    if min(parts) < least:
+        raise QuarpError(f"{what} {text!r} needs both sides of at least {least}")
+    if max(parts) < 1:
+        raise QuarpError(f"{what} {text!r} holds no unit")
     return parts
 
 

@@ -5,7 +5,7 @@
 import re
 
 from ...kit import QuarpError, check_kit
-from ..common import count
+from ..common import count, ratio
 from . import compact, shielded
 from .estimate import RAIL, estimate, extracted, wiring
 from .placement import core_shape, placement
@@ -22,17 +22,6 @@ OUTLINE   = {"compact": 50.0, "shielded": 200.0}
 # ======================================================================
 # Requests
 # ======================================================================
-
-def split(text):
-    """'15:1' as (15, 1); one side may be 0 for a single capacitor."""
-    match = re.fullmatch(r"\s*(\d+)\s*:\s*(\d+)\s*", str(text))
-    if not match:
-        raise QuarpError(f"split {text!r} is not of the form A:B with whole numbers")
-    parts = int(match[1]), int(match[2])
-    if max(parts) < 1:
-        raise QuarpError(f"split {text!r} holds no unit")
-    return parts
-
 
 def net_names(text, parts):
     """The capacitors' net names, one for each side of the split that holds units (cvco,cbias unless named)."""
@@ -74,7 +63,7 @@ def plan(cell="cvco_cbias", units=16, split_text="15:1", centroid=True, unit_ff=
     if style not in STYLES:
         raise QuarpError(f"style {style!r} is not one of {', '.join(STYLES)}")
     units = count(units, "units", 2, MAX_UNITS)
-    parts = split(split_text)
+    parts = ratio(split_text, "split", least=0)
     if sum(parts) != units:
         raise QuarpError(f"split {split_text} adds up to {sum(parts)} units, not the {units} asked for")
     names = net_names(nets, parts)
@@ -129,4 +118,4 @@ def plan(cell="cvco_cbias", units=16, split_text="15:1", centroid=True, unit_ff=
 
 
 __all__ = ["NETS", "RAIL", "STYLES", "OUTLINE", "MAX_UNITS", "balance_notes", "compact", "core_shape", "estimate",
-           "extracted", "placement", "plan", "plate", "shielded", "split", "unit_cap", "unit_side", "wiring"]
+           "extracted", "placement", "plan", "plate", "shielded", "unit_cap", "unit_side", "wiring"]
