@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+from collections import Counter
 
 from ...kit import QuarpError, rule, snap
 from .estimate import RAIL, estimate
@@ -14,7 +15,6 @@ CLEAR     = rule("Mim_e")     # TopMetal1 to a MIM it does not lie on
 STRIP     = rule("TM1_a")
 TM1_SPACE = rule("TM1_b")
 TV1_OVER  = rule("TV1_d")     # TopMetal1 past a TopVia1 or Vmim
-M5_OVER   = rule("TV1_c")     # Metal5 past a TopVia1
 
 # A strip ends this far inside its MIM, so that a tie lying CLEAR outside the unit
 # keeps the TopMetal1 space to it.
@@ -125,10 +125,9 @@ def geometry(grid, side, nets, edge):
         else:
             middle = snap(y + middle_of)
             add(net, "link", centre + half, middle - half, centre + pitch - half, middle + half)
-    for group in groups:
-        net = grid[group[0][0]][group[0][1]]
-        if net is not None and any(grid[row][column] == net for row in range(rows) for column in range(columns)
-                                   if (row, column) not in group):
+    pieces = Counter(grid[group[0][0]][group[0][1]] for group in groups)
+    for net in nets:
+        if pieces[net] > 1:
             raise QuarpError(f"the {net} units of this placement do not touch one another, so the compact style "
                              "cannot join them on TopMetal1: choose another split or the shielded style")
 
@@ -148,7 +147,10 @@ def geometry(grid, side, nets, edge):
             units.append({"row": None, "column": None, "role": f"edge_{name}", "top": RAIL, "bottom": RAIL,
                           "w": snap(x2 - x1), "l": snap(y2 - y1), "x": x1, "y": y1})
 
+        # an edge strip too short for two ties a TopMetal1 space apart carries one, corner to corner
         reach = VMIM_ENCLOSURE + VMIM_SIZE + TV1_OVER
+        short_row = width < 2 * reach + TM1_SPACE
+        short_column = height < 2 * reach + TM1_SPACE
         corners = {("west", "south"): (outer_left, outer_bottom), ("east", "south"): (snap(right + GAP), outer_bottom),
                    ("west", "north"): (outer_left, snap(top + GAP)), ("east", "north"): (snap(right + GAP), snap(top + GAP))}
         for (across, along), (x, y) in corners.items():
@@ -158,9 +160,6 @@ def geometry(grid, side, nets, edge):
 
             # onto the end of the row strip beside the corner and of the column strip
             row_strip, column_strip = strips[along], strips[across]
-            # an edge strip too short for two ties a TopMetal1 space apart carries one, corner to corner
-            short_row = width < 2 * reach + TM1_SPACE
-            short_column = height < 2 * reach + TM1_SPACE
             end_x = left + reach if across == "west" else right - reach
             if short_row:
                 end_x = right if across == "west" else left

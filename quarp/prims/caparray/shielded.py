@@ -239,8 +239,6 @@ def geometry(grid, sides, nets, side, widths, majority, minority):
             "size": [snap(plane[2] - plane[0]), snap(plane[3] - plane[1])]}
 
 
-
-
 # ======================================================================
 # Balanced buses
 # ======================================================================
