@@ -397,25 +397,18 @@ def vbias_deck(corner, temperature):
     blocks = {name: [] for name in ("devices", "first", "drains", "second", "currents", "capacitances")}
     for index, point in enumerate(points):
         text = figure_text("cap", point)
-        if point.role == "m2":
-            # gate on V_bias, drain held at 0.6 V; the gate follows the sweep
-            blocks["devices"] += [device_line(f"x{index}", f"d{index} g{index} 0 0", point.device, point.w, point.l),
+        if point.role in ("m2", "m4"):
+            # gate on V_bias, drain held at 0.6 V; M2's source on ground and the gate rising with the sweep,
+            # M4's well and source on vdd and the gate falling
+            rail, sense = ("0", 1) if point.role == "m2" else ("vdd", -1)
+            blocks["devices"] += [device_line(f"x{index}", f"d{index} g{index} {rail} {rail}", point.device, point.w, point.l),
                                   card(f"vd{index}", f"d{index} 0  dc {HELD_DRAIN:g}"),
-                                  card(f"e{index}", f"s{index} 0  sweep 0  1"),
+                                  card(f"e{index}", f"s{index} {rail}  sweep 0  {sense}"),
                                   card(f"va{index}", f"g{index} s{index}  dc 0 ac 1")]
-            blocks["first"] += [f"meas dc gate{index} when i(vd{index})={-point.current:g} cross=1",
-                                f"alter va{index} dc = $&gate{index}"]
-            blocks["currents"] += [f"let bias{index} = -i(vd{index})"]
-        elif point.role == "m4":
-            # gate on V_bias, well and source on vdd, drain at 0.6 V; the gate falls with the sweep
-            blocks["devices"] += [device_line(f"x{index}", f"d{index} g{index} vdd vdd", point.device, point.w, point.l),
-                                  card(f"vd{index}", f"d{index} 0  dc {HELD_DRAIN:g}"),
-                                  card(f"e{index}", f"s{index} vdd  sweep 0  -1"),
-                                  card(f"va{index}", f"g{index} s{index}  dc 0 ac 1")]
-            blocks["first"] += [f"meas dc gate{index} when i(vd{index})={point.current:g} cross=1",
-                                f"let set{index} = -gate{index}",
+            blocks["first"] += [f"meas dc gate{index} when i(vd{index})={-sense * point.current:g} cross=1",
+                                f"let set{index} = {sense} * gate{index}",
                                 f"alter va{index} dc = $&set{index}"]
-            blocks["currents"] += [f"let bias{index} = i(vd{index})"]
+            blocks["currents"] += [f"let bias{index} = {-sense} * i(vd{index})"]
         else:
             # drain on V_bias, well and source on vdd; the gate falls with the sweep
             blocks["devices"] += [device_line(f"x{index}", f"d{index} g{index} vdd vdd", point.device, point.w, point.l),
