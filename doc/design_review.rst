@@ -84,13 +84,13 @@ The following table lists the findings R1 to R14 of the "Design review of the QU
      - medium
      - 6 % of C_bias is 6.0 fF at 100 fF and 3.9 fF at 65 fF, so 5 fF of M3 and M4 alone break the line below about 85 fF, before M2 and wiring are counted.
      - The study gives the fixed capacitance on V_bias as a share of C_bias and rejects any unit above 6 % ("QUARP Architecture", section 5).
-     - The V_bias share table of "QUARP C_unit study" (section 5), from ``make cunit`` at commit 483cb36 and the wiring of ``signoff run signoff/prims.toml`` at commit 38774d0. Every unit under 100 fF is rejected, and 100 fF keeps 5.08 %. The core's V_bias share on the drawn block is not measured yet and is open under quarp:block:tunepll.
+     - The V_bias share table of "QUARP C_unit study" (section 5), from ``make cunit`` at commit 681f259 and the wiring of ``signoff run signoff/prims.toml`` at commit 38774d0. Every unit under 100 fF is rejected, and 100 fF keeps 5.08 %. The core's V_bias share on the drawn block is not measured yet and is open under quarp:block:tunepll.
    * - R13
      - The C_unit study needed switches that no work item had sized.
      - medium
      - The leakage limit on C_loop falls from 0.12 pA at 100 fF to 0.06 pA at 50 fF, against 2.8 pA for an hv pMOS of 1 µm by 1 µm at ff, 85 °C.
      - The study gives off current against channel length and the switch length each unit needs, the arrays stay parametric in C_unit, and the charge-pump work confirms the choice ("QUARP Architecture", section 5).
-     - The leakage tables of "QUARP C_unit study" (section 4), from ``make cunit`` at commit 483cb36: no unheld switch of up to 10 µm meets the C_loop limit, and a switch held at vctrl needs 4.42 µm at 100 fF. The charge pump's leakage at ff and sf, 85 °C, is not built yet and is open under quarp:block:tunepll.
+     - The leakage tables of "QUARP C_unit study" (section 4), from ``make cunit`` at commit 681f259: no unheld switch of up to 10 µm meets the C_loop limit, and a switch held at vctrl needs 4.42 µm at 100 fF. The charge pump's leakage at ff and sf, 85 °C, is not built yet and is open under quarp:block:tunepll.
    * - R14
      - Shielding every pA node would load V_bias.
      - medium

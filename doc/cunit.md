@@ -7,7 +7,7 @@ TunePLL's capacitors are all built of one cap_cmim unit, C_unit. C_vco holds 15 
 The figures come from three runs, each named where its figures are used:
 
 - `signoff run signoff/prims.toml` at commit 38774d0 drew the compact arrays at every unit (cells cvco_cbias_u50 to cvco_cbias_u80 and cloop_u50 to cloop_u80 beside cvco_cbias and cloop at 100 fF), found them free of DRC violations, matched them by LVS and extracted them with Magic.
-- `make cunit` at commit 483cb36 simulated the switch off currents and the V_bias device capacitances with the kit's models (ngspice-45, one thread a run, 13 runs). The results are recorded in tests/cases/cunit_leakage.txt and tests/cases/cunit_vbias.txt, and `python -m quarp.analysis.cunit` prints every table of this study from them.
+- `make cunit` at commit 681f259 simulated the switch off currents and the V_bias device capacitances with the kit's models (ngspice-45, one thread a run, 13 runs). The results are recorded in tests/cases/cunit_leakage.txt and tests/cases/cunit_vbias.txt, and `python -m quarp.analysis.cunit` prints every table of this study from them.
 - `make caparray-wiring` after the sign-off run recorded Magic's wiring on the cbias net in tests/cases/caparray_compact_extracted.txt.
 
 tests/test_cunit.py holds each kind of figure at one point to a hand value or a second simulation: the currents, both leakage limits, the switch length, the offset term, the V_bias share, the C_vco/C_bias spread, the off current against the plan's table, and the .ac capacitances against a 10 mV charge ramp.
