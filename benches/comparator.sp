@@ -3,8 +3,10 @@
 * comparator.sp   V_thvco from a DC sweep of vc in both directions
 * ----------------------------------------------------------------------
 
-* hysteresis ln((1+Y)/(1+1/X)) of X = 1, Y = 2, and a first slope factor
+* hysteresis ln((1+Y)/(1+1/X)) of X = 1, Y = 2, a first slope factor, and the size
+* of a threshold unit, which a test holds to the core's
 .param fref=20e3 hyst=0.405465 guess=1.55
+.param unitw=8u unitl=1.6u
 
 * supply, temperature and the forced I_tune
 vdd     vdd     0  dc {vdd}
@@ -25,9 +27,10 @@ xcaps   cvref cbref 0 tunepll_caps
 vcv     cvref 0 dc 0.6 ac 1
 vcb     cbref 0 dc 0.6
 
-* one threshold unit at the trip, for the slope factor n_t
-xunit   udrain vc vdd vdd sg13_hv_pmos w=2u l=0.5u
-vunit   udrain 0 dc 0.6
+* one threshold unit with its gate at the trip, for the slope factor n_t
+vunitg  unitg   0  dc 0.7
+vunit   udrain  0  dc 0.6
+xunit   udrain unitg vdd vdd sg13_hv_pmos w={unitw} l={unitl}
 
 .control
 set num_threads=1
@@ -63,23 +66,32 @@ set hiv = "$&hi"
 dc vsweep $lov $hiv 0.1m
 meas dc up when v(xvco.state)=0.6 rise=1
 set upv = "$&up"
-let lo5 = up - 5m
-let hi5 = up + 5m
-meas dc ilo find i(vunit) at=$&lo5
-meas dc ihi find i(vunit) at=$&hi5
-let nt = (hi5 - lo5) / ($utv * ln(abs(ilo / ihi)))
-set ntv = "$&nt"
 dc vsweep $hiv $lov -0.1m
 meas dc dn when v(xvco.state)=0.6 fall=1
+set dnv = "$&dn"
 
-let vth = $upv - dn
+* n_t from the unit's current 5 mV either side of the rising trip
+let lo5 = $upv - 5m
+let hi5 = $upv + 5m
+set lo5v = "$&lo5"
+set hi5v = "$&hi5"
+alter vunitg dc = $lo5v
+op
+let ilo = i(vunit)
+set ilov = "$&ilo"
+alter vunitg dc = $hi5v
+op
+let nt = 10m / ($utv * ln(abs($ilov / i(vunit))))
+set ntv = "$&nt"
+
+let vth = $upv - $dnv
 let hand = $ntv * $utv * $hyv
 let err = 100 * (vth / hand - 1)
 let itpa = $itv * 1e12
 let vthm = 1000 * vth
 echo "vthvco_mv = $&vthm"
 echo "trip_up = $upv"
-echo "trip_dn = $&dn"
+echo "trip_dn = $dnv"
 echo "itune_pa = $&itpa"
 let cvf = $cvv * 1e15
 echo "cvco_ff = $&cvf"

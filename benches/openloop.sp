@@ -3,19 +3,23 @@
 * openloop.sp   f_c/f_vco, supply current and V_bias load at the forced I_tune
 * ----------------------------------------------------------------------
 
-* hysteresis ln((1+Y)/(1+1/X)) of X = 1, Y = 2, a first slope factor, the step of
-* I_sens after six reference periods, and the wiring on the cbias net that Magic
-* extracted from the compact array (make caparray-wiring)
-.param fref=20e3 hyst=0.405465 guess=1.55 cwire=0.691f
+* hysteresis ln((1+Y)/(1+1/X)) of X = 1, Y = 2, a first slope factor, and the step
+* of I_sens after six reference periods
+.param fref=20e3 hyst=0.405465 guess=1.55
 .param tstep={1u + 6 / fref}
+
+* the array's wiring on the cvco and cbias nets, from Magic (make caparray-wiring),
+* and the sizes of a threshold unit and of M3, which a test holds to the core's
+.param cvcowire=9.405f cbiaswire=0.691f
+.param unitw=8u unitl=1.6u m3w=0.8u m3l=1u
 
 * supply, temperature and the forced I_tune
 vdd     vdd     0  dc {vdd}
 vfref   fref    0  dc {fref}
 vhyst   hyst    0  dc {hyst}
 vguess  guess   0  dc {guess}
-vwire   wire    0  dc {cwire}
 btemp   kelvin  0  v = temper + 273.15
+vwire   wire    0  dc {cbiaswire}
 iforce  0  nbias   dc 100p
 vmon    itune   0  dc 0.6
 
@@ -24,6 +28,8 @@ xbias   vdd 0 vdd nbias pbias pfast nfast itune tunepll_bias
 xvco    vdd 0 nbias pbias pfast nfast vc fvco tunepll_vco
 xfilter vdd 0 nbias pbias isens ibias vbias tunepll_filter
 xcaps   vc vbias 0 tunepll_caps
+cvcow   vc      0  {cvcowire}
+cbiasw  vbias   0  {cbiaswire}
 
 * vc held by the sweep through a bench switch that opens 1 us into the run; the
 * switch is open in .ac, so a bench resistor holds vc there
@@ -41,10 +47,17 @@ iis     0  sensc  dc 1u ac 1 pwl(0 1u {tstep} 1u {tstep + 10n} 1.02u)
 vib     ibias  0  dc 0.6
 icap    0 vbias  dc 0 ac 0
 
-* C_bias of this corner, measured on a second array
+* C_vco and C_bias of this corner, measured on a second array
 xcref   cvr cbr 0 tunepll_caps
-vcvr    cvr 0 dc 0.6
+vcvr    cvr 0 dc 0.6 ac 1
 vcbr    cbr 0 dc 0.6 ac 1
+
+* replicas for the slope factors: a threshold unit with its gate at the trip, M3 at I_tune
+vunitg  unitg   0  dc 0.7
+vunitd  unitd   0  dc 0.6
+xunit   unitd unitg vdd vdd sg13_hv_pmos w={unitw} l={unitl}
+iprobe  mprobe  0  dc 100p
+xprobe  mprobe mprobe vdd vdd sg13_hv_pmos w={m3w} l={m3l}
 
 .control
 set num_threads=1
@@ -60,16 +73,19 @@ set hyv = "$&hy"
 set gsv = "$&gs"
 set cwv = "$&cw"
 
-* C_vco with the comparator's gates, and C_bias
+* C_vco with the comparator's gates, and the array's own C_vco and C_bias
 alter rac resistance = 1
 alter vsweep ac = 1
 ac lin 1 1meg 1meg
 let cv = abs(imag(i(vsweep))) / (2 * pi * 1e6)
 let cb = abs(imag(i(vcbr))) / (2 * pi * 1e6)
+let ca = abs(imag(i(vcvr))) / (2 * pi * 1e6)
 set cvv = "$&cv"
 set cbv = "$&cb"
+set cav = "$&ca"
 alter vsweep ac = 0
 alter vcbr ac = 0
+alter vcvr ac = 0
 
 * V_thvco at a first I_tune, then I_tune = 2 V_thvco C_vco fref and V_thvco again
 let it = 2 * $gsv * $utv * $hyv * $cvv * $frv
@@ -91,13 +107,51 @@ set upv = "$&up"
 dc vsweep $hiv $lov -0.1m
 meas dc dn when v(xvco.state)=0.6 fall=1
 let vth = $upv - dn
+set vthv = "$&vth"
 let it = 2 * vth * $cvv * $frv
 set itv = "$&it"
 alter iforce dc = $itv
 let mid = ($upv + dn) / 2
 set midv = "$&mid"
-* vc held above the window, where the comparator has one state only
+
+* capacitance on vc just below the window (rising, 1 + Y units on) and just above it
+* (falling, 1 + 1/X units on), where the comparator has one state only; the ramp
+* spends one half period in each
+alter vsweep ac = 1
+alter vsweep dc = $lov
+ac lin 1 1meg 1meg
+let clo = abs(imag(i(vsweep))) / (2 * pi * 1e6)
+set clov = "$&clo"
 alter vsweep dc = $hiv
+ac lin 1 1meg 1meg
+let chi = abs(imag(i(vsweep))) / (2 * pi * 1e6)
+let cvc = ($clov + chi) / 2
+set cvcv = "$&cvc"
+alter vsweep ac = 0
+alter rac resistance = 1e16
+
+* slope factor of a threshold unit at the rising trip, and of M3 at I_tune
+let ga = $upv - 5m
+let gb = $upv + 5m
+set gav = "$&ga"
+set gbv = "$&gb"
+alter vunitg dc = $gav
+op
+let ia = i(vunitd)
+set iav = "$&ia"
+alter vunitg dc = $gbv
+op
+let ntt = 10m / ($utv * ln(abs($iav / i(vunitd))))
+set ntv = "$&ntt"
+alter iprobe dc = $itv
+op
+let v1 = v(mprobe)
+set v1v = "$&v1"
+let it12 = 1.2 * $itv
+alter iprobe dc = $&it12
+op
+let nf = ($v1v - v(mprobe)) / ($utv * ln(1.2))
+set nfv = "$&nf"
 
 * f_c by .ac, with vc held
 let fstart = $frv / 100
@@ -161,11 +215,21 @@ let vcocycles = fv * ($tcv - 1u)
 echo "ref_cycles = 8"
 echo "vco_cycles = $&vcocycles"
 
+* the signed systematic terms: load on vc and on V_bias, the comparator's lengthening
+* of the period and the two slope factors, against the ratio's error
 let rac = $fcacv / fv
 let rstep = $fcstepv / fv
 let idd = 1e6 * (-supply + $itv)
-let share = 100 * ($ctv - $cbv + $cwv) / $cbv
-let cdev = 1e15 * ($ctv - $cbv)
+let share = 100 * ($ctv - $cbv) / $cbv
+let cdev = 1e15 * ($ctv - $cbv - $cwv)
+let vcshare = 100 * ($cvcv / $cav - 1)
+let ideal = $itv / (2 * $vthv * $cvcv)
+let delay = 100 * (ideal / fv - 1)
+let slope = 100 * ($ntv / $nfv - 1)
+let hand = $hyv * $cav / (pi * $cbv)
+let err = 100 * (rac / hand - 1)
+let gap = vcshare - share
+let terms = vcshare - share + delay + slope
 let itpa = $itv * 1e12
 echo "fc_ratio_ac = $&rac"
 echo "fc_ratio_step = $&rstep"
@@ -175,6 +239,14 @@ echo "fc_step_hz = $fcstepv"
 echo "idd_ua = $&idd"
 echo "vbias_share_pct = $&share"
 echo "vbias_devices_ff = $&cdev"
+echo "vc_share_pct = $&vcshare"
+echo "share_gap_pct = $&gap"
+echo "delay_pct = $&delay"
+echo "slope_pct = $&slope"
+echo "ratio_err_pct = $&err"
+echo "terms_pct = $&terms"
+echo "n_t = $ntv"
+echo "n_f = $nfv"
 echo "itune_pa = $&itpa"
 .endc
 .end

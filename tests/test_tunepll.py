@@ -68,9 +68,10 @@ def test_arrays_hold_cratio_units_and_one():
 def test_threshold_units_follow_X_and_Y(X, Y, base, extra):
     assert core.threshold_units(params(X=X, Y=Y)) == (base, extra)
     vco = core.plan(params(X=X, Y=Y))["cells"][2]
-    units = [device for device in vco["devices"] if device["g"] == "vc" and device["d"] == "sense"]
+    units = [device for device in vco["devices"] if device["g"] == "vc" and device["s"] == "vdd"]
     assert len(units) == base + extra
-    assert sum(device["s"] == "ysource" for device in units) == extra
+    assert sum(device["d"] == "ydrain" for device in units) == extra
+    assert sum(device["d"] == "sense" for device in units) == base
 
 
 @pytest.mark.parametrize("values", [dict(cratio=15.5), dict(X=3), dict(X=1, Y=2.5)])
@@ -110,7 +111,7 @@ def recorded():
             continue
         bench = line.split()[0]
         found[bench] = {name: float(value) for name, value in FIGURE.findall(line)}
-    assert set(found) == {"comparator", "vco", "filter"}, "the record lacks a bench"
+    assert set(found) == {"comparator", "vco", "filter", "openloop"}, "the record lacks a bench"
     return found
 
 
@@ -140,6 +141,31 @@ def test_fc_follows_itune_and_cbias():
     assert filter_["fc_ac_hz"] == pytest.approx(hand, rel=0.1)
     assert filter_["fc_step_hz"] == pytest.approx(hand, rel=0.1)
     assert not filter_["fc_ac_hz"] == pytest.approx(hand * 2, rel=0.1)
+
+
+def test_ratio_error_is_taken_against_the_hand_ratio():
+    openloop = recorded()["openloop"]
+    hand = openloop["fc_ratio_ac"] / (1 + openloop["ratio_err_pct"] / 100)
+    # the bench's reference is (1/pi)(C_vco/C_bias) ln 1.5 of its own arrays, 1.936 within the array's 0.1 %
+    assert hand == pytest.approx(pll.fc_ratio(), rel=0.002)
+    assert not hand == pytest.approx(pll.fc_ratio() / 2, rel=0.05)
+
+
+def test_terms_explain_the_ratio_error():
+    openloop = recorded()["openloop"]
+    terms = openloop["vc_share_pct"] - openloop["vbias_share_pct"] + openloop["delay_pct"] + openloop["slope_pct"]
+    assert openloop["terms_pct"] == pytest.approx(terms, abs=1e-3)
+    assert openloop["share_gap_pct"] == pytest.approx(openloop["vc_share_pct"] - openloop["vbias_share_pct"], abs=1e-3)
+    # what the four terms leave is the filter's own law and the copies' drain voltages
+    assert abs(openloop["ratio_err_pct"] - openloop["terms_pct"]) < 3
+
+
+def test_openloop_delay_is_the_vco_bench_delay():
+    # two runs of the same point: the vco bench takes C on vc at 0.6 V, the openloop bench
+    # at the window's edges, and a sign swapped or a factor of 2 would show
+    openloop, vco = recorded()["openloop"], recorded()["vco"]
+    assert openloop["delay_pct"] == pytest.approx(vco["fvco_err_pct"], abs=1.5)
+    assert abs(openloop["delay_pct"] - 2 * vco["fvco_err_pct"]) > 1.5
 
 
 def test_record_names_its_commit():

@@ -91,6 +91,17 @@ def test_unparsed_folder_name(tmp_path):
         report.points(tmp_path, "openloop")
 
 
+def test_mismatch_samples_are_not_points(tmp_path):
+    point(tmp_path, "typ_fref_10000.0_temp_27.0")
+    point(tmp_path, "typ_fref_10000.0_temp_27.0_sample_1")
+    point(tmp_path, "typ_fref_10000.0_temp_27.0_sample_40")
+    rows = report.points(tmp_path, "openloop")
+    assert [(row["corner"], row["fref"], row["temp"]) for row in rows] == [("typ", 10e3, 27.0)]
+    point(tmp_path, "typ_fref_10000.0_temp_27.0_sample_x")
+    with pytest.raises(ReportError):
+        report.points(tmp_path, "openloop")
+
+
 def test_missing_bench(tmp_path):
     with pytest.raises(ReportError):
         report.points(tmp_path, "openloop")

@@ -17,13 +17,17 @@ CAP  = "cap_cmim"
 # Sizes in um
 # ======================================================================
 
-# copies of I_tune: long units that match the master
-COPY_W, COPY_L       = 1.0, 4.0
+# copies of I_tune that set a time constant (both ramp currents, the filter's sinks,
+# their masters and the monitor): one large unit each, for matching
+MATCHED              = (2.5, 15.0)
+# the other copies, of the same W/L but short: the follower's source and the feeds
+# of the comparator and logic masters, whose ratio sets no time constant
+SHORT                = (0.5, 3.0)
 # comparator and logic bias: short masters at 4 I_tune, their copies scaled in width
 FAST_W, FAST_L       = 1.0, 1.0
 FAST_CURRENT         = 4
 
-# gate capacitors that hold the bias lines through the VCO's edges
+# gate capacitors that hold the fast bias lines through the VCO's edges
 DECOUPLE             = (5.0, 5.0)
 
 # V-to-I: weak inversion near lock; a long device with its gate on vss bounds the
@@ -32,7 +36,7 @@ VTOI                 = (1.0, 2.0)
 VTOI_BOUND           = (0.3, 50.0)
 
 # comparator: pMOS threshold units on vc, source switches, gain stage
-THRESHOLD_UNIT       = (2.0, 0.5)
+THRESHOLD_UNIT       = (8.0, 1.6)
 UNIT_SWITCH          = (1.0, 0.45)
 DIODE                = (0.3, 0.45)
 REFERENCE_CURRENT    = 12           # I_R in I_tune
@@ -108,26 +112,23 @@ def caps(params):
 
 def bias():
     fast = (FAST_W, FAST_L)
-    copy = (COPY_W, COPY_L)
     return [
         # V-to-I into the master of the copies
         pmos("vtoibound", "vtoisource", "vss", "vdd", VTOI_BOUND),
         pmos("vtoi", "nbias", "vctrl", "vtoisource", VTOI),
-        nmos("master", "nbias", "nbias", "vss", copy),
+        nmos("master", "nbias", "nbias", "vss", MATCHED),
         # pMOS master
-        nmos("pfeed", "pbias", "nbias", "vss", copy),
-        pmos("pdiode", "pbias", "pbias", "vdd", copy),
+        nmos("pfeed", "pbias", "nbias", "vss", MATCHED),
+        pmos("pdiode", "pbias", "pbias", "vdd", MATCHED),
         # short masters at FAST_CURRENT times I_tune
-        nmos("pfastfeed", "pfast", "nbias", "vss", width(copy, FAST_CURRENT)),
+        nmos("pfastfeed", "pfast", "nbias", "vss", width(SHORT, FAST_CURRENT)),
         pmos("pfastdiode", "pfast", "pfast", "vdd", fast),
-        pmos("nfastfeed", "nfast", "pbias", "vdd", width(copy, FAST_CURRENT)),
+        pmos("nfastfeed", "nfast", "pbias", "vdd", width(SHORT, FAST_CURRENT)),
         nmos("nfastdiode", "nfast", "nfast", "vss", fast),
         # monitor
-        nmos("monitor", "itune", "nbias", "vss", copy),
-        # bias line capacitors
-        nmos("nbiascap", "vss", "nbias", "vss", DECOUPLE),
+        nmos("monitor", "itune", "nbias", "vss", MATCHED),
+        # fast bias line capacitors; the matched copies' gates hold nbias and pbias
         nmos("nfastcap", "vss", "nfast", "vss", DECOUPLE),
-        pmos("pbiascap", "vdd", "pbias", "vdd", DECOUPLE),
         pmos("pfastcap", "vdd", "pfast", "vdd", DECOUPLE),
     ]
 
@@ -138,14 +139,17 @@ def fast_copy(size_factor):
 
 
 def vco(params):
-    copy = (COPY_W, COPY_L)
     fast = (FAST_W, FAST_L)
     devices = [
         # ramp: I_tune up through a pMOS copy, down through an nMOS copy
-        pmos("rampsource", "rampup", "pbias", "vdd", copy),
+        pmos("rampsource", "rampup", "pbias", "vdd", MATCHED),
         pmos("rampupswitch", "vc", "state", "rampup", RAMP_SWITCH),
         nmos("rampdownswitch", "vc", "state", "rampdown", RAMP_SWITCH),
-        nmos("rampsink", "rampdown", "nbias", "vss", copy),
+        nmos("rampsink", "rampdown", "nbias", "vss", MATCHED),
+        # the idle copy's current is steered into a clamp a threshold from the far rail, so
+        # that neither copy leaves saturation and the bias lines see no step of gate charge
+        pmos("rampupdump", "vss", "stateb", "rampup", RAMP_SWITCH),
+        nmos("rampdowndump", "vdd", "stateb", "rampdown", RAMP_SWITCH),
     ]
 
     # threshold units: 1 + 1/X always on, Y - 1/X more while ramping up, so that the
@@ -153,11 +157,12 @@ def vco(params):
     # switches, so the trip has no partly switched state
     base, extra = threshold_units(params)
     devices += [pmos(f"unit{index}", "sense", "vc", "vdd", THRESHOLD_UNIT) for index in range(base)]
-    devices += [pmos(f"unity{index}", "sense", "vc", "ysource", THRESHOLD_UNIT) for index in range(extra)]
+    devices += [pmos(f"unity{index}", "ydrain", "vc", "vdd", THRESHOLD_UNIT) for index in range(extra)]
     devices += [
-        pmos("yswitch", "ysource", "state", "vdd", UNIT_SWITCH),
-        # the switched group's source is pulled to vss while it is off, so that no node floats
-        nmos("yclamp", "ysource", "state", "vss", UNIT_SWITCH),
+        # the switched group keeps its source on vdd and its current flowing: its drain is
+        # steered into the sense node or dumped to vss, so no unit turns on or off at a trip
+        pmos("ysteer", "sense", "state", "ydrain", UNIT_SWITCH),
+        nmos("ydump", "ydrain", "state", "vss", UNIT_SWITCH),
     ]
 
     # sense node: a sink of (1 - DIODE_SHARE) I_R and a diode that keeps the rest
@@ -181,15 +186,14 @@ def vco(params):
 
 
 def filter_():
-    copy = (COPY_W, COPY_L)
     return [
         nmos("m1", "isens", "isens", "vss", M12, model=LV_N),
         nmos("m2", "ibias", "vbias", "vss", M12, model=LV_N),
         pmos("m3", "vbias", "vbias", "follow", M34, well="follow"),
         pmos("m4", "m4drain", "isens", "follow", M34, well="follow"),
-        nmos("m3sink", "vbias", "nbias", "vss", copy),
-        nmos("m4sink", "m4drain", "nbias", "vss", copy),
-        pmos("followsource", "follow", "pbias", "vdd", width(copy, SOURCE_COPIES)),
+        nmos("m3sink", "vbias", "nbias", "vss", MATCHED),
+        nmos("m4sink", "m4drain", "nbias", "vss", MATCHED),
+        pmos("followsource", "follow", "pbias", "vdd", width(SHORT, SOURCE_COPIES)),
         nmos("follower", "follow", "m4drain", "vss", FOLLOWER),
     ]
 

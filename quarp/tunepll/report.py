@@ -12,6 +12,7 @@ CORNERS = ("typ", "slow", "fast", "sf", "fs")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT  = re.compile(rf"([A-Za-z][A-Za-z0-9]*)(?:_fref_({NUMBER}))?(?:_temp_({NUMBER}))?")
+SAMPLE = re.compile(r".*_sample_\d+")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
 
 # ngspice follows some measures with their window, as in "from= 1e-3 to= 3e-3"
@@ -65,7 +66,8 @@ def points(folder, bench):
         raise ReportError(f"{where} is not a folder")
     rows = []
     for entry in where.iterdir():
-        if not entry.is_dir():
+        # mismatch samples are read by quarp.tunepll.montecarlo, not tabled per point
+        if not entry.is_dir() or SAMPLE.fullmatch(entry.name):
             continue
         match = POINT.fullmatch(entry.name)
         if match is None:

@@ -97,10 +97,19 @@ The call writes tunepll_core.spice (every subcircuit of the core), tunepll_core.
 | comparator | benches/comparator.sp | V_thvco from a DC sweep of vc in both directions, and its error against n_t·U_t·ln((1+Y)/(1+1/X)) |
 | vco | benches/vco.sp | f_vco at the forced I_tune and at a decade beyond, and the comparator's delay as the shortfall of f_vco |
 | filter | benches/filter.sp | f_c by .ac and by a +2 % step of I_sens, and its error against I_tune/(2π·n·U_t·C_bias) |
-| openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the capacitance on V_bias and the run time per cycle |
+| openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
 
-`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference, and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the three benches at typ, 27 °C and 50 kHz for the hand comparisons of the tests. "QUARP TunePLL core" describes the circuits and gives the figures.
+`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter and openloop benches at typ, 27 °C and 50 kHz for the hand comparisons of the tests.
+
+The spread of f_c/f_tune under mismatch is estimated by hand from the kit's mismatch coefficients and the core's device sizes, term by term, and simulated on 40 fixed-seed samples.
+
+```
+.venv/bin/python -m quarp.tunepll.matching --n-nmos 1.38 --n-pmos 1.57   # hand estimate
+make tunepll-mc   # 40 samples of the openloop and comparator benches, records and histogram
+```
+
+`make tunepll-mc` records the samples of both benches in tests/cases, where the tests compare them with the hand estimate, and draws doc/tunepll_mc.png. "QUARP TunePLL core" describes the circuits and gives the figures.
 
 ## 3. Tools
 
@@ -124,8 +133,8 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/layout | klayout.db drawing of the plans (run by `klayout -zz -r`) |
 | quarp/netlist | Hdl21 and plain SPICE schematics |
 | quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
-| quarp/tunepll | the TunePLL core: parameters, cells and devices, schematic writers, bench tables |
-| quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`) and the C_unit study (`python -m quarp.analysis.cunit`) |
+| quarp/tunepll | the TunePLL core: parameters, cells and devices, schematic writers, bench tables, the mismatch estimate and the Monte Carlo records |
+| quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`), its mismatch terms, and the C_unit study (`python -m quarp.analysis.cunit`) |
 | benches | ngspice decks that sign-off runs, and in study/ those of the C_unit study |
 | signoff | sign-off configurations, copies of the locked limits, open items |
 | doc | the primitive report, the C_unit study, the TunePLL core report and the design review table |
