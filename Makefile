@@ -212,7 +212,7 @@ tunepll-record: tunepll
 CORNERS := typ,slow,fast,sf,fs
 tunepll-corners: tunepll
 	for bench in comparator vco filter openloop; do \
-	    signoff sim signoff/tunepll.toml $$bench --schematic --corner $(CORNERS) --at temp=-40,27,85 --at fref=2e3,10e3,50e3 \
+	    signoff sim signoff/tunepll.toml $$bench --schematic --corner $(CORNERS) --at temp=-40,27,85 --at fref=2e3,10e3,50e3 --samples 0 \
 	        > build/tunepll_$$bench.txt || true; \
 	done
 	signoff sim signoff/tunepll.toml vtoi --schematic --corner $(CORNERS) --at temp=-40,27,85 > build/tunepll_vtoi.txt || true; \

@@ -34,6 +34,9 @@ xunit   udrain unitg vdd vdd sg13_hv_pmos w={unitw} l={unitl}
 
 .control
 set num_threads=1
+* an operating point that Newton's method misses falls back to a pseudo-transient, whose
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line
+optran 1 1 1 1u 10m 0
 op
 let fr = v(fref)
 let hy = v(hyst)

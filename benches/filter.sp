@@ -39,6 +39,9 @@ xprobe  mprobe mprobe vdd vdd sg13_hv_pmos w=0.8u l=1u
 
 .control
 set num_threads=1
+* an operating point that Newton's method misses falls back to a pseudo-transient, whose
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line
+optran 1 1 1 1u 10m 0
 op
 let fr = v(fref)
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
@@ -48,6 +51,7 @@ let hy = v(hyst)
 let gs = v(guess)
 set hyv = "$&hy"
 set gsv = "$&gs"
+alter iis ac = 0
 alter vsweep ac = 1
 ac lin 1 1meg 1meg
 let cv = abs(imag(i(vsweep))) / (2 * pi * 1e6)
@@ -55,6 +59,7 @@ set cvv = "$&cv"
 let cb = abs(imag(i(vcbr))) / (2 * pi * 1e6)
 set cbv = "$&cb"
 alter vsweep ac = 0
+alter iis ac = 1
 alter vcbr ac = 0
 
 * V_thvco at a first I_tune, then I_tune = 2 V_thvco C_vco fref and V_thvco again

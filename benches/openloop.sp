@@ -61,6 +61,9 @@ xprobe  mprobe mprobe vdd vdd sg13_hv_pmos w={m3w} l={m3l}
 
 .control
 set num_threads=1
+* an operating point that Newton's method misses falls back to a pseudo-transient, whose
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line
+optran 1 1 1 1u 10m 0
 op
 let fr = v(fref)
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
@@ -73,7 +76,9 @@ set hyv = "$&hy"
 set gsv = "$&gs"
 set cwv = "$&cw"
 
-* C_vco with the comparator's gates, and the array's own C_vco and C_bias
+* C_vco with the comparator's gates, and the array's own C_vco and C_bias, with the
+* I_sens source quiet until the filter's own .ac
+alter iis ac = 0
 alter rac resistance = 1
 alter vsweep ac = 1
 ac lin 1 1meg 1meg
@@ -128,7 +133,6 @@ let chi = abs(imag(i(vsweep))) / (2 * pi * 1e6)
 let cvc = ($clov + chi) / 2
 set cvcv = "$&cvc"
 alter vsweep ac = 0
-alter rac resistance = 1e16
 
 * slope factor of a threshold unit at the rising trip, and of M3 at I_tune
 let ga = $upv - 5m
@@ -154,6 +158,7 @@ let nf = ($v1v - v(mprobe)) / ($utv * ln(1.2))
 set nfv = "$&nf"
 
 * f_c by .ac, with vc held
+alter iis ac = 1
 let fstart = $frv / 100
 let fstop = $frv * 100
 set fstartv = "$&fstart"

@@ -34,6 +34,9 @@ rac     vc pre 1e16
 
 .control
 set num_threads=1
+* an operating point that Newton's method misses falls back to a pseudo-transient, whose
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line
+optran 1 1 1 1u 10m 0
 op
 let fr = v(fref)
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
@@ -47,9 +50,10 @@ set gsv = "$&gs"
 set decv = "$&dc10"
 
 * capacitance on vc: the array and the comparator's gates
+* vc is held by the bench resistor until the VCO runs: held by the switch alone, the
+* sweeps left the rising branch at the falling trip (fast, 2 kHz, 27 degC)
 alter rac resistance = 1
 ac lin 1 1meg 1meg
-alter rac resistance = 1e16
 let cv = abs(imag(i(vsweep))) / (2 * pi * 1e6)
 set cvv = "$&cv"
 
@@ -89,6 +93,7 @@ let stop = 1u + 16 * period
 let step = period / 1000
 set stepv = "$&step"
 set stopv = "$&stop"
+alter rac resistance = 1e16
 tran $stepv $stopv
 let swing = v(vc) - $midv
 meas tran t1 when swing=0 rise=4

@@ -26,6 +26,9 @@ vcbr    cbr 0 dc 0.6
 
 .control
 set num_threads=1
+* an operating point that Newton's method misses falls back to a pseudo-transient, whose
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line
+optran 1 1 1 1u 10m 0
 op
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
 set utv = "$&ut"

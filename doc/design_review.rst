@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The following table lists the findings R1 to R14 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review).
+The following table lists the findings R1 to R20 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review), and R15 to R20 from the review of the core's rework and the closed loop (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,39 @@ The following table lists the findings R1 to R14 of the "Design review of the QU
      - A Metal3 route between side shields and Metal2 and Metal4 planes costs about 0.5 fF/µm, so 10 µm on V_bias takes the whole 6 % line at 100 fF. The shields also use Metal2 to Metal4, the only metal under the arrays.
      - Only itune and the node of C_loop are shielded. V_bias and C_vco stay short inside the outline of the array and count in the 6 % line ("QUARP Architecture", sections 2 and 5).
      - In part by the route bench (benches/route.sp), which prints cap_af_per_um of the extracted route_test cell at every corner of the primitive library, and by the openloop bench's V_bias share, which counts the array's own wiring of 0.691 fF. The V_bias net of the drawn block and its extracted share come with the layout and are open under tunepll:spec:vbias_share.
+   * - R15
+     - The core's device sizes break row 3.
+     - high
+     - Threshold units of 1 µm² and copies of 4 µm² gave 15.3 % for the 1σ of f_c/f_vco by .ac and 11.4 % for V_thvco (40 samples, typ, 27 °C, 10 kHz, open loop), against 8 %.
+     - Threshold units wide and short in weak inversion, copies of at least 30 µm², and a mismatch table per source ("QUARP Architecture", section 5).
+     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is @ESTIMATE@ (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic (@MC_OPENLOOP@), and test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (@MC_COMPARATOR@) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
+   * - R16
+     - Sizing cannot bring the comparator's delay to 2 %.
+     - high
+     - The delay follows t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5 at every f_ref. Six variants reached 5.6 % at best at typ, 27 °C, 50 kHz and 14 % to 23 % at the extremes of f_ref and temperature, and the first core's 9 % to 32 % put 8 of 30 open-loop ratios above the band.
+     - The decision starts at its gain stage's switching point on a small node, with starved self-biased stages to logic levels; only a ratio of matched devices may add hysteresis ("QUARP Architecture", section 3).
+     - Not built yet: the comparator is rebuilt in later work. The delay of the present comparator is printed by the vco bench (row vco_delay, at typ) and by the openloop bench (delay_pct) at every point, and stands in the pending list under tunepll:spec:vco_delay/schematic and tunepll:spec:openloop_terms/schematic.
+   * - R17
+     - Acquisition from above is slow at 50 kHz.
+     - high
+     - vctrl must climb 0.38 V to 0.51 V before I_tune halves, on k_i·I_bound. A per-cycle model driven by the simulated V-to-I locked at 44 to 53 cycles at 50 kHz against 26 to 33 at 2 kHz, and C_vco-cut runs at 50 kHz did not lock by cycle 30.
+     - The acquisition analysis gains the climb term, and the loop gets an aid that makes the climb short at every f_ref ("QUARP Architecture", section 3).
+     - Not built yet: lock_cycles at 50 kHz, ff, 85 °C needs the lock bench and is open under tunepll:spec:lock_cycles.
+   * - R18
+     - Run cost follows VCO periods before lock.
+     - high
+     - With UP and DN swapped at 2 kHz the VCO runs at 632 kHz to 1.29 MHz, 1,400 to 2,900 periods by cycle 5, 23 min to 48 min a run.
+     - Runs end as not locked when vctrl has moved less than 50 mV after 50 VCO periods, the budget is stated per VCO period, and the acquisition aid bounds the VCO periods per reference cycle ("QUARP Architecture", sections 2 and 5).
+     - Not built yet: the swap fault's runs and their time need the lock bench and are open under quarp:fault:updn_swap.
+   * - R19
+     - A self-biased stage's current is set by its own switching point.
+     - medium
+     - An hv inverter of 0.3 µm by 0.45 µm at its switching point draws 0.64 nA at ss, −40 °C and 496 nA at ff, 85 °C, and two such stages at ff, 85 °C take all of row 4.
+     - Every self-biased stage is starved by an I_tune copy and counted in M ("QUARP Architecture", section 3).
+     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (@IDD@). The self-biased stages of the rebuilt comparator come with later work.
+   * - R20
+     - The signed systematic budget did not close.
+     - medium
+     - The units' gates (+5.7 %), the V_bias load (−3.9 %), the comparator (+4 %) and the ± lines at 9 % sum to +14.8 % at slow.
+     - The two MOS shares are matched within 1 %, the comparator is held to 2 % at typ, the ± lines combine by root sum of squares, and the bench prints the terms at every point ("QUARP Architecture", section 5).
+     - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (@GAP@) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is @TERMS@, above the line wherever the comparator's lengthening is, and stands in the pending list under tunepll:spec:openloop_terms/schematic until the comparator is rebuilt.
