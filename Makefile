@@ -237,4 +237,5 @@ tunepll-mc: tunepll
 	done; \
 	mv build/tunepll_mc_openloop.txt build/tunepll_mc_comparator.txt tests/cases/
 	$(BIN)/python -m quarp.tunepll.montecarlo histogram tests/cases/tunepll_mc_openloop.txt --figure fc_ratio_step \
-	    --title "f_c/f_vco open loop, f_c by the step, typ, 27 degC, 10 kHz" -o doc/tunepll_mc.png
+	    --band 1.5488:2.3232 --title "f_c/f_vco open loop, f_c by the step, typ, 27 degC, 10 kHz, row 2's band dotted" \
+	    -o doc/tunepll_mc.png

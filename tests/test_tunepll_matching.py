@@ -231,9 +231,17 @@ def test_record_needs_one_summary(tmp_path, summaries):
 
 def test_histogram_is_written(tmp_path):
     path = tmp_path / "h.png"
-    mean, sigma, relative = montecarlo.histogram([1.9, 2.0, 2.1, 2.0], path, "fc_ratio_step", "test")
+    mean, sigma, relative = montecarlo.histogram([1.9, 2.0, 2.1, 2.0], path, "fc_ratio_step", "test", (1.5, 2.3))
     assert path.read_bytes()[:4] == b"\x89PNG"
     assert mean == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("band", ["2.3:1.5", "1.5", "a:b", "1:2:3"])
+def test_histogram_refuses_a_garbled_band(tmp_path, band):
+    record = tmp_path / "record.txt"
+    montecarlo.write_record(record, "test", {1: {"r": 1.9}, 2: {"r": 2.1}}, SUMMARY)
+    assert montecarlo.main(["histogram", str(record), "--figure", "r", "--band", band, "-o", str(tmp_path / "h.png")]) == 1
+    assert not (tmp_path / "h.png").exists()
 
 
 # ======================================================================

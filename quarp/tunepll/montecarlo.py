@@ -134,8 +134,8 @@ def column(samples, name):
 # Histogram
 # ======================================================================
 
-def histogram(values, path, label, title):
-    """A PNG histogram of the samples with their mean and 1-sigma spread."""
+def histogram(values, path, label, title, band=None):
+    """A PNG histogram of the samples with their mean, 1-sigma spread and a band's limits."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plot
@@ -145,6 +145,8 @@ def histogram(values, path, label, title):
     axes.hist(values, bins=12, color="#4a7ab5", edgecolor="white")
     for position, style in ((mean, "-"), (mean - sigma, "--"), (mean + sigma, "--")):
         axes.axvline(position, color="#c0392b", linestyle=style, linewidth=1)
+    for limit in band or ():
+        axes.axvline(limit, color="#555555", linestyle=":", linewidth=1.5)
     axes.set_xlabel(label)
     axes.set_ylabel("samples")
     axes.set_title(f"{title}\n{len(values)} samples, mean {mean:.4g}, sigma/mean {100 * relative:.2f} %", fontsize=9)
@@ -171,6 +173,7 @@ def main(argv=None):
     plot.add_argument("record")
     plot.add_argument("--figure", required=True)
     plot.add_argument("--title", default="")
+    plot.add_argument("--band", help="low:high limits to draw")
     plot.add_argument("-o", "--png", required=True)
     arguments = parser.parse_args(argv)
 
@@ -186,8 +189,16 @@ def main(argv=None):
             print(f"{arguments.record}: {len(samples)} samples")
         else:
             samples, _ = read_record(arguments.record)
+            band = None
+            if arguments.band:
+                try:
+                    band = [float(limit) for limit in arguments.band.split(":")]
+                except ValueError:
+                    band = []
+                if len(band) != 2 or band[0] > band[1]:
+                    raise MonteCarloError(f"band {arguments.band!r} is not low:high")
             mean, sigma, relative = histogram(column(samples, arguments.figure), arguments.png,
-                                              arguments.figure, arguments.title)
+                                              arguments.figure, arguments.title, band)
             print(f"{arguments.png}: mean {mean:.6g}, sigma {sigma:.4g}, sigma/mean {100 * relative:.3f} %")
     except (OSError, MonteCarloError) as error:
         print(f"montecarlo: {error}", file=sys.stderr)
