@@ -24,7 +24,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - M3 and M4 sized for a 1.4 mV threshold spread load V_bias with 34 fF to 64 fF against a C_bias of 100 fF, and the ratio drops to about 1.44.
      - Both devices carry I_tune at equilibrium, so their mismatch does not move f_c. They are drawn small (about 3 µm², at most 5 fF) and left out of the mismatch budget. A bootstrapped pMOS in its own n-well is the option where more area is needed ("QUARP Architecture", section 4).
-     - On the schematic, by row vbias_share of signoff/tunepll.toml: the openloop bench prints the capacitance on V_bias other than C_bias, with the array's wiring, at all 30 points (3.9 % to 4.9 %, ``signoff sim`` at commit 35e904f, "QUARP TunePLL core", section 4.4). M3 and M4 are 0.8 µm by 1 µm. Rows fc_ratio and fc_ratio_ac and the extracted share need the lock bench and the layout and are open under tunepll:spec:fc_ratio, tunepll:spec:fc_ratio_ac and tunepll:spec:vbias_share.
+     - On the schematic, by row vbias_share of signoff/tunepll.toml: the openloop bench prints the capacitance on V_bias other than C_bias, with the array's wiring, at all 45 points (4.7 % to 5.9 %, ``signoff sim`` at commit 26ee043, "QUARP TunePLL core", section 5.4). M3 and M4 are 0.8 µm by 1 µm. Rows fc_ratio and fc_ratio_ac and the extracted share need the lock bench and the layout and are open under tunepll:spec:fc_ratio, tunepll:spec:fc_ratio_ac and tunepll:spec:vbias_share.
    * - R3
      - A static phase offset moves f_c through the proportional path.
      - high
@@ -72,13 +72,13 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - M2 carries I_sens = 1 µA with its gate on V_bias. An lv nMOS of 10 µm by 1 µm puts 31 fF there, which pulls f_c/f_tune to about 1.48.
      - M1 and M2 are matched lv devices near the minimum size in moderate inversion. The 6 % line of the error budget holds every capacitance on V_bias (M2, M3, M4 and wiring), and only junctions on pA nodes must be thick-oxide ("QUARP Architecture", sections 4 and 5).
-     - M1 and M2 are sg13_lv_nmos of 0.5 µm by 0.5 µm, the only thin-oxide devices, which test_thin_oxide_only_on_the_microamp_path holds. The V_bias share is printed by the openloop bench at all 30 points and bounded by row vbias_share (3.9 % to 4.9 % on the schematic). Rows fc_ratio and fc_ratio_ac on the extracted netlist need the lock bench and the layout and are open under tunepll:spec:fc_ratio and tunepll:spec:fc_ratio_ac.
+     - M1 and M2 are sg13_lv_nmos of 0.5 µm by 0.5 µm, the only thin-oxide devices, which test_thin_oxide_only_on_the_microamp_path holds. The V_bias share is printed by the openloop bench at all 45 points and bounded by row vbias_share (4.7 % to 5.9 % on the schematic, ``signoff sim`` at commit 26ee043). Rows fc_ratio and fc_ratio_ac on the extracted netlist need the lock bench and the layout and are open under tunepll:spec:fc_ratio and tunepll:spec:fc_ratio_ac.
    * - R11
      - Open-loop benches that fix vctrl do not fix I_tune.
      - medium
      - An hv pMOS of 1 µm by 10 µm at vctrl = 0.75 V gives 0.15 pA at ss, −40 °C and 1.32 nA at ff, 85 °C, a span of 8,600, where the locked I_tune at 2 kHz spans 65 pA to 137 pA.
      - The open-loop benches force I_tune into the master of the copies at 2·V_thvco·C_vco·f, with V_thvco measured at that corner, and the V-to-I is characterised apart ("QUARP Architecture", section 3).
-     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 30 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 3 and 4). 8 of 30 points by .ac and 3 by the step lie above the band and stand in the pending list.
+     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 45 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 3 and 4). 2 of 45 points by either measure lie above the band (``signoff sim`` at commit 26ee043) and stand in the pending list.
    * - R12
      - The C_unit study had no column for node parasitics.
      - medium
@@ -102,7 +102,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - Threshold units of 1 µm² and copies of 4 µm² gave 15.3 % for the 1σ of f_c/f_vco by .ac and 11.4 % for V_thvco (40 samples, typ, 27 °C, 10 kHz, open loop), against 8 %.
      - Threshold units wide and short in weak inversion, copies of at least 30 µm², and a mismatch table per source ("QUARP Architecture", section 5).
-     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is @ESTIMATE@ (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic (@MC_OPENLOOP@), and test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (@MC_COMPARATOR@) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
+     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is 5.2 % at the slope factors of the typical point and 5.4 % at the low end of the kit's range (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic (4.59 % by the step, ``make tunepll-mc`` at commit 4fd60ba), and test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (3.39 % against 3.17 % by hand, the same run) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
    * - R16
      - Sizing cannot bring the comparator's delay to 2 %.
      - high
@@ -126,10 +126,10 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - An hv inverter of 0.3 µm by 0.45 µm at its switching point draws 0.64 nA at ss, −40 °C and 496 nA at ff, 85 °C, and two such stages at ff, 85 °C take all of row 4.
      - Every self-biased stage is starved by an I_tune copy and counted in M ("QUARP Architecture", section 3).
-     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (@IDD@). The self-biased stages of the rebuilt comparator come with later work.
+     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (0.010 µA to 0.33 µA, ``signoff sim`` at commit 26ee043). The self-biased stages of the rebuilt comparator come with later work.
    * - R20
      - The signed systematic budget did not close.
      - medium
      - The units' gates (+5.7 %), the V_bias load (−3.9 %), the comparator (+4 %) and the ± lines at 9 % sum to +14.8 % at slow.
      - The two MOS shares are matched within 1 %, the comparator is held to 2 % at typ, the ± lines combine by root sum of squares, and the bench prints the terms at every point ("QUARP Architecture", section 5).
-     - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (@GAP@) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is @TERMS@, above the line wherever the comparator's lengthening is, and stands in the pending list under tunepll:spec:openloop_terms/schematic until the comparator is rebuilt.
+     - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (-0.26 % to +0.63 %, ``signoff sim`` at commit 26ee043) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is -1.4 % to +23.7 %, outside the line at 35 of 45 points through the comparator's lengthening of the period, and stands in the pending list under tunepll:spec:openloop_terms/schematic until the comparator is rebuilt.

@@ -2,14 +2,14 @@
 
 ## 1. Design
 
-The TunePLL core holds the parts of the tuning loop that set the ratio f_c/f_tune: the bias with the V-to-I, the current-starved relaxation VCO with its hysteretic comparator, the log-domain low-pass filter and the two capacitor arrays. The phase detector, the charge pump, C_loop's node and the layout come with later work. Every current in the core is a copy of I_tune, so the VCO frequency and the filter corner move together, and f_c/f_tune = (1/π)(C_vco/C_bias)·ln((1+Y)/(1+1/X)) = 1.936 for X = 1, Y = 2 and C_vco/C_bias = 15.
+The TunePLL core holds the parts of the tuning loop that set the ratio f_c/f_tune: the bias with the V-to-I, the current-starved relaxation VCO with its hysteretic comparator, the log-domain low-pass filter and the two capacitor arrays. The phase detector, the charge pump, C_loop's node and the layout come with later work. Every current in the core is a copy of I_tune, so the VCO frequency and the filter corner move together, and f_c/f_tune = (1/π)(C_vco/C_bias)·ln((1+Y)/(1+1/X)) = 1.936 for X = 1, Y = 2 and C_vco/C_bias = 15. The devices that set the ratio are sized for a spread of about 5 % under mismatch (section 3), and the two device loads that move it in opposite senses, the threshold units' gates on vc and the devices on V_bias, are matched so that they cancel (section 5.5).
 
 The schematic is written from the parameters X, Y, cratio and C_unit by `quarp block tunepll` or `TunePLL(...).netlist()`, with Hdl21 and ihp-hdl21, and the plain SPICE writer gives the same devices. The core is one subcircuit, tunepll_core, built from four cells.
 
 | Cell | Contents |
 |------|----------|
-| tunepll_bias | V-to-I and its bound, the master of the I_tune copies, the pMOS master, the short masters of the comparator and logic, gate capacitors on the bias lines, the itune monitor |
-| tunepll_vco | the ramp sources and switches, the threshold units and the comparator, the starved logic and the fvco buffer |
+| tunepll_bias | V-to-I and its bound, the master of the I_tune copies, the pMOS master, the short masters of the comparator and logic, gate capacitors on their lines, the itune monitor |
+| tunepll_vco | the ramp copies with their switches and clamps, the threshold units and the comparator, the starved logic and the fvco buffer |
 | tunepll_filter | M1 to M4, the follower that holds M4 at I_tune, and the sinks of the V_bias node |
 | tunepll_caps | C_vco (cratio units) and C_bias (one unit) of the compact array's cap_cmim unit |
 
@@ -100,7 +100,20 @@ Both estimates lie under the design target of 6 %, which leaves a 40-sample figu
 
 ### 3.2 Monte Carlo
 
-@MC_SECTION@
+`make tunepll-mc` at commit 4fd60ba ran the openloop and comparator benches on 40 fixed-seed samples at typ, 27 °C and 10 kHz, with `signoff sim`, and recorded each sample in tests/cases/tunepll_mc_openloop.txt and tests/cases/tunepll_mc_comparator.txt. Every sample gave its figures. The spreads are given in the following table beside the hand estimate at the typical slope factors.
+
+| Figure | Mean | 1σ/mean | Hand estimate | Limit |
+|--------|------|---------|---------------|-------|
+| f_c/f_vco, f_c by the step (row openloop_ratio_sigma) | 2.234 | 4.59 % | 5.21 % | 8 %, target 6 % |
+| f_c/f_vco, f_c by .ac | 2.257 | 4.82 % | 5.21 % | |
+| the step ratio over 1 + the sample's lengthening, from the record | 1.943 | 4.90 % | 5.21 % | |
+| V_thvco (comparator bench) | 16.10 mV | 3.39 % | 3.17 % | about 3.5 % |
+
+The histogram of the step ratio is shown below, with row 2's band dotted. doc/tunepll_mc.png is drawn from the record by `python -m quarp.tunepll.montecarlo histogram`.
+
+![f_c/f_vco over 40 mismatch samples](tunepll_mc.png)
+
+The comparator's lengthening of the period varies from 1.0 % to 31.6 % over the samples (mean 15.2 %), and it is short where V_thvco's window is wide (a correlation of -0.69 with the ratio taken without it, computed from the record). Part of V_thvco's spread therefore does not reach the period, and the ratio spreads less (4.59 %) than it would without the lengthening (4.90 %). A comparator without the lengthening loses that cancellation, so 4.9 % is the figure to expect from the rebuilt one, still within the 6 % target. The mean of 2.234 lies 15 % above 1.936 through the comparator's lengthening, and 7 of the 40 samples by the step (10 by .ac) lie above row 2's band. The tests hold the record's V_thvco spread to the hand estimate within a factor of 1.5 and to `signoff sim`'s own σ within 2 %.
 
 ## 4. Open-loop benches
 
@@ -108,94 +121,293 @@ A fixed vctrl would give I_tune spans of more than three decades over the corner
 
 The openloop bench measures the signed systematic terms of the ratio at every point. The share of C_vco on vc is the capacitance on vc beyond the array's own C_vco, taken just below and just above the window (the two half periods), with the array's wiring of 9.405 fF as a bench capacitor. The share of C_bias on V_bias is taken with a probe current at a hundred times f_c, with the array's wiring of 0.691 fF as a bench capacitor. Both wiring figures come from `make caparray-wiring`. The period lengthening is I_tune/(2·V_thvco·C_vc) over f_vco, less one. The slope-factor term is n_t/n - 1, with n_t of a replica unit at the rising trip and n of a replica of M3 at I_tune. The bench prints their signed sum (terms_pct) beside the ratio's own error against (1/π)(C_vco/C_bias)·ln 1.5 of its arrays (ratio_err_pct).
 
-The figures below come from `signoff sim` of each bench at every corner, at -40, 27 and 85 °C and at 2, 10 and 50 kHz, at commit @CORNERS_COMMIT@, as `make tunepll-corners` runs it, and `python -m quarp.tunepll.report` made the tables. `signoff run signoff/tunepll.toml` runs the openloop and comparator benches at all 45 points, the V-to-I bench at all 15 and the vco and filter benches at typ, each against a row of the configuration, and the openloop bench's 40 mismatch samples at typ, 27 °C, 10 kHz.
+The figures below come from `signoff sim` of each bench at every corner, at -40, 27 and 85 °C and at 2, 10 and 50 kHz, at commit 26ee043, as `make tunepll-corners` runs it, and `python -m quarp.tunepll.report` made the tables. `signoff run signoff/tunepll.toml` runs the openloop and comparator benches at all 45 points, the V-to-I bench at all 15 and the vco and filter benches at typ, each against a row of the configuration, and the openloop bench's 40 mismatch samples at typ, 27 °C, 10 kHz.
 
 ## 5. Results
 
 ### 5.1 Comparator
 
-V_thvco follows n_t·U_t·ln((1+Y)/(1+1/X)) within -1.5 % to +0.5 % at every point, where n_t is the slope factor of one threshold unit at the trip, taken from the kit's model by the bench (row comparator_vthvco, ±5 %). The sweep's step of 0.1 mV is 0.6 % of V_thvco. I_tune spans 65 pA to 3.3 nA.
+V_thvco follows n_t·U_t·ln((1+Y)/(1+1/X)) within -2.3 % to +1.0 % at every point, where n_t is the slope factor of one threshold unit at the trip, taken from the kit's model by the bench (row comparator_vthvco, ±5 %). n_t lies from 1.49 to 1.63. The sweep's step of 0.1 mV is 0.6 % of V_thvco. I_tune spans 59 pA to 3.3 nA.
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | n_t | Lower trip (V) | Upper trip (V) | V_thvco (mV) | Against hand (%) |
 |---|---|---|---|---|---|---|---|---|
-| typ | 50 | 27 | 2399 | 1.534 | 0.7010 | 0.7171 | 16.10 | 0.06803 |
+| typ | 2 | -40 | 71.95 | 1.505 | 0.6724 | 0.6846 | 12.20 | -0.5123 |
+| typ | 2 | 27 | 95.96 | 1.553 | 0.8068 | 0.8228 | 16.10 | -1.156 |
+| typ | 2 | 85 | 120.0 | 1.612 | 0.9347 | 0.9546 | 19.80 | -1.853 |
+| typ | 10 | -40 | 359.8 | 1.502 | 0.6232 | 0.6354 | 12.20 | -0.2804 |
+| typ | 10 | 27 | 479.8 | 1.542 | 0.7418 | 0.7578 | 16.10 | -0.4705 |
+| typ | 10 | 85 | 569.9 | 1.591 | 0.8572 | 0.8769 | 19.70 | -1.060 |
+| typ | 50 | -40 | 1949 | 1.523 | 0.5718 | 0.5844 | 12.50 | 0.7714 |
+| typ | 50 | 27 | 2399 | 1.551 | 0.6770 | 0.6932 | 16.20 | -0.4098 |
+| typ | 50 | 85 | 2999 | 1.591 | 0.7751 | 0.7949 | 19.90 | -0.04362 |
+| slow | 2 | -40 | 79.05 | 1.520 | 0.6240 | 0.6363 | 12.30 | -0.6524 |
+| slow | 2 | 27 | 112.0 | 1.567 | 0.7560 | 0.7723 | 16.40 | -0.2123 |
+| slow | 2 | 85 | 131.8 | 1.626 | 0.8861 | 0.9062 | 20.20 | -0.7148 |
+| slow | 10 | -40 | 395.3 | 1.516 | 0.5737 | 0.5860 | 12.30 | -0.4133 |
+| slow | 10 | 27 | 560.1 | 1.557 | 0.6902 | 0.7064 | 16.20 | -0.7649 |
+| slow | 10 | 85 | 659.1 | 1.605 | 0.8058 | 0.8257 | 20.00 | -0.4158 |
+| slow | 50 | -40 | 1976 | 1.535 | 0.5236 | 0.5362 | 12.50 | -0.06868 |
+| slow | 50 | 27 | 2800 | 1.568 | 0.6239 | 0.6402 | 16.40 | -0.2790 |
+| slow | 50 | 85 | 3295 | 1.607 | 0.7248 | 0.7450 | 20.10 | -0.01878 |
+| fast | 2 | -40 | 59.45 | 1.491 | 0.7222 | 0.7343 | 12.10 | -0.3923 |
+| fast | 2 | 27 | 86.48 | 1.539 | 0.8546 | 0.8704 | 15.90 | -1.464 |
+| fast | 2 | 85 | 108.1 | 1.598 | 0.9815 | 1.002 | 20.20 | 1.006 |
+| fast | 10 | -40 | 324.2 | 1.488 | 0.6711 | 0.6831 | 12.10 | -0.1620 |
+| fast | 10 | 27 | 432.4 | 1.528 | 0.7901 | 0.8058 | 15.80 | -1.391 |
+| fast | 10 | 85 | 540.6 | 1.576 | 0.9032 | 0.9225 | 19.38 | -1.770 |
+| fast | 50 | -40 | 1621 | 1.507 | 0.6238 | 0.6360 | 12.30 | 0.2125 |
+| fast | 50 | 27 | 2162 | 1.536 | 0.7262 | 0.7423 | 16.10 | -0.06229 |
+| fast | 50 | 85 | 2699 | 1.575 | 0.8246 | 0.8442 | 19.63 | -0.4342 |
+| sf | 2 | -40 | 71.95 | 1.498 | 0.6942 | 0.7063 | 12.10 | -0.8277 |
+| sf | 2 | 27 | 95.96 | 1.545 | 0.8282 | 0.8443 | 16.20 | -0.06326 |
+| sf | 2 | 85 | 114.0 | 1.605 | 0.9581 | 0.9778 | 19.80 | -1.426 |
+| sf | 10 | -40 | 359.8 | 1.495 | 0.6452 | 0.6573 | 12.10 | -0.6380 |
+| sf | 10 | 27 | 479.8 | 1.535 | 0.7634 | 0.7794 | 16.00 | -0.6044 |
+| sf | 10 | 85 | 599.9 | 1.583 | 0.8759 | 0.8955 | 19.70 | -0.5588 |
+| sf | 50 | -40 | 1799 | 1.516 | 0.5968 | 0.6092 | 12.40 | 0.4221 |
+| sf | 50 | 27 | 2399 | 1.545 | 0.6990 | 0.7153 | 16.20 | -0.01011 |
+| sf | 50 | 85 | 2999 | 1.584 | 0.7967 | 0.8165 | 19.80 | -0.09567 |
+| fs | 2 | -40 | 77.90 | 1.513 | 0.6482 | 0.6604 | 12.21 | -0.9141 |
+| fs | 2 | 27 | 95.96 | 1.561 | 0.7853 | 0.8014 | 16.10 | -1.642 |
+| fs | 2 | 85 | 120.0 | 1.620 | 0.9138 | 0.9335 | 19.80 | -2.336 |
+| fs | 10 | -40 | 359.8 | 1.509 | 0.6010 | 0.6133 | 12.30 | 0.05711 |
+| fs | 10 | 27 | 479.8 | 1.550 | 0.7198 | 0.7360 | 16.20 | -0.3343 |
+| fs | 10 | 85 | 599.9 | 1.598 | 0.8334 | 0.8530 | 19.70 | -1.498 |
+| fs | 50 | -40 | 1799 | 1.526 | 0.5516 | 0.5642 | 12.50 | 0.5798 |
+| fs | 50 | 27 | 2539 | 1.559 | 0.6523 | 0.6686 | 16.26 | -0.5019 |
+| fs | 50 | 85 | 2999 | 1.598 | 0.7532 | 0.7732 | 19.90 | -0.4690 |
 
 ### 5.2 VCO
 
-f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by 9 % to 32 %. The comparator and logic lengthen each half period: the decision node must glide from its rail to the first inverter's threshold on a current that only grows with the ramp, and at kHz rates the ramp moves V_thvco in 10 µs to 250 µs. This is far beyond the 2 % that the plan allows the comparator delay (row vco_delay, a listed miss). A decade beyond each reference the error moves, by -6 % to +1 % at a tenth of the 2 kHz current and by -5 % to -30 % at ten times the 50 kHz current. At three points of 2 kHz fvco gives twice as many edges as vc has periods (column "Extra fvco edges"), because the slow decision node crosses the first inverter more than once. Two points end in ngspice's "timestep too small" and give no f_vco.
+f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by -4.6 % to +25.3 %, and by 5.2 % to 16.0 % at typ. The comparator and logic lengthen each half period: the decision node must glide from its rail to the first inverter's threshold on a current that only grows with the ramp. This is far beyond the 2 % that the plan allows the comparator delay (row vco_delay, a listed miss), and the comparator is rebuilt in later work. fvco gives one edge per half period at every point (the column "Extra fvco edges" stays within ±0.04 %), where the former comparator doubled its edges at three points of 2 kHz. A decade beyond each reference the error moves, by -4 % to +38 % at a tenth of the 2 kHz current (the largest at 27 °C, fast and sf), by -16 % to +2 % at ten times the 10 kHz current and by -26 % to -8 % at ten times the 50 kHz current. Every point gives its figures.
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | C on vc (fF) | f_vco (Hz) | Period lengthening (%) | f_vco a decade beyond (Hz) | Its error (%) | Extra fvco edges (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 50 | 27 | 2429 | 1509 | 44810 | 11.57 | 383900 | -14.34 | 0.003354 |
+| typ | 2 | -40 | 76.55 | 1569 | 1754 | 14.01 | 171.6 | -2.160 | 4.385e-04 |
+| typ | 2 | 27 | 101.3 | 1583 | 1725 | 15.96 | 185.9 | 7.799 | 8.337e-04 |
+| typ | 2 | 85 | 127.6 | 1603 | 1902 | 5.179 | 216.3 | 13.75 | 0.003676 |
+| typ | 10 | -40 | 382.7 | 1569 | 8888 | 12.51 | 85380 | -3.948 | 0.001689 |
+| typ | 10 | 27 | 509.8 | 1583 | 8888 | 12.52 | 89200 | 0.3621 | -6.962e-04 |
+| typ | 10 | 85 | 631.5 | 1603 | 8710 | 14.81 | 88700 | 1.833 | -0.001713 |
+| typ | 50 | -40 | 1945 | 1569 | 44970 | 11.20 | 348300 | -22.54 | -0.002998 |
+| typ | 50 | 27 | 2580 | 1583 | 45650 | 9.525 | 383800 | -15.93 | 3.272e-04 |
+| typ | 50 | 85 | 3195 | 1603 | 44810 | 11.59 | 396800 | -11.45 | 3.435e-04 |
+| slow | 2 | -40 | 84.26 | 1713 | 1803 | 10.91 | 176.3 | -2.204 | -0.003156 |
+| slow | 2 | 27 | 112.9 | 1721 | 1801 | 11.05 | 172.6 | -4.169 | 0.001681 |
+| slow | 2 | 85 | 139.7 | 1737 | 1748 | 14.45 | 170.3 | -2.540 | 2.913e-04 |
+| slow | 10 | -40 | 421.3 | 1713 | 8667 | 15.38 | 73100 | -15.66 | 0.003915 |
+| slow | 10 | 27 | 557.5 | 1721 | 9104 | 9.846 | 85900 | -5.645 | 0.005356 |
+| slow | 10 | 85 | 694.9 | 1737 | 9005 | 11.04 | 90040 | -0.01238 | 1.201e-04 |
+| slow | 50 | -40 | 2158 | 1713 | 39910 | 25.27 | 294500 | -26.22 | -5.987e-05 |
+| slow | 50 | 27 | 2839 | 1721 | 45410 | 10.11 | 351300 | -22.64 | -0.002021 |
+| slow | 50 | 85 | 3492 | 1737 | 46110 | 8.436 | 378000 | -18.03 | -9.376e-04 |
+| fast | 2 | -40 | 67.40 | 1428 | 1661 | 20.44 | 159.8 | -3.737 | 8.303e-05 |
+| fast | 2 | 27 | 92.34 | 1452 | 1690 | 18.33 | 231.0 | 36.66 | 8.451e-05 |
+| fast | 2 | 85 | 113.4 | 1469 | 2017 | -0.8483 | 222.4 | 10.25 | -0.03495 |
+| fast | 10 | -40 | 345.5 | 1428 | 8628 | 15.90 | 85120 | -1.346 | 1.582e-04 |
+| fast | 10 | 27 | 458.8 | 1452 | 8560 | 16.82 | 85900 | 0.3512 | -2.853e-05 |
+| fast | 10 | 85 | 573.2 | 1469 | 8808 | 13.53 | 85830 | -2.555 | -2.055e-04 |
+| fast | 50 | -40 | 1756 | 1428 | 43750 | 14.29 | 384800 | -12.04 | 1.240e-04 |
+| fast | 50 | 27 | 2309 | 1452 | 43630 | 14.60 | 390800 | -10.42 | 1.091e-04 |
+| fast | 50 | 85 | 2879 | 1469 | 43340 | 15.38 | 397300 | -8.324 | 2.167e-04 |
+| sf | 2 | -40 | 76.57 | 1571 | 1771 | 12.93 | 172.5 | -2.598 | 0.004664 |
+| sf | 2 | 27 | 101.9 | 1592 | 1736 | 15.24 | 239.2 | 37.82 | 2.893e-05 |
+| sf | 2 | 85 | 127.5 | 1611 | 2097 | -4.637 | 244.2 | 16.43 | -0.004788 |
+| sf | 10 | -40 | 381.9 | 1571 | 8926 | 12.03 | 85350 | -4.384 | 2.529e-04 |
+| sf | 10 | 27 | 509.3 | 1592 | 8912 | 12.21 | 89450 | 0.3754 | 0.001990 |
+| sf | 10 | 85 | 631.4 | 1611 | 8734 | 14.49 | 88920 | 1.805 | -0.002227 |
+| sf | 50 | -40 | 1948 | 1571 | 45190 | 10.65 | 347900 | -23.01 | -0.003080 |
+| sf | 50 | 27 | 2594 | 1592 | 46120 | 8.407 | 385400 | -16.45 | 0.001684 |
+| sf | 50 | 85 | 3189 | 1611 | 44800 | 11.60 | 396600 | -11.48 | 8.961e-05 |
+| fs | 2 | -40 | 77.08 | 1567 | 1748 | 14.39 | 171.7 | -1.795 | 7.285e-04 |
+| fs | 2 | 27 | 102.8 | 1577 | 1744 | 14.65 | 173.4 | -0.6176 | 2.035e-04 |
+| fs | 2 | 85 | 126.4 | 1596 | 1788 | 11.87 | 185.5 | 3.784 | -5.065e-04 |
+| fs | 10 | -40 | 382.3 | 1567 | 8831 | 13.24 | 85120 | -3.609 | 3.385e-04 |
+| fs | 10 | 27 | 507.9 | 1577 | 8796 | 13.69 | 88460 | 0.5718 | 2.220e-14 |
+| fs | 10 | 85 | 628.7 | 1596 | 8651 | 15.59 | 87830 | 1.523 | -0.001053 |
+| fs | 50 | -40 | 1959 | 1567 | 45120 | 10.83 | 350900 | -22.23 | 0.004091 |
+| fs | 50 | 27 | 2586 | 1577 | 45460 | 9.984 | 384200 | -15.49 | 0.001409 |
+| fs | 50 | 85 | 3183 | 1596 | 44470 | 12.43 | 394700 | -11.24 | -4.151e-04 |
 
 ### 5.3 Filter
 
-f_c by .ac lies within -1.2 % to +2.3 % of I_tune/(2π·n·U_t·C_bias) at every measured point, where n is the slope factor of a replica of M3 at I_tune and C_bias the unit at that corner. The step gives f_c 3 % to 6 % below the .ac figure, because the 2 % step is taken on the exponential characteristic. Two points give no value (a probe operating point at fs, 2 kHz, -40 °C and the .ac measure at typ, 50 kHz, -40 °C).
+f_c by .ac lies within -3.7 % to -1.9 % of I_tune/(2π·n·U_t·C_bias) at every point, where n is the slope factor of a replica of M3 at I_tune and C_bias the unit at that corner. The hand value leaves out the device capacitance on V_bias, about 5 % of C_bias (section 5.4). The step gives f_c 0.3 % to 1.7 % below the .ac figure, because the 2 % step is taken on the exponential characteristic. Every point gives its figures.
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | n of M3 | C_bias (fF) | Hand f_c (Hz) | f_c by .ac (Hz) | f_c by step (Hz) | .ac against hand (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 50 | 27 | 2394 | 1.565 | 99.96 | 94140 | 93530 | 90790 | -0.6446 |
+| typ | 2 | -40 | 76.55 | 1.509 | 99.93 | 4021 | 3896 | 3884 | -3.113 |
+| typ | 2 | 27 | 101.3 | 1.554 | 99.96 | 4014 | 3902 | 3869 | -2.780 |
+| typ | 2 | 85 | 127.6 | 1.607 | 99.98 | 4095 | 4006 | 3958 | -2.192 |
+| typ | 10 | -40 | 382.7 | 1.507 | 99.93 | 20130 | 19470 | 19380 | -3.284 |
+| typ | 10 | 27 | 509.8 | 1.547 | 99.96 | 20290 | 19700 | 19510 | -2.898 |
+| typ | 10 | 85 | 631.5 | 1.592 | 99.98 | 20460 | 19930 | 19670 | -2.604 |
+| typ | 50 | -40 | 1945 | 1.533 | 99.93 | 100600 | 97360 | 96610 | -3.190 |
+| typ | 50 | 27 | 2580 | 1.568 | 99.96 | 101300 | 98510 | 97290 | -2.775 |
+| typ | 50 | 85 | 3195 | 1.608 | 99.98 | 102500 | 99880 | 98300 | -2.526 |
+| slow | 2 | -40 | 84.26 | 1.522 | 109.8 | 3993 | 3880 | 3861 | -2.845 |
+| slow | 2 | 27 | 112.9 | 1.567 | 109.8 | 4035 | 3934 | 3901 | -2.510 |
+| slow | 2 | 85 | 139.7 | 1.620 | 109.8 | 4048 | 3962 | 3916 | -2.130 |
+| slow | 10 | -40 | 424.7 | 1.521 | 109.8 | 20140 | 19560 | 19470 | -2.906 |
+| slow | 10 | 27 | 557.5 | 1.561 | 109.8 | 20020 | 19510 | 19320 | -2.540 |
+| slow | 10 | 85 | 694.9 | 1.606 | 109.8 | 20320 | 19860 | 19600 | -2.287 |
+| slow | 50 | -40 | 2158 | 1.553 | 109.8 | 100300 | 97520 | 96730 | -2.752 |
+| slow | 50 | 27 | 2839 | 1.587 | 109.8 | 100200 | 97850 | 96660 | -2.379 |
+| slow | 50 | 85 | 3492 | 1.627 | 109.8 | 100800 | 98610 | 97070 | -2.146 |
+| fast | 2 | -40 | 67.40 | 1.496 | 90.07 | 3963 | 3831 | 3816 | -3.354 |
+| fast | 2 | 27 | 92.34 | 1.541 | 90.09 | 4092 | 3969 | 3933 | -2.984 |
+| fast | 2 | 85 | 113.4 | 1.592 | 90.11 | 4075 | 3999 | 3946 | -1.865 |
+| fast | 10 | -40 | 345.5 | 1.493 | 90.07 | 20360 | 19600 | 19510 | -3.736 |
+| fast | 10 | 27 | 458.8 | 1.533 | 90.09 | 20440 | 19770 | 19580 | -3.306 |
+| fast | 10 | 85 | 569.9 | 1.578 | 90.11 | 20660 | 20060 | 19800 | -2.897 |
+| fast | 50 | -40 | 1756 | 1.514 | 90.07 | 102000 | 98230 | 97490 | -3.699 |
+| fast | 50 | 27 | 2309 | 1.549 | 90.09 | 101800 | 98480 | 97220 | -3.242 |
+| fast | 50 | 85 | 2865 | 1.590 | 90.11 | 103100 | 100100 | 98400 | -2.956 |
+| sf | 2 | -40 | 76.57 | 1.502 | 99.93 | 4041 | 3911 | 3896 | -3.222 |
+| sf | 2 | 27 | 103.1 | 1.547 | 99.96 | 4103 | 3985 | 3950 | -2.876 |
+| sf | 2 | 85 | 127.5 | 1.599 | 99.98 | 4113 | 4026 | 3983 | -2.109 |
+| sf | 10 | -40 | 381.9 | 1.500 | 99.93 | 20190 | 19510 | 19440 | -3.338 |
+| sf | 10 | 27 | 509.3 | 1.540 | 99.96 | 20360 | 19760 | 19600 | -2.947 |
+| sf | 10 | 85 | 631.4 | 1.585 | 99.98 | 20550 | 20010 | 19750 | -2.618 |
+| sf | 50 | -40 | 1948 | 1.526 | 99.93 | 101200 | 97980 | 97280 | -3.213 |
+| sf | 50 | 27 | 2594 | 1.560 | 99.96 | 102300 | 99460 | 98250 | -2.808 |
+| sf | 50 | 85 | 3189 | 1.601 | 99.98 | 102800 | 100100 | 98650 | -2.554 |
+| fs | 2 | -40 | 77.08 | 1.516 | 99.93 | 4031 | 3910 | 3894 | -3.001 |
+| fs | 2 | 27 | 102.8 | 1.561 | 99.96 | 4055 | 3947 | 3909 | -2.659 |
+| fs | 2 | 85 | 126.4 | 1.614 | 99.98 | 4039 | 3951 | 3900 | -2.175 |
+| fs | 10 | -40 | 382.3 | 1.514 | 99.93 | 20020 | 19370 | 19270 | -3.241 |
+| fs | 10 | 27 | 507.9 | 1.554 | 99.96 | 20120 | 19550 | 19360 | -2.849 |
+| fs | 10 | 85 | 628.7 | 1.599 | 99.98 | 20280 | 19760 | 19490 | -2.562 |
+| fs | 50 | -40 | 1959 | 1.541 | 99.93 | 100800 | 97560 | 96720 | -3.172 |
+| fs | 50 | 27 | 2586 | 1.576 | 99.96 | 101000 | 98250 | 96970 | -2.745 |
+| fs | 50 | 85 | 3183 | 1.616 | 99.98 | 101600 | 99070 | 97490 | -2.492 |
 
 ### 5.4 Open-loop ratio, supply current and V_bias load
 
-The open-loop ratio f_c/f_vco is given against the band of row 2, 1.5488 to 2.3232. By .ac it lies from 2.041 to 2.540, with 8 of 30 points above the band, and by the step from 1.997 to 2.470, with 3 points above. Every miss lies above the band and comes from the VCO's lengthened period. The f_c of the step is taken with vc held, and f_vco with the VCO running.
+The open-loop ratio f_c/f_vco is given against the band of row 2, 1.5488 to 2.3232. By .ac it lies from 1.929 to 2.432, and by the step from 1.906 to 2.412. Two points of 45 lie above the band by either measure, slow 50 kHz -40 °C (2.432 and 2.412) and fast 2 kHz 27 °C (2.348 and 2.328), both from the comparator's lengthening of the period (section 5.5). The former core put 8 of 30 points above the band. The f_c of the step is taken with vc held, and f_vco with the VCO running.
 
-| Corner | f_ref (kHz) | T (degC) | I_tune (pA) | f_vco (Hz) | f_c .ac (Hz) | f_c step (Hz) | Ratio .ac | Ratio step | I_dd (µA) | V_bias share (%) | In band |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | 2 | -40 | 70.49 | 1707 | 3771 | 3567 | 2.209 | 2.090 | 0.02123 | 4.356 | yes |
-| typ | 2 | 27 | 93.98 | 1629 | 3724 | 3609 | 2.286 | 2.216 | 0.01629 | 4.314 | yes |
-| typ | 2 | 85 | 116.7 | 1574 | 3739 | 3649 | 2.376 | 2.319 | 0.01576 | 4.330 | no (above) |
-| typ | 50 | -40 | 1844 | 44480 | 96010 | 91470 | 2.159 | 2.056 | 0.4749 | 4.357 | yes |
-| typ | 50 | 27 | 2394 | 44130 | 93530 | 90790 | 2.120 | 2.057 | 0.3977 | 4.307 | yes |
-| typ | 50 | 85 | 2902 | 42660 | 92290 | 90120 | 2.164 | 2.113 | 0.3736 | 4.312 | yes |
-| slow | 2 | -40 | 86.73 | 1884 | 4166 | 3979 | 2.211 | 2.112 | 0.01871 | 3.941 | yes |
-| slow | 2 | 27 | 104.7 | 1746 | 3738 | 3638 | 2.141 | 2.084 | 0.01434 | 3.900 | yes |
-| slow | 2 | 85 | 129.1 | 1665 | 3728 | 3647 | 2.239 | 2.191 | 0.01379 | 3.911 | yes |
-| slow | 50 | -40 | 2031 | 39310 | 94930 | 90940 | 2.415 | 2.314 | 0.4086 | 3.885 | no (above) |
-| slow | 50 | 27 | 2649 | 45170 | 93160 | 90780 | 2.062 | 2.010 | 0.3603 | 3.895 | yes |
-| slow | 50 | 85 | 3212 | 45090 | 92040 | 90060 | 2.041 | 1.997 | 0.3477 | 3.897 | yes |
-| fast | 2 | -40 | 62.91 | 1621 | 3785 | 3552 | 2.335 | 2.191 | 0.02737 | 4.872 | no (above) |
-| fast | 2 | 27 | 84.09 | 1531 | 3736 | 3602 | 2.441 | 2.353 | 0.02082 | 4.829 | no (above) |
-| fast | 2 | 85 | 104.3 | 1482 | 3763 | 3659 | 2.540 | 2.470 | 0.02190 | 4.848 | no (above) |
-| fast | 50 | -40 | 1660 | 42810 | 97120 | 91910 | 2.269 | 2.147 | 0.5489 | 4.872 | yes |
-| fast | 50 | 27 | 2127 | 41370 | 93210 | 90060 | 2.253 | 2.177 | 0.4317 | 4.818 | yes |
-| fast | 50 | 85 | 2593 | 39720 | 92390 | 89860 | 2.326 | 2.262 | 0.3956 | 4.825 | no (above) |
-| sf | 2 | -40 | 71.27 | 1737 | 3831 | 3623 | 2.206 | 2.086 | 0.02467 | 4.341 | yes |
-| sf | 2 | 27 | 93.36 | 1617 | 3715 | 3600 | 2.297 | 2.226 | 0.01781 | 4.301 | yes |
-| sf | 2 | 85 | 116.5 | 1571 | 3759 | 3669 | 2.392 | 2.335 | 0.01693 | 4.318 | no (above) |
-| sf | 50 | -40 | 1859 | 44880 | 97330 | 92590 | 2.169 | 2.063 | 0.5324 | 4.342 | yes |
-| sf | 50 | 27 | 2378 | 43970 | 93450 | 90620 | 2.125 | 2.061 | 0.4314 | 4.293 | yes |
-| sf | 50 | 85 | 2898 | 42500 | 92640 | 90410 | 2.179 | 2.127 | 0.4016 | 4.299 | yes |
-| fs | 2 | -40 | 71.70 | 1722 | 3814 | 3613 | 2.214 | 2.098 | 0.01900 | 4.373 | yes |
-| fs | 2 | 27 | 94.59 | 1637 | 3732 | 3618 | 2.280 | 2.211 | 0.01505 | 4.331 | yes |
-| fs | 2 | 85 | 116.8 | 1577 | 3723 | 3636 | 2.361 | 2.306 | 0.01480 | 4.345 | no (above) |
-| fs | 50 | -40 | 1837 | 44210 | 94990 | 90620 | 2.148 | 2.050 | 0.4273 | 4.375 | yes |
-| fs | 50 | 27 | 2395 | 43940 | 93040 | 90290 | 2.117 | 2.055 | 0.3664 | 4.323 | yes |
-| fs | 50 | 85 | 2919 | 42940 | 92360 | 90140 | 2.151 | 2.099 | 0.3509 | 4.328 | yes |
+| Corner | f_ref (kHz) | T (degC) | I_tune (pA) | f_vco (Hz) | f_c .ac (Hz) | f_c step (Hz) | Ratio .ac | Ratio step | I_dd (µA) | In band |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2 | -40 | 77.00 | 1760 | 3893 | 3881 | 2.212 | 2.205 | 0.01132 | yes |
+| typ | 2 | 27 | 103.2 | 1747 | 3948 | 3916 | 2.260 | 2.242 | 0.01057 | yes |
+| typ | 2 | 85 | 128.3 | 1896 | 4002 | 3953 | 2.110 | 2.085 | 0.01119 | yes |
+| typ | 10 | -40 | 385.0 | 8936 | 19460 | 19380 | 2.177 | 2.168 | 0.05789 | yes |
+| typ | 10 | 27 | 512.9 | 8892 | 19690 | 19490 | 2.214 | 2.192 | 0.05421 | yes |
+| typ | 10 | 85 | 635.1 | 8712 | 19910 | 19650 | 2.285 | 2.256 | 0.05565 | yes |
+| typ | 50 | -40 | 1957 | 45110 | 97280 | 96520 | 2.157 | 2.140 | 0.2885 | yes |
+| typ | 50 | 27 | 2596 | 45710 | 98420 | 97200 | 2.153 | 2.126 | 0.2761 | yes |
+| typ | 50 | 85 | 3209 | 44750 | 99630 | 98040 | 2.226 | 2.191 | 0.2874 | yes |
+| slow | 2 | -40 | 84.72 | 1809 | 3878 | 3861 | 2.144 | 2.134 | 0.009669 | yes |
+| slow | 2 | 27 | 113.5 | 1803 | 3932 | 3897 | 2.181 | 2.161 | 0.009519 | yes |
+| slow | 2 | 85 | 141.1 | 1757 | 3979 | 3929 | 2.265 | 2.237 | 0.01019 | yes |
+| slow | 10 | -40 | 423.6 | 8698 | 19270 | 19170 | 2.216 | 2.204 | 0.05046 | yes |
+| slow | 10 | 27 | 564.0 | 9170 | 19620 | 19440 | 2.139 | 2.120 | 0.04858 | yes |
+| slow | 10 | 85 | 698.7 | 9011 | 19840 | 19600 | 2.202 | 2.176 | 0.05141 | yes |
+| slow | 50 | -40 | 2170 | 40060 | 97440 | 96620 | 2.432 | 2.412 | 0.2590 | no (above) |
+| slow | 50 | 27 | 2855 | 45460 | 97800 | 96590 | 2.151 | 2.125 | 0.2570 | yes |
+| slow | 50 | 85 | 3511 | 46140 | 98530 | 96960 | 2.135 | 2.101 | 0.2675 | yes |
+| fast | 2 | -40 | 67.85 | 1661 | 3827 | 3811 | 2.305 | 2.295 | 0.01317 | yes |
+| fast | 2 | 27 | 92.92 | 1689 | 3965 | 3930 | 2.348 | 2.328 | 0.01181 | no (above) |
+| fast | 2 | 85 | 114.1 | 1950 | 3995 | 3944 | 2.048 | 2.022 | 0.01237 | yes |
+| fast | 10 | -40 | 347.8 | 8640 | 19580 | 19490 | 2.266 | 2.256 | 0.06867 | yes |
+| fast | 10 | 27 | 464.7 | 8615 | 19880 | 19690 | 2.307 | 2.285 | 0.06063 | yes |
+| fast | 10 | 85 | 576.5 | 8792 | 20150 | 19870 | 2.292 | 2.260 | 0.06069 | yes |
+| fast | 50 | -40 | 1768 | 43890 | 98140 | 97410 | 2.236 | 2.219 | 0.3309 | yes |
+| fast | 50 | 27 | 2353 | 44200 | 99590 | 98330 | 2.253 | 2.225 | 0.3073 | yes |
+| fast | 50 | 85 | 2888 | 43200 | 100100 | 98540 | 2.318 | 2.281 | 0.3078 | yes |
+| sf | 2 | -40 | 76.51 | 1764 | 3882 | 3869 | 2.200 | 2.193 | 0.01296 | yes |
+| sf | 2 | 27 | 102.5 | 1736 | 3933 | 3902 | 2.265 | 2.248 | 0.01163 | yes |
+| sf | 2 | 85 | 128.4 | 2087 | 4025 | 3977 | 1.929 | 1.906 | 0.01261 | yes |
+| sf | 10 | -40 | 382.5 | 8929 | 19410 | 19340 | 2.174 | 2.166 | 0.06603 | yes |
+| sf | 10 | 27 | 514.9 | 8962 | 19850 | 19670 | 2.215 | 2.194 | 0.06011 | yes |
+| sf | 10 | 85 | 635.0 | 8737 | 19990 | 19760 | 2.288 | 2.262 | 0.06047 | yes |
+| sf | 50 | -40 | 1960 | 45320 | 97900 | 97180 | 2.160 | 2.144 | 0.3272 | yes |
+| sf | 50 | 27 | 2606 | 46130 | 99240 | 98000 | 2.152 | 2.125 | 0.3038 | yes |
+| sf | 50 | 85 | 3208 | 44820 | 100000 | 98570 | 2.232 | 2.199 | 0.3107 | yes |
+| fs | 2 | -40 | 76.92 | 1740 | 3876 | 3862 | 2.227 | 2.219 | 0.009916 | yes |
+| fs | 2 | 27 | 102.2 | 1723 | 3896 | 3859 | 2.260 | 2.239 | 0.009510 | yes |
+| fs | 2 | 85 | 127.1 | 1784 | 3947 | 3897 | 2.212 | 2.184 | 0.01019 | yes |
+| fs | 10 | -40 | 384.6 | 8877 | 19360 | 19250 | 2.180 | 2.169 | 0.05083 | yes |
+| fs | 10 | 27 | 514.0 | 8855 | 19660 | 19460 | 2.220 | 2.197 | 0.04936 | yes |
+| fs | 10 | 85 | 635.6 | 8698 | 19840 | 19570 | 2.282 | 2.250 | 0.05156 | yes |
+| fs | 50 | -40 | 1970 | 45260 | 97470 | 96630 | 2.154 | 2.135 | 0.2594 | yes |
+| fs | 50 | 27 | 2602 | 45550 | 98210 | 96950 | 2.156 | 2.128 | 0.2536 | yes |
+| fs | 50 | 85 | 3194 | 44380 | 98760 | 97150 | 2.225 | 2.189 | 0.2683 | yes |
 
-The core draws 0.35 µA to 0.55 µA from vdd at 50 kHz with I_sens at 1 µA, the forced I_tune counted as if the V-to-I drew it, which is within the 1.0 µA of row 4 before the charge pump and the phase detector are added. The capacitance on V_bias other than C_bias (M2's gate, M3, the sink's drain and the array's 0.691 fF of wiring from `make caparray-wiring`) is 3.9 % to 4.9 % of C_bias, within the 6 % line of design review R2 and R10. The devices alone give 3.6 fF to 3.7 fF.
+The core draws 0.010 µA to 0.33 µA from vdd with I_sens at 1 µA, 0.25 µA to 0.33 µA at 50 kHz, the forced I_tune counted as if the V-to-I drew it. Row openloop_idd holds it at 0.6 µA at every point, which leaves the phase detector, the charge pump and the V-to-I 0.4 µA of row 4. The capacitance on V_bias other than C_bias (M2's gate, M3, the sink's drain and the array's 0.691 fF of wiring) is 4.7 % to 5.9 % of C_bias, within the 6 % line of design review R2 and R10. The matched sink's drain adds about 0.9 fF to the former core's 3.6 fF of devices.
 
-### 5.5 V-to-I
+### 5.5 Systematic terms
 
-With vctrl at 0 V the bound gives 23.6 nA to 40.6 nA, 7.4 to 23.8 times the locked I_tune at 50 kHz of the plan's slope factor (row vtoi_cold, 3 to 30). At the 2 kHz current the V-to-I is in weak inversion (n_i 1.52 to 1.68). At the 50 kHz current the bound's resistance degenerates it, and n_i reads 2.2 to 3.2, so K_I there is smaller by up to half. That is a listed miss for the charge-pump work.
+The signed terms of section 4 are given at every point in the following table. The share of C_vco on vc (4.5 % to 6.5 %) and the share of C_bias on V_bias (4.7 % to 5.9 %) track each other over corners and temperatures, and their gap stays within -0.26 % to +0.63 % (row openloop_share_gap, ±1 %). The slope factors of the units and of M3 differ by -1.2 % to +1.2 %. The comparator's lengthening of the period (-2.0 % to +24.5 %) is the largest term by far, and it takes the signed sum from -1.4 % to +23.7 %, above the ±10 % target at 35 of 45 points (row openloop_terms, a listed miss). The sum explains the ratio's own error to within -1.7 % to +2.0 %, which is what the filter's own law and the copies' drain voltages leave.
+
+| Corner | f_ref (kHz) | T (degC) | vc share (%) | V_bias share (%) | Gap (%) | Lengthening (%) | n_t/n - 1 (%) | Sum (%) | Ratio error (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 2 | -40 | 5.021 | 5.216 | -0.1953 | 13.92 | -0.2446 | 13.48 | 14.28 |
+| typ | 2 | 27 | 5.278 | 5.217 | 0.06104 | 15.53 | -0.1081 | 15.48 | 16.73 |
+| typ | 2 | 85 | 5.545 | 5.261 | 0.2844 | 7.432 | 0.2464 | 7.963 | 9.010 |
+| typ | 10 | -40 | 5.124 | 5.213 | -0.08890 | 12.05 | -0.3371 | 11.63 | 12.46 |
+| typ | 10 | 27 | 5.279 | 5.210 | 0.06938 | 13.48 | -0.2832 | 13.27 | 14.38 |
+| typ | 10 | 85 | 5.602 | 5.249 | 0.3530 | 16.87 | -0.1307 | 17.09 | 18.05 |
+| typ | 50 | -40 | 5.501 | 5.213 | 0.2880 | 10.60 | -0.7403 | 10.15 | 11.40 |
+| typ | 50 | 27 | 5.401 | 5.207 | 0.1944 | 10.24 | -0.9139 | 9.522 | 11.21 |
+| typ | 50 | 85 | 5.744 | 5.241 | 0.5031 | 13.61 | -1.035 | 13.08 | 15.01 |
+| slow | 2 | -40 | 4.488 | 4.724 | -0.2359 | 10.63 | -0.1813 | 10.22 | 10.72 |
+| slow | 2 | 27 | 4.638 | 4.726 | -0.08739 | 11.36 | -0.04403 | 11.23 | 12.65 |
+| slow | 2 | 85 | 4.937 | 4.766 | 0.1708 | 15.03 | 0.3235 | 15.52 | 17.00 |
+| slow | 10 | -40 | 4.576 | 4.721 | -0.1448 | 14.94 | 1.230 | 16.03 | 14.44 |
+| slow | 10 | 27 | 4.703 | 4.720 | -0.01697 | 9.392 | -0.2589 | 9.116 | 10.49 |
+| slow | 10 | 85 | 4.949 | 4.756 | 0.1930 | 12.11 | -0.07786 | 12.22 | 13.74 |
+| slow | 50 | -40 | 4.791 | 4.725 | 0.06618 | 24.53 | -0.8745 | 23.72 | 25.64 |
+| slow | 50 | 27 | 4.912 | 4.718 | 0.1940 | 10.11 | -1.115 | 9.187 | 11.11 |
+| slow | 50 | 85 | 5.089 | 4.749 | 0.3396 | 9.317 | -1.192 | 8.464 | 10.30 |
+| fast | 2 | -40 | 5.685 | 5.830 | -0.1448 | 21.24 | -0.3610 | 20.73 | 19.05 |
+| fast | 2 | 27 | 6.032 | 5.826 | 0.2065 | 20.80 | -0.2232 | 20.78 | 21.30 |
+| fast | 2 | 85 | 6.278 | 5.874 | 0.4040 | 5.535 | 0.3423 | 6.281 | 5.797 |
+| fast | 10 | -40 | 5.815 | 5.825 | -0.01020 | 16.37 | -0.3363 | 16.02 | 17.07 |
+| fast | 10 | 27 | 6.091 | 5.817 | 0.2738 | 18.32 | -0.3282 | 18.26 | 19.17 |
+| fast | 10 | 85 | 6.360 | 5.859 | 0.5006 | 16.97 | -0.1489 | 17.32 | 18.38 |
+| fast | 50 | -40 | 6.246 | 5.824 | 0.4220 | 14.08 | -0.4166 | 14.08 | 15.50 |
+| fast | 50 | 27 | 6.272 | 5.812 | 0.4599 | 15.12 | -0.7776 | 14.81 | 16.39 |
+| fast | 50 | 85 | 6.474 | 5.849 | 0.6250 | 18.89 | -0.8427 | 18.68 | 19.71 |
+| sf | 2 | -40 | 5.075 | 5.207 | -0.1316 | 13.76 | -0.3062 | 13.32 | 13.66 |
+| sf | 2 | 27 | 5.366 | 5.211 | 0.1551 | 16.74 | -0.1758 | 16.72 | 17.01 |
+| sf | 2 | 85 | 5.603 | 5.256 | 0.3474 | -1.958 | 0.2201 | -1.390 | -0.3713 |
+| sf | 10 | -40 | 5.186 | 5.203 | -0.01685 | 12.27 | -0.3274 | 11.92 | 12.30 |
+| sf | 10 | 27 | 5.376 | 5.203 | 0.1738 | 13.07 | -0.3221 | 12.92 | 14.42 |
+| sf | 10 | 85 | 5.670 | 5.243 | 0.4271 | 17.00 | -0.1760 | 17.25 | 18.19 |
+| sf | 50 | -40 | 5.608 | 5.204 | 0.4038 | 10.15 | -0.3847 | 10.17 | 11.58 |
+| sf | 50 | 27 | 5.472 | 5.200 | 0.2721 | 9.742 | -0.8310 | 9.183 | 11.13 |
+| sf | 50 | 85 | 5.809 | 5.235 | 0.5738 | 13.89 | -0.9775 | 13.49 | 15.29 |
+| fs | 2 | -40 | 4.971 | 5.230 | -0.2587 | 15.11 | -0.2072 | 14.65 | 15.03 |
+| fs | 2 | 27 | 5.185 | 5.228 | -0.04267 | 16.75 | -0.06277 | 16.65 | 16.76 |
+| fs | 2 | 85 | 5.487 | 5.269 | 0.2177 | 13.72 | 0.2937 | 14.23 | 14.27 |
+| fs | 10 | -40 | 5.069 | 5.226 | -0.1566 | 12.74 | -0.3296 | 12.25 | 12.62 |
+| fs | 10 | 27 | 5.212 | 5.220 | -0.007986 | 13.59 | -0.2562 | 13.32 | 14.66 |
+| fs | 10 | 85 | 5.527 | 5.257 | 0.2697 | 16.61 | -0.08006 | 16.80 | 17.85 |
+| fs | 50 | -40 | 5.330 | 5.226 | 0.1036 | 10.29 | -0.7831 | 9.615 | 11.25 |
+| fs | 50 | 27 | 5.409 | 5.217 | 0.1924 | 10.19 | -1.013 | 9.367 | 11.36 |
+| fs | 50 | 85 | 5.657 | 5.249 | 0.4077 | 14.12 | -1.062 | 13.47 | 14.93 |
+
+### 5.6 V-to-I
+
+With vctrl at 0 V the bound gives 23.5 nA to 40.6 nA, 7.4 to 23.8 times the locked I_tune at 50 kHz of the plan's slope factor (row vtoi_cold, 3 to 30). At the 2 kHz current the V-to-I is in weak inversion (n_i 1.52 to 1.68). At the 50 kHz current the bound's resistance degenerates it, and n_i reads 2.2 to 3.2, so K_I there is smaller by up to half. That is a listed miss for the charge-pump work.
 
 | Corner | f_ref (kHz) | T (degC) | Cold-start I_tune (nA) | Over the 50 kHz I_tune | vctrl at 2 kHz (V) | n_i at 2 kHz | vctrl at 50 kHz (V) | n_i at 50 kHz |
 |---|---|---|---|---|---|---|---|---|
-| typ | - | -40 | 32.20 | 17.01 | 0.6666 | 1.545 | 0.5543 | 2.365 |
-| typ | - | 27 | 29.72 | 12.20 | 0.7903 | 1.597 | 0.6380 | 2.608 |
-| typ | - | 85 | 28.83 | 9.910 | 0.9108 | 1.658 | 0.7198 | 2.833 |
-| slow | - | -40 | 24.90 | 11.97 | 0.6126 | 1.568 | 0.4952 | 2.637 |
-| slow | - | 27 | 23.71 | 8.856 | 0.7368 | 1.621 | 0.5769 | 2.927 |
-| slow | - | 85 | 23.57 | 7.373 | 0.8576 | 1.682 | 0.6568 | 3.189 |
-| fast | - | -40 | 40.60 | 23.80 | 0.7205 | 1.524 | 0.6124 | 2.161 |
-| fast | - | 27 | 36.55 | 16.64 | 0.8438 | 1.574 | 0.6976 | 2.365 |
-| fast | - | 85 | 34.74 | 13.25 | 0.9641 | 1.637 | 0.7810 | 2.557 |
-| sf | - | -40 | 36.10 | 19.08 | 0.6920 | 1.534 | 0.5811 | 2.300 |
-| sf | - | 27 | 32.92 | 13.51 | 0.8149 | 1.586 | 0.6647 | 2.534 |
-| sf | - | 85 | 31.61 | 10.87 | 0.9348 | 1.648 | 0.7464 | 2.751 |
-| fs | - | -40 | 28.48 | 15.05 | 0.6412 | 1.553 | 0.5274 | 2.440 |
-| fs | - | 27 | 26.67 | 10.94 | 0.7656 | 1.607 | 0.6110 | 2.694 |
-| fs | - | 85 | 26.16 | 8.992 | 0.8868 | 1.668 | 0.6929 | 2.926 |
+| typ | - | -40 | 32.27 | 17.05 | 0.6665 | 1.544 | 0.5543 | 2.365 |
+| typ | - | 27 | 29.69 | 12.18 | 0.7901 | 1.595 | 0.6378 | 2.611 |
+| typ | - | 85 | 28.73 | 9.877 | 0.9105 | 1.657 | 0.7194 | 2.838 |
+| slow | - | -40 | 25.00 | 12.02 | 0.6125 | 1.567 | 0.4952 | 2.634 |
+| slow | - | 27 | 23.72 | 8.858 | 0.7366 | 1.620 | 0.5767 | 2.929 |
+| slow | - | 85 | 23.52 | 7.358 | 0.8574 | 1.681 | 0.6565 | 3.194 |
+| fast | - | -40 | 40.60 | 23.80 | 0.7204 | 1.522 | 0.6123 | 2.163 |
+| fast | - | 27 | 36.44 | 16.59 | 0.8436 | 1.574 | 0.6973 | 2.369 |
+| fast | - | 85 | 34.57 | 13.19 | 0.9638 | 1.635 | 0.7806 | 2.562 |
+| sf | - | -40 | 36.24 | 19.15 | 0.6919 | 1.534 | 0.5811 | 2.299 |
+| sf | - | 27 | 32.92 | 13.51 | 0.8147 | 1.586 | 0.6645 | 2.535 |
+| sf | - | 85 | 31.53 | 10.84 | 0.9346 | 1.647 | 0.7460 | 2.754 |
+| fs | - | -40 | 28.50 | 15.06 | 0.6411 | 1.552 | 0.5272 | 2.441 |
+| fs | - | 27 | 26.60 | 10.92 | 0.7654 | 1.606 | 0.6108 | 2.699 |
+| fs | - | 85 | 26.04 | 8.953 | 0.8865 | 1.667 | 0.6925 | 2.933 |
 
 ## 6. Hand comparisons
 
@@ -229,9 +441,8 @@ The total is nearly four times the 55 min of the plan, so design review R7 still
 
 ## 8. Open points
 
-- The comparator's delay lengthens the VCO period by 9 % to 32 %, and every miss of the open-loop ratio comes from it. A latch whose decision is taken on low-impedance nodes, or a larger comparator current within the 340 nA of the supply budget, must bring it towards the plan's 2 %.
-- fvco gives double edges at three points at 2 kHz, which the phase detector would count. The buffer needs hysteresis that ngspice can integrate.
-- Four bench points of the 90 give no value from ngspice's "timestep too small" or a failed measure, and stand in the pending list.
+- The comparator's lengthening of the period (5.2 % to 16.0 % at typ, up to 25 % over the corners) is the only systematic term beyond its allowance. It puts 2 of 45 open-loop ratios above row 2's band and the signed sum of the terms outside ±10 % at 35 points, and it varies from 1 % to 32 % under mismatch. The comparator is rebuilt in later work around a decision held at its switching point.
+- The matched copies put 0.30 pF on nbias (an .ac probe of the three cells at typ, 27 °C and 510 pA, not a bench of the configuration), which the V-to-I charges in the closed loop. Its time constant n·U_t·C/I_tune is (n/n_t)·C/(2·ln 1.5·C_vco), about 0.2 of a reference period at every f_ref, because both scale with I_tune. The loop analysis of the charge-pump work must carry that pole in the integral path.
 - The V-to-I's slope factor rises to 2.2 to 3.2 near 50 kHz, which the charge-pump work must take into K_I.
 - M2's drain sits at 0.6 V and M1's at its gate voltage, so I_bias/I_sens is 1.18 at DC. The ratio f_c/f_tune does not depend on it, but the integrator sees the gain.
 - The closed loop, C_loop's node and the layout are not built, and every row that needs them stays open.
