@@ -409,35 +409,57 @@ With vctrl at 0 V the bound gives 23.5 nA to 40.6 nA, 7.4 to 23.8 times the lock
 | fs | - | 27 | 26.60 | 10.92 | 0.7654 | 1.606 | 0.6108 | 2.699 |
 | fs | - | 85 | 26.04 | 8.953 | 0.8865 | 1.667 | 0.6925 | 2.933 |
 
+### 5.7 Between the table's points
+
+The openloop and comparator benches were also run at 5 kHz and 25 kHz, at 0 °C and 55 °C, at typ, slow and fast (`signoff sim` with the benches and core of commit 5b91f9d), to see that the core holds between the table's points as well as at them. Every run gave its figures. V_thvco lies within -1.1 % to +0.2 % of its hand value. The ratio lies from 2.137 to 2.327 by .ac and from 2.110 to 2.301 by the step, with one point (fast, 5 kHz, 55 °C, 2.327 by .ac) just above the band, and the terms behave as at the table's points.
+
+| Corner | f_ref (kHz) | T (degC) | I_tune (pA) | Ratio .ac | Ratio step | Gap (%) | Lengthening (%) | Sum (%) | I_dd (µA) |
+|---|---|---|---|---|---|---|---|---|---|
+| typ | 5 | 0 | 229.8 | 2.207 | 2.191 | -0.04581 | 13.31 | 13.04 | 0.02704 |
+| typ | 5 | 55 | 286.8 | 2.268 | 2.243 | 0.2121 | 15.70 | 15.84 | 0.02696 |
+| typ | 25 | 0 | 1157 | 2.162 | 2.143 | 0.05191 | 10.57 | 10.06 | 0.1375 |
+| typ | 25 | 55 | 1426 | 2.217 | 2.191 | 0.2247 | 13.72 | 13.41 | 0.1383 |
+| slow | 5 | 0 | 253.2 | 2.137 | 2.123 | -0.1060 | 9.560 | 9.259 | 0.02386 |
+| slow | 5 | 55 | 314.4 | 2.186 | 2.163 | 0.04190 | 11.43 | 11.45 | 0.02456 |
+| slow | 25 | 0 | 1269 | 2.164 | 2.143 | -0.01398 | 11.11 | 10.49 | 0.1251 |
+| slow | 25 | 55 | 1572 | 2.137 | 2.110 | 0.1223 | 9.033 | 8.555 | 0.1263 |
+| fast | 5 | 0 | 206.1 | 2.300 | 2.283 | 0.1091 | 19.19 | 18.99 | 0.03068 |
+| fast | 5 | 55 | 260.2 | 2.327 | 2.301 | 0.3636 | 18.66 | 18.82 | 0.02992 |
+| fast | 25 | 0 | 1045 | 2.252 | 2.233 | 0.2133 | 15.37 | 15.10 | 0.1569 |
+| fast | 25 | 55 | 1301 | 2.308 | 2.278 | 0.4265 | 17.63 | 17.55 | 0.1523 |
+
 ## 6. Hand comparisons
 
-tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the hand analysis of quarp/analysis/pll.py, from the record of `make tunepll-record` at commit 5f1e8bc (tests/cases/tunepll_typ.txt). The bench prints the slope factors n_t of a threshold unit at the trip and n of M3 at I_tune, taken from the kit's models at those points. The comparisons are listed in the following table.
+tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the hand analysis of quarp/analysis/pll.py, and the openloop bench's terms to their definitions, from the record of `make tunepll-record` (tests/cases/tunepll_typ.txt, whose first line names the commit it ran at). The bench prints the slope factors n_t of a threshold unit at the trip and n of M3 at I_tune, taken from the kit's models at those points. The comparisons are listed in the following table.
 
-| Figure | Measured | Hand | Tolerance | Catches |
-|--------|----------|------|-----------|---------|
-| V_thvco | 16.10 mV | n_t·U_t·ln 1.5 = 16.09 mV (n_t = 1.534) | ±5 % | X and Y swapped (-29 %), half the hysteresis |
-| f_vco | 44.8 kHz | I_tune/(2·V_thvco·C_vc) = 50.0 kHz | -25 % to +2 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
-| f_c (.ac) | 93.5 kHz | I_tune/(2π·n·U_t·C_bias) = 94.1 kHz (n = 1.565) | ±10 % | a factor of 2 |
+| Figure | Measured | Hand or second run | Tolerance | Catches |
+|--------|----------|--------------------|-----------|---------|
+| V_thvco | 16.20 mV | n_t·U_t·ln 1.5 = 16.27 mV (n_t = 1.551) | ±5 % | X and Y swapped (-29 %), half the hysteresis |
+| f_vco | 45.7 kHz | I_tune/(2·V_thvco·C_vc) = 50.0 kHz | -25 % to +2 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
+| f_c (.ac) | 98.5 kHz | I_tune/(2π·n·U_t·C_bias) = 101.3 kHz (n = 1.568) | ±10 % | a factor of 2 |
+| ratio's reference | 2.1529/(1 + 11.21 %) = 1.936 | (15/π)·ln 1.5 = 1.936 | ±0.2 % | a factor of 2, the wrong capacitor ratio |
+| signed sum of the terms | 9.52 % | ratio error 11.21 % | ±3 % | a share or the lengthening missing or of the wrong sign |
+| period lengthening | 10.24 % (openloop bench) | 9.53 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense |
 
 The VCO's tolerance is one-sided because the comparator's delay can only lengthen the period.
 
 ## 7. Run time
 
-The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). At typ, 27 °C, with the thirty points sharing eight cores, the run took 4.46 s of CPU per reference cycle at 2 kHz and 4.41 s at 50 kHz, or 5.5 s and 5.0 s per VCO cycle, at 2.1 ms per time point and a largest step of a thousandth of the period. Over the thirty points the figures lie from 3.3 s to 4.6 s per reference cycle. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
+The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). At the twelve points of section 5.7, twelve runs sharing eight cores, the run took 2.3 s to 3.7 s of CPU per reference cycle, or 2.6 s to 4.2 s per VCO cycle, at 1.1 ms to 1.7 ms per time point and a largest step of a thousandth of the period, close to the former core's 3.3 s to 4.6 s. The 45-point runs of section 5, with four benches at once on eight cores, read 4.2 s to 12.9 s per reference cycle, so those figures measure the load on the machine more than the bench. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
 
-The plan's CI budget ("QUARP Architecture", section 5) assumed 30 s for a 40-cycle lock run, 0.75 s per cycle. The budget worked out again from the measured time per cycle is given in the following table, for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at its bound (about ten times as many VCO cycles).
+The plan's CI budget ("QUARP Architecture", section 5) assumed 30 s for a 40-cycle lock run, 0.75 s per cycle. The budget worked out again at 3.5 s per cycle is given in the following table, for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at its bound (about ten times as many VCO cycles).
 
 | Item | Runs | CPU time each | Total on 2 cores |
 |------|------|---------------|------------------|
-| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles at 4 s | 30 | 160 s | 40 min |
-| Monte Carlo, 40 samples | 40 | 160 s | 53 min |
-| C_vco-cut fault, row fc_ratio | 30 | 160 s | 40 min |
-| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 200 s | 50 min |
-| open-loop benches of this core, as signed off now | 111 | 2 s to 30 s | 8 min |
+| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles at 3.5 s | 30 | 140 s | 35 min |
+| Monte Carlo, 40 samples | 40 | 140 s | 47 min |
+| C_vco-cut fault, row fc_ratio | 30 | 140 s | 35 min |
+| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 175 s | 44 min |
+| open-loop benches of this core, as signed off now | 196 | 2 s to 60 s | @OPENLOOP_MIN@ |
 | DRC, LVS, extraction, build, unit tests | | | 15 min |
-| total | | | 206 min |
+| total | | | @TOTAL_MIN@ |
 
-The total is nearly four times the 55 min of the plan, so design review R7 still stands: the lock bench must cost about a quarter of the time per cycle that this core takes now, by fewer time points on the ramps or a lighter core, and its own timed run must confirm the budget.
+The total is several times the 55 min of the plan, so design review R7 still stands: the lock bench must cost about a quarter of the time per cycle that this core takes now, by fewer time points on the ramps or a sharper comparator, and its own timed run must confirm the budget. The sign-off of this core alone took @SIGNOFF_TIME@ (section 4).
 
 ## 8. Open points
 
