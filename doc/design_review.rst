@@ -54,7 +54,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - ngspice needs about 1.17 ms per time point on 123 PSP devices. An 80-cycle lock run then takes 40 s to 65 s, and sign-off alone 53 min to 74 min on two cores.
      - Lock runs end 12 cycles after lock and swap-fault runs at cycle 5. The budget is rebuilt from a timed schematic run, and benches are made cheaper instead of dropping corners ("QUARP Architecture", section 5).
-     - In part by the openloop bench, which times the running core's transient (benches/trantime.py): 3.3 s to 4.6 s of CPU per reference cycle on the schematic (``signoff sim`` at commit 35e904f). "QUARP TunePLL core" (section 6) works the budget out again from it, and it comes to about four times the plan's, which stands in the pending list as quarp:miss:ci_budget. The timed lock run is not built yet and is open under tunepll:spec:lock_cycles.
+     - In part by the openloop bench, which times the running core's transient (benches/trantime.py): 2.3 s to 3.7 s of CPU per reference cycle on the schematic at the sizes for matching (``signoff sim`` of twelve points with the benches of commit 5b91f9d). "QUARP TunePLL core" (section 7) works the budget out again from it, and it comes to about four times the plan's, which stands in the pending list as quarp:miss:ci_budget. The timed lock run is not built yet and is open under tunepll:spec:lock_cycles.
    * - R8
      - Loop gains differ between lead and lag.
      - low
@@ -66,7 +66,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - low
      - The slope factor range of 1.25 to 1.4 lay below the kit's own (1.33 to 1.44 for hv nMOS and 1.49 to 1.82 for hv pMOS), and two slope factor symbols could be read either way round.
      - The symbols are n_t for the V_thvco devices and n_i for the V-to-I device, and the current table spans the kit's range ("QUARP Architecture", section 3).
-     - By test_K_I, test_table_point, test_table_text and test_table_slope_order of the hand analysis, by test_vthvco_follows_the_slope_factor_and_the_ratio (V_thvco of the comparator's DC sweep at typ, 27 °C, 50 kHz against n_t·U_t·ln 1.5, n_t from the kit's model at the trip, record of ``make tunepll-record`` at commit 5f1e8bc), and by row comparator_vthvco at all 30 points (-1.5 % to +0.4 %).
+     - By test_K_I, test_table_point, test_table_text and test_table_slope_order of the hand analysis, by test_vthvco_follows_the_slope_factor_and_the_ratio (V_thvco of the comparator's DC sweep at typ, 27 °C, 50 kHz against n_t·U_t·ln 1.5, n_t from the kit's model at the trip, record of ``make tunepll-record`` at commit 4f11e19), and by row comparator_vthvco at all 45 points (-2.3 % to +1.0 %, ``signoff sim`` at commit 26ee043).
    * - R10
      - The gate of M2 loads V_bias and stood in no budget.
      - high

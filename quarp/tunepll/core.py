@@ -35,7 +35,7 @@ DECOUPLE             = (5.0, 5.0)
 VTOI                 = (1.0, 2.0)
 VTOI_BOUND           = (0.3, 50.0)
 
-# comparator: pMOS threshold units on vc, source switches, gain stage
+# comparator: pMOS threshold units on vc, steering switches, gain stage
 THRESHOLD_UNIT       = (8.0, 1.6)
 UNIT_SWITCH          = (1.0, 0.45)
 DIODE                = (0.3, 0.45)
@@ -48,7 +48,7 @@ GAIN_SOURCE          = (0.45, 0.45) # its source, per 4 I_tune
 LOGIC                = (0.3, 0.45)
 STARVE               = 16
 
-# ramp switches: long, so that the off branch leaks little onto vc
+# ramp switches and clamps: long, so that the off branch leaks little onto vc
 RAMP_SWITCH          = (0.3, 3.0)
 
 # filter: M1, M2 matched lv near the minimum; M3, M4 small hv in weak inversion
@@ -147,7 +147,7 @@ def vco(params):
         nmos("rampdownswitch", "vc", "state", "rampdown", RAMP_SWITCH),
         nmos("rampsink", "rampdown", "nbias", "vss", MATCHED),
         # the idle copy's current is steered into a clamp a threshold from the far rail, so
-        # that neither copy leaves saturation and the bias lines see no step of gate charge
+        # that neither copy leaves saturation at an edge
         pmos("rampupdump", "vss", "stateb", "rampup", RAMP_SWITCH),
         nmos("rampdowndump", "vdd", "stateb", "rampdown", RAMP_SWITCH),
     ]

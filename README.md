@@ -105,7 +105,7 @@ The call writes tunepll_core.spice (every subcircuit of the core), tunepll_core.
 The spread of f_c/f_tune under mismatch is estimated by hand from the kit's mismatch coefficients and the core's device sizes, term by term, and simulated on 40 fixed-seed samples.
 
 ```
-.venv/bin/python -m quarp.tunepll.matching --n-nmos 1.38 --n-pmos 1.57   # hand estimate
+.venv/bin/python -m quarp.tunepll.matching --n-nmos 1.38 --n-pmos 1.55   # hand estimate
 make tunepll-mc   # 40 samples of the openloop and comparator benches, records and histogram
 ```
 

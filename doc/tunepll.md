@@ -117,7 +117,7 @@ The comparator's lengthening of the period varies from 1.0 % to 31.6 % over the 
 
 ## 4. Open-loop benches
 
-A fixed vctrl would give I_tune spans of more than three decades over the corners, so every bench forces I_tune with a bench current into nbias, with vctrl at vdd and the V-to-I off. Each bench first measures C_vco at its corner by .ac, then V_thvco by a DC sweep of vc in both directions at a first I_tune, sets I_tune = 2·V_thvco·C_vco·f_ref, and measures V_thvco again at that current. The I_tune of every point is printed. vc is held by a bench resistor of 1 Ω for the DC and .ac analyses, above the comparator's window so that the comparator has one state, and by a bench switch that opens 1 µs into each transient run in which the VCO runs. Held by the switch alone through the sweeps, vc lost the rising branch at the falling trip in the vco bench (fast, 2 kHz, 27 °C), and two cold slow points found no trip at all. Each bench sets ngspice's fallback pseudo-transient to 10 ms. Its default of 2 ns ended with pbias near vdd and V_bias near 0 V wherever Newton's method missed the operating point, which cost the filter bench its corner at slow, 50 kHz, -40 °C. The benches run on the schematic with `[spice] options = "abstol=1e-15 reltol=1e-4"` and a largest time step of a thousandth of the period.
+A fixed vctrl would give I_tune spans of more than three decades over the corners, so every bench forces I_tune with a bench current into nbias, with vctrl at vdd and the V-to-I off. Each bench first measures C_vco at its corner by .ac, then V_thvco by a DC sweep of vc in both directions at a first I_tune, sets I_tune = 2·V_thvco·C_vco·f_ref, and measures V_thvco again at that current. The I_tune of every point is printed. vc is held by a bench resistor of 1 Ω for the DC and .ac analyses, above the comparator's window so that the comparator has one state, and by a bench switch that opens 1 µs into each transient run in which the VCO runs. Held by the switch alone through the sweeps, vc lost the rising branch at the falling trip in the vco bench (fast, 2 kHz, 27 °C), and two cold slow points found no trip at all. Each bench sets ngspice's fallback pseudo-transient to 10 ms. Its default of 2 ns ended with pbias near vdd and V_bias near 0 V wherever Newton's method missed the operating point, which cost the filter bench its corner at slow, 50 kHz, -40 °C. Newton's method still misses the first point of one analysis in 7 of the 163 runs of the sign-off at commit 4f11e19 (openloop at fs 2 kHz and 10 kHz -40 °C and slow 10 kHz -40 °C, comparator at fast 2 kHz 85 °C, vco at typ 2 kHz -40 °C, vtoi at typ and slow 27 °C), a comparator with hysteresis at pA currents solved from nothing, and `signoff run` notes it. The 10 ms of the fallback is more than thirty time constants of the slowest bias line at 65 pA, and the figures of those runs lie in line with their neighbours in the tables of section 5. The benches run on the schematic with `[spice] options = "abstol=1e-15 reltol=1e-4"` and a largest time step of a thousandth of the period.
 
 The openloop bench measures the signed systematic terms of the ratio at every point. The share of C_vco on vc is the capacitance on vc beyond the array's own C_vco, taken just below and just above the window (the two half periods), with the array's wiring of 9.405 fF as a bench capacitor. The share of C_bias on V_bias is taken with a probe current at a hundred times f_c, with the array's wiring of 0.691 fF as a bench capacitor. Both wiring figures come from `make caparray-wiring`. The period lengthening is I_tune/(2·V_thvco·C_vc) over f_vco, less one. The slope-factor term is n_t/n - 1, with n_t of a replica unit at the rising trip and n of a replica of M3 at I_tune. The bench prints their signed sum (terms_pct) beside the ratio's own error against (1/π)(C_vco/C_bias)·ln 1.5 of its arrays (ratio_err_pct).
 
@@ -455,11 +455,11 @@ The plan's CI budget ("QUARP Architecture", section 5) assumed 30 s for a 40-cyc
 | Monte Carlo, 40 samples | 40 | 140 s | 47 min |
 | C_vco-cut fault, row fc_ratio | 30 | 140 s | 35 min |
 | UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 175 s | 44 min |
-| open-loop benches of this core, as signed off now | 196 | 2 s to 60 s | @OPENLOOP_MIN@ |
+| open-loop benches of this core, as signed off now | 163 | 67 min of CPU in all | 33 min |
 | DRC, LVS, extraction, build, unit tests | | | 15 min |
-| total | | | @TOTAL_MIN@ |
+| total | | | 209 min |
 
-The total is several times the 55 min of the plan, so design review R7 still stands: the lock bench must cost about a quarter of the time per cycle that this core takes now, by fewer time points on the ramps or a sharper comparator, and its own timed run must confirm the budget. The sign-off of this core alone took @SIGNOFF_TIME@ (section 4).
+The total is several times the 55 min of the plan, so design review R7 still stands: the lock bench must cost about a quarter of the time per cycle that this core takes now, by fewer time points on the ramps or a sharper comparator, and its own timed run must confirm the budget. `signoff run signoff/tunepll.toml` at commit 4f11e19 took 8 min 30 s on eight cores and 67 min of CPU for its 163 runs, which is the open-loop line above.
 
 ## 8. Open points
 
