@@ -9,10 +9,9 @@ import sys
 from pathlib import Path
 
 from .params import TunePLLError
-from .report import ReportError
+from .report import SAMPLE, ReportError
 from .report import figures as printed
 
-SAMPLE  = re.compile(r"_sample_(\d+)$")
 SUMMARY = re.compile(r"^\S+ .* mismatch: (.*)$", re.MULTILINE)
 SPREAD  = re.compile(r"(\w+)=([-+0-9.eE]+)\.\.([-+0-9.eE]+)\(sigma ([-+0-9.eE]+)\)")
 ROW     = re.compile(r"^sample (\d+): (.*)$")
@@ -41,8 +40,8 @@ def sample_logs(folder):
     """{sample number: run.log} of the sample folders under a bench's run folder."""
     folder = Path(folder)
     logs = {}
-    for path in sorted(folder.glob("*_sample_*")):
-        match = SAMPLE.search(path.name)
+    for path in folder.glob("*_sample_*"):
+        match = SAMPLE.fullmatch(path.name)
         if match and path.is_dir():
             logs[int(match[1])] = path / "run.log"
     if not logs:
@@ -71,7 +70,7 @@ def collect(folder, names):
 
 def spread(values):
     """(mean, sample sigma, sigma/mean) of at least two values."""
-    values = [value(str(item), "a sample") for item in values]
+    values = [value(item, "a sample") for item in values]
     if len(values) < 2:
         raise MonteCarloError(f"a spread needs at least two samples, not {len(values)}")
     mean = sum(values) / len(values)

@@ -12,7 +12,7 @@ CORNERS = ("typ", "slow", "fast", "sf", "fs")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT  = re.compile(rf"([A-Za-z][A-Za-z0-9]*)(?:_fref_({NUMBER}))?(?:_temp_({NUMBER}))?")
-SAMPLE = re.compile(r".*_sample_\d+")
+SAMPLE = re.compile(r".*_sample_(\d+)")
 FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=(.*)")
 
 # ngspice follows some measures with their window, as in "from= 1e-3 to= 3e-3"

@@ -39,7 +39,7 @@ The comparator compares the current of pMOS threshold units, whose gates sit on 
 
 V_thvco = n_t·U_t·ln((1+Y)/(1+1/X)),
 
-with n_t the slope factor of one unit at the trip. Only the unit count enters V_thvco. The reference current, the sink and the gain stage set where the window lies, not how wide it is. Every unit keeps its source on vdd and its current flowing, so no unit turns on or off at a trip and the units' gate capacitance on vc is the same in both half periods. A former version switched the switched group's source between vdd and vss, and that node stopped ngspice's transient with "timestep too small" in 1 of 40 mismatch samples with any of the integration settings tried.
+with n_t the slope factor of one unit at the trip. Only the unit count enters V_thvco. The reference current, the sink and the gain stage set where the window lies, not how wide it is. Every unit keeps its source on vdd and its current flowing, so no unit turns on or off at a trip and the units' gate capacitance on vc is the same in both half periods. A former version switched the group's source between vdd and vss instead, and that node stopped ngspice's transient with "timestep too small" in 1 of 40 mismatch samples with any of the integration settings tried.
 
 The units' drains meet at the sense node. A sink takes 0.6·I_R and a diode of 0.3 µm/0.45 µm the rest, so that the node stays low in impedance through both half periods. Twelve copies of the diode pull the decision node against a pMOS source from the short master, drawn for about 12·0.4·I_R, so the decision node swings where the units' current passes the sink and the diode's share together. Two starved inverters (16·I_tune) turn the decision into the state and its complement, which drive the ramp and steering switches, and two more buffer fvco.
 
