@@ -78,7 +78,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - An hv pMOS of 1 µm by 10 µm at vctrl = 0.75 V gives 0.15 pA at ss, −40 °C and 1.32 nA at ff, 85 °C, a span of 8,600, where the locked I_tune at 2 kHz spans 65 pA to 137 pA.
      - The open-loop benches force I_tune into the master of the copies at 2·V_thvco·C_vco·f, with V_thvco measured at that corner, and the V-to-I is characterised apart ("QUARP Architecture", section 3).
-     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 45 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 3 and 4). 2 of 45 points by either measure lie above the band (``signoff sim`` at commit 26ee043) and stand in the pending list.
+     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 45 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 4 and 5). 2 of 45 points by either measure lie above the band (``signoff sim`` at commit 26ee043) and stand in the pending list.
    * - R12
      - The C_unit study had no column for node parasitics.
      - medium
