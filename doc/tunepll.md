@@ -83,7 +83,7 @@ In weak inversion a device's current error is its threshold error over n·U_t, b
 - Copies. f_c follows the filter's sink, and f_vco the mean of the two ramp currents, the up current reaching the ramp through the pMOS feed and the pMOS master. The nMOS master is common to all of them and cancels. The sink enters with weight 1 and each of the four devices of the ramp with weight 1/2.
 - C_vco/C_bias. One unit of C_bias against fifteen of C_vco gives sqrt(1 + 1/15) times the unit's 0.123 %.
 
-The estimate is given in the following table, once at the low end of the kit's slope factors (1.33 for sg13_hv_nmos, 1.49 for sg13_hv_pmos), where a threshold step moves the current most, and once at the slope factors that the kit's model gives at the typical point (1.38 for the nMOS copies at 510 pA, and 1.54 to 1.57 for the pMOS units and copies, taken as 1.55).
+The estimate is given in the following table, from `python -m quarp.tunepll.matching` with and without `--n-nmos 1.38 --n-pmos 1.55` on the sizes of commit 66a628c, which have not changed since, once at the low end of the kit's slope factors (1.33 for sg13_hv_nmos, 1.49 for sg13_hv_pmos), where a threshold step moves the current most, and once at the slope factors that the kit's model gives at the typical point (1.38 for the nMOS copies at 510 pA, and 1.54 to 1.57 for the pMOS units and copies, taken as 1.55).
 
 | Term | Devices | 1σ at the kit's low n | 1σ at the typical n |
 |------|---------|-----------------------|---------------------|
