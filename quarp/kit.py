@@ -58,6 +58,11 @@ def pdk_root():
     return root
 
 
+def ngspice_models():
+    """The folder of the kit's ngspice model libraries."""
+    return pdk_root() / KIT / "libs.tech" / "ngspice" / "models"
+
+
 @functools.cache
 def _rules():
     table = pdk_root() / KIT / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"

@@ -7,10 +7,9 @@ import re
 from functools import cache
 from typing import NamedTuple
 
-from ..kit import KIT, pdk_root
+from ..kit import ngspice_models
 from .pll import X_RATIO, Y_RATIO, AnalysisError, hysteresis, positive, thermal_voltage
 
-MODELS_DIR = ("libs.tech", "ngspice", "models")
 MOS_FILES  = {"hv": "sg13g2_moshv_mismatch.lib", "lv": "sg13g2_moslv_mismatch.lib"}
 CAP_FILE   = "capacitors_mod_mismatch.lib"
 PARAM      = re.compile(r"^\.param\s+(sg13g2_\w+_mm)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
@@ -30,13 +29,9 @@ class Pelgrom(NamedTuple):
 # The kit's coefficients
 # ======================================================================
 
-def models_dir():
-    return pdk_root() / KIT / MODELS_DIR[0] / MODELS_DIR[1] / MODELS_DIR[2]
-
-
 @cache
 def _mos_table(family):
-    path = models_dir() / MOS_FILES[family]
+    path = ngspice_models() / MOS_FILES[family]
     try:
         text = path.read_text()
     except OSError as error:
@@ -61,7 +56,7 @@ def pelgrom(model):
 @cache
 def cap_area_coefficient():
     """Relative 1-sigma of a cap_cmim unit times the square root of its area in um2."""
-    path = models_dir() / CAP_FILE
+    path = ngspice_models() / CAP_FILE
     try:
         cells = CAP_CELL.findall(path.read_text())
     except OSError as error:

@@ -5,6 +5,7 @@
 import argparse
 
 from ..analysis import mismatch
+from ..analysis.cunit import N_PMOS, N_SMALLEST
 from ..prims.caparray.units import unit_side
 from .core import plan
 from .params import params as make_params
@@ -21,7 +22,7 @@ ROLES = {
 
 # slope factors of the kit's thick-oxide devices in weak inversion, at the low end of
 # each range, where a threshold step moves the current most
-SLOPE = {"sg13_hv_nmos": 1.33, "sg13_hv_pmos": 1.49}
+SLOPE = {"sg13_hv_nmos": N_SMALLEST, "sg13_hv_pmos": N_PMOS[0]}
 
 
 def devices(block):
