@@ -18,9 +18,12 @@ btemp   kelvin  0  v = temper + 273.15
 iforce  0  nbias   dc 100p
 vmon    itune   0  dc 0.6
 
-* bias, VCO and its array; cbias is left on a held node
-xbias   vdd 0 vdd nbias pbias pfast nfast itune tunepll_bias
-xvco    vdd 0 nbias pbias pfast nfast vc fvco tunepll_vco
+* bias and VCO on supplies of their own, for the comparator's current; the array's
+* cbias is left on a held node
+vddb    vddb    0  dc {vdd}
+vddc    vddc    0  dc {vdd}
+xbias   vddb 0 vddb nbias pbias pfast nfast itune tunepll_bias
+xvco    vddc 0 nbias pbias pfast nfast vc fvco tunepll_vco
 xcaps   vc cbias 0 tunepll_caps
 vcb     cbias 0 dc 0.6
 
@@ -106,6 +109,25 @@ let glitch = 100 * (fe / fv - 1)
 set fvv = "$&fv"
 set glv = "$&glitch"
 
+* fvco's rising edges over the same six periods, less six: a glitch at a trip adds one
+let high = v(fvco) gt 0.6
+let npts = length(high)
+let rising = high[1,$&npts - 1] gt high[0,$&npts - 2]
+let later = time[1,$&npts - 1] ge t1
+let inside = later and (time[1,$&npts - 1] lt t2)
+let edges = mean(rising and inside) * length(rising)
+let extra = edges - 6
+set extrav = "$&extra"
+
+* the comparator and logic: the VCO cell's supply less the ramp's I_tune, and the bias
+* cell's less its pMOS master's I_tune, the fast masters being the comparator's own
+set t1v = "$&t1"
+set t2v = "$&t2"
+meas tran icell avg i(vddc) from=$t1v to=$t2v
+meas tran ibias avg i(vddb) from=$t1v to=$t2v
+let mult = (-icell - ibias) / $itv - 2
+set multv = "$&mult"
+
 * a decade beyond
 let itd = $itv * $decv
 alter iforce dc = $&itd
@@ -132,6 +154,8 @@ let cvf = $cvv * 1e15
 let vthm = $vthv * 1000
 echo "fvco_hz = $fvv"
 echo "fvco_edges_pct = $glv"
+echo "fvco_extra_edges = $extrav"
+echo "comparator_itune = $multv"
 echo "fvco_decade_hz = $&fd"
 echo "fvco_err_pct = $&delay"
 echo "decade_err_pct = $&lin"
