@@ -73,6 +73,20 @@ The device sizes and the reason for each are given in the following table. Every
 | fast bias-line capacitors | hv | 5/5 | hold nfast and pfast through the VCO's edges |
 | C_vco, C_bias | cap_cmim | 8.11/8.11 | the compact array's unit of 99.96 fF |
 
+### 2.6 A decision held at its switching point: attempts
+
+The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the present one lengthens the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the present comparator, so the core keeps it and row vco_delay stays a listed miss with the present figures. The attempts and their figures are given in the following table.
+
+| Attempt | Circuit | Figures (vco bench, lengthening of the period) | Why it failed |
+|---------|---------|-----------------------------------------------|---------------|
+| 1 | the units' drains on the decision node, a sink of 12·I_tune, a starved inverter held by a pMOS feedback device whose gate comes from a replica | no upper trip in the DC sweep (typ, 27 °C, 50 kHz) | the units' current far from the trip passes the feedback device's saturation current, and the node runs to vdd |
+| 2 | the core's gain stage with its output held from below by an nMOS follower and from above by a pMOS sink, both driven by the first inverter | +18.0 % (typ, 27 °C, 50 kHz), +17.3 % (typ, 27 °C, 2 kHz), +33.4 % (slow, -40 °C, 50 kHz), +15.7 % (fast, 85 °C, 50 kHz), no period (fast, 85 °C, 2 kHz) | the follower's gate reaches vdd before it holds the node: V_gs of an hv nMOS and V_sg of an hv pMOS, 4/0.45 µm, add to 1.06 V at 1 nA and 1.22 V at 20 nA (ss, -40 °C, simulated) |
+| 3 | a ×1 copy of the units' current against 12·I_tune on a node held by a pMOS feedback device, its gate set from a replica of the inverter's switching point (the plan's first trial with a bias that follows I_tune) | no trip in the DC sweep at typ, 27 °C, 50 kHz; no period at typ, 27 °C, 2 kHz or fast, 85 °C, 2 kHz; +29.2 % (slow, -40 °C, 50 kHz) | the node is held on one side only; on the other it is clamped a few U_t off, and the VCO settled at a trip |
+| 4 | a ×1 copy, limited to 24·I_tune, against 12·I_tune; the first inverter held by an nMOS and a pMOS feedback device, each biased from a replica I_f = 0.1·I_tune away from the switching point; three inverters of the same current density after it | +30 % (period 25.9 µs against 20 µs, vc swinging 21 mV against a 16 mV window, a transient at typ, 27 °C, 50 kHz) | the held node's output moves only U_t per decade of the excess; the second inverter's output still starts from a rail |
+| 5 | the gain stage's output held by the second inverter's feedback pair, the third inverter a transconductor into a node held by the fourth; only every other node carries the signal, every node within about 0.1 V of the switching point | +29.8 % and V_thvco 14 % low (typ, 27 °C, 2 kHz); the VCO stopped after its start at 50 kHz, and operating points at some held vc values ended in "timestep too small" | a held node's lag C·U_t/I_f grows as the feedback current I_f is made small for gain |
+
+The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 no attempt here beat the square-root law of the present comparator, which measures 9.5 % at typ, 27 °C, 50 kHz.
+
 ## 3. Matching
 
 ### 3.1 Hand estimate
@@ -179,55 +193,57 @@ V_thvco follows n_t·U_t·ln((1+Y)/(1+1/X)) within -2.3 % to +1.0 % at every poi
 
 ### 5.2 VCO
 
-f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by -4.6 % to +25.3 %, and by 5.2 % to 16.0 % at typ. The comparator and logic lengthen each half period: the decision node must glide from its rail to the first inverter's threshold on a current that only grows with the ramp. This is far beyond the 2 % that the plan allows the comparator delay (row vco_delay, a listed miss), and the comparator is rebuilt in later work. fvco gives one edge per half period at every point (the column "Extra fvco edges" stays within ±0.04 %), where the former comparator doubled its edges at three points of 2 kHz. A decade beyond each reference the error moves, by -4 % to +38 % at a tenth of the 2 kHz current (the largest at 27 °C, fast and sf), by -16 % to +2 % at ten times the 10 kHz current and by -26 % to -8 % at ten times the 50 kHz current. Every point gives its figures.
+f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by -4.5 % to +25.3 %, and by 5.2 % to 16.0 % at typ (`signoff sim` of the vco bench at commit 9c7dba8, 45 points, all measured). The comparator and logic lengthen each half period: the decision node must glide from its rail to the first inverter's threshold on a current that only grows with the ramp. This is far beyond the 2 % that the plan allows the comparator delay (row vco_delay, a listed miss), and section 2.6 gives the attempts at a comparator that holds its decision at the switching point. A decade beyond each reference the error moves, by -4 % to +37 % at a tenth of the 2 kHz current (the largest at 27 °C, fast and sf), by -16 % to +2 % at ten times the 10 kHz current and by -26 % to -8 % at ten times the 50 kHz current.
 
-| Corner | f_ref (kHz) | T (degC) | I_tune (pA) | C on vc (fF) | f_vco (Hz) | Period lengthening (%) | f_vco a decade beyond (Hz) | Its error (%) | Extra fvco edges (%) |
-|---|---|---|---|---|---|---|---|---|---|
-| typ | 2 | -40 | 76.55 | 1569 | 1754 | 14.01 | 171.6 | -2.160 | 4.385e-04 |
-| typ | 2 | 27 | 101.3 | 1583 | 1725 | 15.96 | 185.9 | 7.799 | 8.337e-04 |
-| typ | 2 | 85 | 127.6 | 1603 | 1902 | 5.179 | 216.3 | 13.75 | 0.003676 |
-| typ | 10 | -40 | 382.7 | 1569 | 8888 | 12.51 | 85380 | -3.948 | 0.001689 |
-| typ | 10 | 27 | 509.8 | 1583 | 8888 | 12.52 | 89200 | 0.3621 | -6.962e-04 |
-| typ | 10 | 85 | 631.5 | 1603 | 8710 | 14.81 | 88700 | 1.833 | -0.001713 |
-| typ | 50 | -40 | 1945 | 1569 | 44970 | 11.20 | 348300 | -22.54 | -0.002998 |
-| typ | 50 | 27 | 2580 | 1583 | 45650 | 9.525 | 383800 | -15.93 | 3.272e-04 |
-| typ | 50 | 85 | 3195 | 1603 | 44810 | 11.59 | 396800 | -11.45 | 3.435e-04 |
-| slow | 2 | -40 | 84.26 | 1713 | 1803 | 10.91 | 176.3 | -2.204 | -0.003156 |
-| slow | 2 | 27 | 112.9 | 1721 | 1801 | 11.05 | 172.6 | -4.169 | 0.001681 |
-| slow | 2 | 85 | 139.7 | 1737 | 1748 | 14.45 | 170.3 | -2.540 | 2.913e-04 |
-| slow | 10 | -40 | 421.3 | 1713 | 8667 | 15.38 | 73100 | -15.66 | 0.003915 |
-| slow | 10 | 27 | 557.5 | 1721 | 9104 | 9.846 | 85900 | -5.645 | 0.005356 |
-| slow | 10 | 85 | 694.9 | 1737 | 9005 | 11.04 | 90040 | -0.01238 | 1.201e-04 |
-| slow | 50 | -40 | 2158 | 1713 | 39910 | 25.27 | 294500 | -26.22 | -5.987e-05 |
-| slow | 50 | 27 | 2839 | 1721 | 45410 | 10.11 | 351300 | -22.64 | -0.002021 |
-| slow | 50 | 85 | 3492 | 1737 | 46110 | 8.436 | 378000 | -18.03 | -9.376e-04 |
-| fast | 2 | -40 | 67.40 | 1428 | 1661 | 20.44 | 159.8 | -3.737 | 8.303e-05 |
-| fast | 2 | 27 | 92.34 | 1452 | 1690 | 18.33 | 231.0 | 36.66 | 8.451e-05 |
-| fast | 2 | 85 | 113.4 | 1469 | 2017 | -0.8483 | 222.4 | 10.25 | -0.03495 |
-| fast | 10 | -40 | 345.5 | 1428 | 8628 | 15.90 | 85120 | -1.346 | 1.582e-04 |
-| fast | 10 | 27 | 458.8 | 1452 | 8560 | 16.82 | 85900 | 0.3512 | -2.853e-05 |
-| fast | 10 | 85 | 573.2 | 1469 | 8808 | 13.53 | 85830 | -2.555 | -2.055e-04 |
-| fast | 50 | -40 | 1756 | 1428 | 43750 | 14.29 | 384800 | -12.04 | 1.240e-04 |
-| fast | 50 | 27 | 2309 | 1452 | 43630 | 14.60 | 390800 | -10.42 | 1.091e-04 |
-| fast | 50 | 85 | 2879 | 1469 | 43340 | 15.38 | 397300 | -8.324 | 2.167e-04 |
-| sf | 2 | -40 | 76.57 | 1571 | 1771 | 12.93 | 172.5 | -2.598 | 0.004664 |
-| sf | 2 | 27 | 101.9 | 1592 | 1736 | 15.24 | 239.2 | 37.82 | 2.893e-05 |
-| sf | 2 | 85 | 127.5 | 1611 | 2097 | -4.637 | 244.2 | 16.43 | -0.004788 |
-| sf | 10 | -40 | 381.9 | 1571 | 8926 | 12.03 | 85350 | -4.384 | 2.529e-04 |
-| sf | 10 | 27 | 509.3 | 1592 | 8912 | 12.21 | 89450 | 0.3754 | 0.001990 |
-| sf | 10 | 85 | 631.4 | 1611 | 8734 | 14.49 | 88920 | 1.805 | -0.002227 |
-| sf | 50 | -40 | 1948 | 1571 | 45190 | 10.65 | 347900 | -23.01 | -0.003080 |
-| sf | 50 | 27 | 2594 | 1592 | 46120 | 8.407 | 385400 | -16.45 | 0.001684 |
-| sf | 50 | 85 | 3189 | 1611 | 44800 | 11.60 | 396600 | -11.48 | 8.961e-05 |
-| fs | 2 | -40 | 77.08 | 1567 | 1748 | 14.39 | 171.7 | -1.795 | 7.285e-04 |
-| fs | 2 | 27 | 102.8 | 1577 | 1744 | 14.65 | 173.4 | -0.6176 | 2.035e-04 |
-| fs | 2 | 85 | 126.4 | 1596 | 1788 | 11.87 | 185.5 | 3.784 | -5.065e-04 |
-| fs | 10 | -40 | 382.3 | 1567 | 8831 | 13.24 | 85120 | -3.609 | 3.385e-04 |
-| fs | 10 | 27 | 507.9 | 1577 | 8796 | 13.69 | 88460 | 0.5718 | 2.220e-14 |
-| fs | 10 | 85 | 628.7 | 1596 | 8651 | 15.59 | 87830 | 1.523 | -0.001053 |
-| fs | 50 | -40 | 1959 | 1567 | 45120 | 10.83 | 350900 | -22.23 | 0.004091 |
-| fs | 50 | 27 | 2586 | 1577 | 45460 | 9.984 | 384200 | -15.49 | 0.001409 |
-| fs | 50 | 85 | 3183 | 1596 | 44470 | 12.43 | 394700 | -11.24 | -4.151e-04 |
+fvco gives one rising edge per VCO period at every point: the bench counts fvco's rising edges over the six periods it times and subtracts six (row vco_edges, 0 at all 45 points). The bench also takes the mean supply current of the comparator and logic over the same six periods: the VCO cell's supply less the ramp's copy of I_tune, and the bias cell's less its pMOS master's, so that the fast masters count as the comparator's. In units of I_tune it reads 60 to 183, above the plan's M ≤ 100 at 21 of 45 points (row comparator_current, a listed miss): at every corner at -40 °C (101 to 183), and at fast and sf at 27 °C (101 to 118). The multiple does not depend on f_ref, so the current follows I_tune; it rises as the temperature falls, and the share of the gain stage, the logic and the fast masters in it was not separated. At ff, 85 °C, 50 kHz, the budget's worst case, it reads 94.
+
+| Corner | f_ref (kHz) | T (degC) | I_tune (pA) | C on vc (fF) | f_vco (Hz) | Period lengthening (%) | f_vco a decade beyond (Hz) | Its error (%) | Extra fvco edges | Comparator and logic (I_tune) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typ | 2 | -40 | 76.55 | 1568 | 1754 | 14.01 | 171.6 | -2.158 | 0 | 133.5 |
+| typ | 2 | 27 | 101.3 | 1583 | 1725 | 15.96 | 186.1 | 7.887 | 0 | 89.83 |
+| typ | 2 | 85 | 127.6 | 1603 | 1901 | 5.193 | 216.3 | 13.77 | 0 | 76.87 |
+| typ | 10 | -40 | 382.7 | 1568 | 8888 | 12.51 | 8.537e+04 | -3.954 | 0 | 136.8 |
+| typ | 10 | 27 | 509.8 | 1583 | 8888 | 12.52 | 8.919e+04 | 0.357 | 0 | 93.08 |
+| typ | 10 | 85 | 631.5 | 1603 | 8710 | 14.81 | 8.87e+04 | 1.833 | 0 | 75.33 |
+| typ | 50 | -40 | 1945 | 1568 | 4.497e+04 | 11.2 | 3.483e+05 | -22.54 | 0 | 134.3 |
+| typ | 50 | 27 | 2580 | 1583 | 4.565e+04 | 9.525 | 3.838e+05 | -15.93 | 0 | 94.49 |
+| typ | 50 | 85 | 3195 | 1603 | 4.481e+04 | 11.59 | 3.968e+05 | -11.45 | 0 | 78.1 |
+| slow | 2 | -40 | 84.26 | 1712 | 1803 | 10.91 | 176.4 | -2.179 | 0 | 101.4 |
+| slow | 2 | 27 | 112.9 | 1721 | 1801 | 11.05 | 172.6 | -4.155 | 0 | 71.7 |
+| slow | 2 | 85 | 139.7 | 1737 | 1748 | 14.45 | 170 | -2.744 | 0 | 60.19 |
+| slow | 10 | -40 | 421.3 | 1712 | 8667 | 15.38 | 7.31e+04 | -15.66 | 0 | 105.9 |
+| slow | 10 | 27 | 557.5 | 1721 | 9105 | 9.83 | 8.589e+04 | -5.665 | 0 | 74.66 |
+| slow | 10 | 85 | 694.9 | 1737 | 9006 | 11.04 | 9.004e+04 | -0.01335 | 0 | 62.42 |
+| slow | 50 | -40 | 2158 | 1712 | 3.991e+04 | 25.27 | 2.944e+05 | -26.25 | 0 | 107.2 |
+| slow | 50 | 27 | 2839 | 1721 | 4.541e+04 | 10.11 | 3.513e+05 | -22.64 | 0 | 78.19 |
+| slow | 50 | 85 | 3492 | 1737 | 4.611e+04 | 8.436 | 3.78e+05 | -18.03 | 0 | 65.72 |
+| fast | 2 | -40 | 67.4 | 1428 | 1661 | 20.44 | 159.8 | -3.735 | 0 | 179.1 |
+| fast | 2 | 27 | 92.34 | 1452 | 1690 | 18.33 | 231 | 36.66 | 0 | 114 |
+| fast | 2 | 85 | 118.7 | 1469 | 2017 | -0.8376 | 233.9 | 15.96 | 0 | 97.08 |
+| fast | 10 | -40 | 345.5 | 1428 | 8628 | 15.9 | 8.512e+04 | -1.346 | 0 | 182.5 |
+| fast | 10 | 27 | 458.8 | 1452 | 8560 | 16.82 | 8.59e+04 | 0.3502 | 0 | 117.4 |
+| fast | 10 | 85 | 569.9 | 1469 | 8761 | 14.14 | 8.535e+04 | -2.588 | 0 | 93.51 |
+| fast | 50 | -40 | 1756 | 1428 | 4.375e+04 | 14.29 | 3.848e+05 | -12.05 | 0 | 172.9 |
+| fast | 50 | 27 | 2309 | 1452 | 4.363e+04 | 14.6 | 3.908e+05 | -10.42 | 0 | 117.7 |
+| fast | 50 | 85 | 2879 | 1469 | 4.334e+04 | 15.38 | 3.973e+05 | -8.325 | 0 | 93.97 |
+| sf | 2 | -40 | 76.56 | 1571 | 1771 | 12.93 | 172.5 | -2.598 | 0 | 155.2 |
+| sf | 2 | 27 | 103.1 | 1592 | 1758 | 13.8 | 238.7 | 35.81 | 0 | 100.7 |
+| sf | 2 | 85 | 127.5 | 1610 | 2094 | -4.497 | 244.2 | 16.6 | 0 | 87.04 |
+| sf | 10 | -40 | 381.9 | 1571 | 8926 | 12.03 | 8.535e+04 | -4.385 | 0 | 158.4 |
+| sf | 10 | 27 | 509.3 | 1592 | 8912 | 12.21 | 8.945e+04 | 0.3699 | 0 | 104.1 |
+| sf | 10 | 85 | 631.4 | 1610 | 8735 | 14.48 | 8.892e+04 | 1.798 | 0 | 82.68 |
+| sf | 50 | -40 | 1948 | 1571 | 4.518e+04 | 10.66 | 3.479e+05 | -23.01 | 0 | 152.8 |
+| sf | 50 | 27 | 2594 | 1592 | 4.612e+04 | 8.405 | 3.853e+05 | -16.45 | 0 | 104.8 |
+| sf | 50 | 85 | 3189 | 1610 | 4.48e+04 | 11.6 | 3.966e+05 | -11.49 | 0 | 85.12 |
+| fs | 2 | -40 | 77.08 | 1567 | 1748 | 14.39 | 171.7 | -1.795 | 0 | 115.9 |
+| fs | 2 | 27 | 102.8 | 1577 | 1744 | 14.65 | 173.3 | -0.628 | 0 | 80.77 |
+| fs | 2 | 85 | 126.4 | 1596 | 1788 | 11.88 | 185.5 | 3.789 | 0 | 68.84 |
+| fs | 10 | -40 | 382.3 | 1567 | 8831 | 13.24 | 8.512e+04 | -3.615 | 0 | 119.2 |
+| fs | 10 | 27 | 507.9 | 1577 | 8796 | 13.69 | 8.846e+04 | 0.5717 | 0 | 83.72 |
+| fs | 10 | 85 | 628.7 | 1596 | 8651 | 15.59 | 8.782e+04 | 1.517 | 0 | 69.07 |
+| fs | 50 | -40 | 1958 | 1567 | 4.512e+04 | 10.82 | 3.508e+05 | -22.23 | 0 | 118.7 |
+| fs | 50 | 27 | 2586 | 1577 | 4.546e+04 | 9.984 | 3.842e+05 | -15.49 | 0 | 85.66 |
+| fs | 50 | 85 | 3183 | 1596 | 4.447e+04 | 12.43 | 3.948e+05 | -11.24 | 0 | 71.97 |
 
 ### 5.3 Filter
 
@@ -441,29 +457,45 @@ tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the
 | signed sum of the terms | 9.52 % | ratio error 11.21 % | ±3 % | a share or the lengthening missing or of the wrong sign |
 | period lengthening | 10.24 % (openloop bench) | 9.53 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense |
 
-The VCO's tolerance is one-sided because the comparator's delay can only lengthen the period.
+The VCO's tolerance stays one-sided, because the comparator's delay can only lengthen the period and is not yet small; it becomes ±5 % once the delay is.
+
+The comparator's delay was compared once with the plan's law, t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5, with the period longer by 2·t_d/(T/2). At typ, 27 °C, 50 kHz, the decision node carries C_d = 9.73 fF (an .ac probe of that node with the units' steering held and vc at the upper trip, 0.690 V, at I_tune = 2.58 nA, a scratch deck and not a bench). It sits at 0.585 V at the trip, so ΔV is about 0.6 V from either rail. With G·k = 144, n_t = 1.551 and C_vc = 1583 fF, the law gives a lengthening of 17.6 %, against 9.5 % measured by the vco bench, 1.85 times too much. The law takes the node from its rail, but the gain stage leaves the rail before the trip (the node is 0.31 V and 0.91 V at vc 5 mV either side of the trip), so the travel is shorter. The comparison does not catch a factor of 2 and stays a listed miss (quarp:miss:delay_law).
+
+tests/test_tunepll_edges.py runs the vco bench's own lines that count fvco's edges on made-up waveforms: six clean periods give 0, a 200 ns glitch +1, a lost edge -1, pulses outside the six periods 0, a dead fvco -6, and a deck without fvco no figure.
 
 ## 7. Run time
 
 The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). At the twelve points of section 5.7, twelve runs sharing eight cores, the run took 2.3 s to 3.7 s of CPU per reference cycle, or 2.6 s to 4.2 s per VCO cycle, at 1.1 ms to 1.7 ms per time point and a largest step of a thousandth of the period, close to the former core's 3.3 s to 4.6 s. The 45-point runs of section 5, with four benches at once on eight cores, read 4.2 s to 12.9 s per reference cycle, so those figures measure the load on the machine more than the bench. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
 
-The plan's CI budget ("QUARP Architecture", section 5) assumed 30 s for a 40-cycle lock run, 0.75 s per cycle. The budget worked out again at 3.5 s per cycle is given in the following table, for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at its bound (about ten times as many VCO cycles).
+The issue asked whether the openloop bench holds with a largest step of T_ref/100. Both steps were run on copies of the bench's run folder (the cells of commit 6ab826b, typ, 27 °C, four runs sharing eight cores); the results are given in the following table.
 
-| Item | Runs | CPU time each | Total on 2 cores |
-|------|------|---------------|------------------|
-| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles at 3.5 s | 30 | 140 s | 35 min |
-| Monte Carlo, 40 samples | 40 | 140 s | 47 min |
-| C_vco-cut fault, row fc_ratio | 30 | 140 s | 35 min |
-| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 175 s | 44 min |
-| open-loop benches of this core, as signed off now | 163 | 67 min of CPU in all | 33 min |
-| DRC, LVS, extraction, build, unit tests | | | 15 min |
-| total | | | 209 min |
+| f_ref | Largest step | f_vco (Hz) | f_c/f_vco by the step | CPU per reference cycle | CPU of the whole deck |
+|-------|--------------|------------|-----------------------|-------------------------|-----------------------|
+| 2 kHz | T_ref/1000 | 1746.9 | 2.2416 | 2.84 s | 32.0 s |
+| 2 kHz | T_ref/100 | 1745.5 (-0.08 %) | 2.2402 (-0.06 %) | 1.32 s | 21.9 s |
+| 50 kHz | T_ref/1000 | 45,713 | 2.1263 | 2.84 s | 31.7 s |
+| 50 kHz | T_ref/100 | 45,979 (+0.58 %) | 2.1147 (-0.55 %) | 1.91 s | 21.8 s |
 
-The total is several times the 55 min of the plan, so design review R7 still stands: the lock bench must cost about a quarter of the time per cycle that this core takes now, by fewer time points on the ramps or a sharper comparator, and its own timed run must confirm the budget. `signoff run signoff/tunepll.toml` at commit 4f11e19 took 8 min 30 s on eight cores and 67 min of CPU for its 163 runs, which is the open-loop line above.
+At 50 kHz the coarse step moves f_vco by 0.58 %, beyond the 0.2 % asked, and neither step reaches 1 s of CPU per reference cycle, so the bench keeps T_ref/1000 (quarp:miss:bench_timestep). The comparator's slow glide still takes most of the time points. No run of either step stopped.
+
+The plan's CI budget ("QUARP Architecture", section 5) holds CI at 4 h of CPU, about 40 min on eight cores. Worked out again from these runs, at 2.84 s per reference cycle (T_ref/1000) and at 1.91 s (T_ref/100, if a lock bench held its period at that step), for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at ten times its locked frequency, it comes to the following table.
+
+| Item | Runs | CPU each, T_ref/1000 | CPU each, T_ref/100 | CPU in all, T_ref/1000 | CPU in all, T_ref/100 |
+|------|------|----------------------|---------------------|------------------------|-----------------------|
+| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles | 30 | 114 s | 76 s | 57 min | 38 min |
+| Monte Carlo of row 3, 40 samples | 40 | 114 s | 76 s | 76 min | 51 min |
+| C_vco-cut fault, row fc_ratio | 30 | 114 s | 76 s | 57 min | 38 min |
+| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 142 s | 96 s | 71 min | 48 min |
+| open-loop benches of this core, as signed off (`signoff run` at 4f11e19) | 163 | | | 67 min | 67 min |
+| DRC, LVS, extraction, build, unit tests | | | | 30 min | 30 min |
+| total | | | | 358 min, 45 min on eight cores | 272 min, 34 min on eight cores |
+
+Either way the total passes the plan's 4 h of CPU, so design review R7 still stands and the budget stays a listed miss (quarp:miss:ci_budget). The lock-type runs, 5,500 reference cycles in all, may take the 143 min that the open-loop benches and the rest leave, so the lock bench must cost at most about 1.6 s per cycle, and its own timed run must confirm it. `signoff run signoff/tunepll.toml` at commit 4f11e19 took 8 min 30 s on eight cores and 67 min of CPU for its 163 runs, which is the open-loop line above.
 
 ## 8. Open points
 
-- The comparator's lengthening of the period (5.2 % to 16.0 % at typ, up to 25 % over the corners) is the only systematic term beyond its allowance. It puts 2 of 45 open-loop ratios above row 2's band and the signed sum of the terms outside ±10 % at 35 points, and it varies from 1 % to 32 % under mismatch. The comparator is rebuilt in later work around a decision held at its switching point.
+- The comparator's lengthening of the period (5.2 % to 16.0 % at typ, up to 25 % over the corners) is the only systematic term beyond its allowance. It puts 2 of 45 open-loop ratios above row 2's band and the signed sum of the terms outside ±10 % at 35 points, and it varies from 1 % to 32 % under mismatch. Five comparators that hold the decision at its switching point were tried in this work (section 2.6) and none came near; the present one stays, and row vco_delay stays a listed miss.
+- The comparator and logic draw 60 to 183 times I_tune (row comparator_current), above the plan's 100 at every corner at -40 °C and at fast and sf at 27 °C.
 - The matched copies put 0.30 pF on nbias (an .ac probe of the three cells at typ, 27 °C and 510 pA, not a bench of the configuration), which the V-to-I charges in the closed loop. Its time constant n·U_t·C/I_tune is (n/n_t)·C/(2·ln 1.5·C_vco), about 0.2 of a reference period at every f_ref, because both scale with I_tune. The loop analysis of the charge-pump work must carry that pole in the integral path.
 - The V-to-I's slope factor rises to 2.2 to 3.2 near 50 kHz, which the charge-pump work must take into K_I.
 - M2's drain sits at 0.6 V and M1's at its gate voltage, so I_bias/I_sens is 1.18 at DC. The ratio f_c/f_tune does not depend on it, but the integrator sees the gain.
