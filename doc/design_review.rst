@@ -54,7 +54,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - ngspice needs about 1.17 ms per time point on 123 PSP devices. An 80-cycle lock run then takes 40 s to 65 s, and sign-off alone 53 min to 74 min on two cores.
      - Lock runs end 12 cycles after lock and swap-fault runs at cycle 5. The budget is rebuilt from a timed schematic run, and benches are made cheaper instead of dropping corners ("QUARP Architecture", section 5).
-     - In part by the openloop bench, which times the running core's transient (benches/trantime.py): 2.3 s to 3.7 s of CPU per reference cycle on the schematic at the sizes for matching (``signoff sim`` of twelve points with the benches of commit 5b91f9d). "QUARP TunePLL core" (section 7) works the budget out again from it, and it comes to about four times the plan's, which stands in the pending list as quarp:miss:ci_budget. The timed lock run is not built yet and is open under tunepll:spec:lock_cycles.
+     - In part by the openloop bench, which times the running core's transient (benches/trantime.py): 2.84 s of CPU per reference cycle at a largest step of T_ref/1000 and 1.32 s to 1.91 s at T_ref/100, where f_vco moves by up to 0.58 % (typ, 27 °C, 2 and 50 kHz, the cells of commit 6ab826b). "QUARP TunePLL core" (section 7) works the budget out again from these runs: 358 min of CPU at T_ref/1000 and 272 min at T_ref/100, against the plan's 240, which stands in the pending list as quarp:miss:ci_budget and quarp:miss:bench_timestep. The timed lock run is not built yet and is open under tunepll:spec:lock_cycles.
    * - R8
      - Loop gains differ between lead and lag.
      - low
@@ -108,7 +108,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - The delay follows t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5 at every f_ref. Six variants reached 5.6 % at best at typ, 27 °C, 50 kHz and 14 % to 23 % at the extremes of f_ref and temperature, and the first core's 9 % to 32 % put 8 of 30 open-loop ratios above the band.
      - The decision starts at its gain stage's switching point on a small node, with starved self-biased stages to logic levels; only a ratio of matched devices may add hysteresis ("QUARP Architecture", section 3).
-     - Not built yet: the comparator is rebuilt in later work. The delay of the present comparator is printed by the vco bench (row vco_delay, at typ) and by the openloop bench (delay_pct) at every point, and stands in the pending list under tunepll:spec:vco_delay/schematic and tunepll:spec:openloop_terms/schematic.
+     - Not met. Five comparators that hold the decision at its switching point were drawn and run ("QUARP TunePLL core", section 2.6); none came near the present one, which stays. Its delay is printed by the vco bench (row vco_delay, at typ, 5.2 % to 16.0 %) and by the openloop bench (delay_pct) at every point, and stands in the pending list under tunepll:spec:vco_delay/schematic and tunepll:spec:openloop_terms/schematic. Row vco_edges counts fvco's extra edges at all 45 points (none, ``signoff sim`` at commit 9c7dba8).
    * - R17
      - Acquisition from above is slow at 50 kHz.
      - high
@@ -126,7 +126,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - An hv inverter of 0.3 µm by 0.45 µm at its switching point draws 0.64 nA at ss, −40 °C and 496 nA at ff, 85 °C, and two such stages at ff, 85 °C take all of row 4.
      - Every self-biased stage is starved by an I_tune copy and counted in M ("QUARP Architecture", section 3).
-     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (0.010 µA to 0.33 µA, ``signoff sim`` at commit 26ee043). The self-biased stages of the rebuilt comparator come with later work.
+     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (0.010 µA to 0.33 µA, ``signoff sim`` at commit 26ee043). Row comparator_current prints the comparator and logic in units of I_tune at all 45 points: 60 to 183, above the plan's M ≤ 100 at 21 points, all at -40 °C or at fast and sf, 27 °C (``signoff sim`` at commit 9c7dba8), which stands in the pending list under tunepll:spec:comparator_current/schematic.
    * - R20
      - The signed systematic budget did not close.
      - medium

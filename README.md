@@ -95,7 +95,7 @@ The call writes tunepll_core.spice (every subcircuit of the core), tunepll_core.
 | Bench | Deck | Prints |
 |-------|------|--------|
 | comparator | benches/comparator.sp | V_thvco from a DC sweep of vc in both directions, and its error against n_t·U_t·ln((1+Y)/(1+1/X)) |
-| vco | benches/vco.sp | f_vco at the forced I_tune and at a decade beyond, and the comparator's delay as the shortfall of f_vco |
+| vco | benches/vco.sp | f_vco at the forced I_tune and at a decade beyond, the comparator's delay as the shortfall of f_vco, fvco's extra edges over six periods, and the comparator and logic's supply current in units of I_tune |
 | filter | benches/filter.sp | f_c by .ac and by a +2 % step of I_sens, and its error against I_tune/(2π·n·U_t·C_bias) |
 | openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
@@ -135,7 +135,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
 | quarp/tunepll | the TunePLL core: parameters, cells and devices, schematic writers, bench tables, the mismatch estimate and the Monte Carlo records |
 | quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`), its mismatch terms, and the C_unit study (`python -m quarp.analysis.cunit`) |
-| benches | ngspice decks that sign-off runs, and in study/ those of the C_unit study |
+| benches | ngspice decks that sign-off runs, in study/ those of the C_unit study, and in study/comparator/ the comparator cells tried in place of the core's |
 | signoff | sign-off configurations, copies of the locked limits, open items |
 | doc | the primitive report, the C_unit study, the TunePLL core report and the design review table |
 | tests | pytest tests, cases/ (own inputs), faults/ (patches of the planted faults) |
