@@ -79,11 +79,11 @@ The plan ("QUARP Architecture", section 3) and design review R16 ask for a compa
 
 | Attempt | Circuit | Figures (vco bench, lengthening of the period) | Why it failed |
 |---------|---------|-----------------------------------------------|---------------|
-| 1 | the units' drains on the decision node, a sink of 12·I_tune, a starved inverter held by a pMOS feedback device whose gate comes from a replica | no upper trip in the DC sweep (typ, 27 °C, 50 kHz) | the units' current far from the trip passes the feedback device's saturation current, and the node runs to vdd |
+| 1 | the units' drains on the decision node, a sink of 12·I_tune, a starved inverter held by a pMOS feedback device whose gate comes from a replica | no upper trip in the DC sweep at typ, 27 °C, 50 kHz or slow, -40 °C, 50 kHz; +55.2 % (typ, 27 °C, 2 kHz); no period at fast, 85 °C, 2 kHz | the units' current far from the trip passes the feedback device's saturation current, and the node runs to vdd |
 | 2 | the core's gain stage with its output held from below by an nMOS follower and from above by a pMOS sink, both driven by the first inverter | +18.0 % (typ, 27 °C, 50 kHz), +17.3 % (typ, 27 °C, 2 kHz), +33.4 % (slow, -40 °C, 50 kHz), +15.7 % (fast, 85 °C, 50 kHz), no period (fast, 85 °C, 2 kHz) | the follower's gate reaches vdd before it holds the node: V_gs of an hv nMOS and V_sg of an hv pMOS, 4/0.45 µm, add to 1.06 V at 1 nA and 1.22 V at 20 nA (ss, -40 °C, simulated) |
 | 3 | a ×1 copy of the units' current against 12·I_tune on a node held by a pMOS feedback device, its gate set from a replica of the inverter's switching point (the plan's first trial with a bias that follows I_tune) | no trip in the DC sweep at typ, 27 °C, 50 kHz; no period at typ, 27 °C, 2 kHz or fast, 85 °C, 2 kHz; +29.2 % (slow, -40 °C, 50 kHz) | the node is held on one side only; on the other it is clamped a few U_t off, and the VCO settled at a trip |
-| 4 | a ×1 copy, limited to 24·I_tune, against 12·I_tune; the first inverter held by an nMOS and a pMOS feedback device, each biased from a replica I_f = 0.1·I_tune away from the switching point; three inverters of the same current density after it | +30 % (period 25.9 µs against 20 µs, vc swinging 21 mV against a 16 mV window, a transient at typ, 27 °C, 50 kHz) | the held node's output moves only U_t per decade of the excess; the second inverter's output still starts from a rail |
-| 5 | the gain stage's output held by the second inverter's feedback pair, the third inverter a transconductor into a node held by the fourth; only every other node carries the signal, every node within about 0.1 V of the switching point | +29.8 % and V_thvco 14 % low (typ, 27 °C, 2 kHz); the VCO stopped after its start at 50 kHz, and operating points at some held vc values ended in "timestep too small" | a held node's lag C·U_t/I_f grows as the feedback current I_f is made small for gain |
+| 4 | a ×1 copy, limited to 24·I_tune, against 12·I_tune; the first inverter held by an nMOS and a pMOS feedback device, each biased from a replica I_f = 0.1·I_tune away from the switching point; three inverters of the same current density after it | no trip in the DC sweep at typ, 27 °C, 50 kHz or slow, -40 °C, 50 kHz; no figure at typ, 27 °C, 2 kHz (the run was stopped after 411 s); -13.2 % (fast, 85 °C, 2 kHz, the period short of the hand value); in a transient of its own at typ, 27 °C and 2.55 nA the period was 25.9 µs against 20 µs, with vc swinging 21 mV against a 16 mV window | the held node's output moves only U_t per decade of the excess; the second inverter's output still starts from a rail |
+| 5 | the gain stage's output held by the second inverter's feedback pair, the third inverter a transconductor into a node held by the fourth; only every other node carries the signal, every node within about 0.1 V of the switching point | +29.8 % (typ, 27 °C, 2 kHz) with V_thvco at 13.9 mV, 14 % below the present comparator's; +36.6 % (slow, -40 °C, 50 kHz); the VCO stopped after its start at typ, 27 °C, 50 kHz; no trip in the DC sweep at fast, 85 °C, 2 kHz; operating points at some held vc values ended in "timestep too small" | a held node's lag C·U_t/I_f grows as the feedback current I_f is made small for gain |
 
 The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 no attempt here beat the square-root law of the present comparator, which measures 9.5 % at typ, 27 °C, 50 kHz.
 
@@ -195,7 +195,7 @@ V_thvco follows n_t·U_t·ln((1+Y)/(1+1/X)) within -2.3 % to +1.0 % at every poi
 
 f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by -4.5 % to +25.3 %, and by 5.2 % to 16.0 % at typ (`signoff sim` of the vco bench at commit 9c7dba8, 45 points, all measured). The comparator and logic lengthen each half period: the decision node must glide from its rail to the first inverter's threshold on a current that only grows with the ramp. This is far beyond the 2 % that the plan allows the comparator delay (row vco_delay, a listed miss), and section 2.6 gives the attempts at a comparator that holds its decision at the switching point. A decade beyond each reference the error moves, by -4 % to +37 % at a tenth of the 2 kHz current (the largest at 27 °C, fast and sf), by -16 % to +2 % at ten times the 10 kHz current and by -26 % to -8 % at ten times the 50 kHz current.
 
-fvco gives one rising edge per VCO period at every point: the bench counts fvco's rising edges over the six periods it times and subtracts six (row vco_edges, 0 at all 45 points). The bench also takes the mean supply current of the comparator and logic over the same six periods: the VCO cell's supply less the ramp's copy of I_tune, and the bias cell's less its pMOS master's, so that the fast masters count as the comparator's. In units of I_tune it reads 60 to 183, above the plan's M ≤ 100 at 21 of 45 points (row comparator_current, a listed miss): at every corner at -40 °C (101 to 183), and at fast and sf at 27 °C (101 to 118). The multiple does not depend on f_ref, so the current follows I_tune; it rises as the temperature falls, and the share of the gain stage, the logic and the fast masters in it was not separated. At ff, 85 °C, 50 kHz, the budget's worst case, it reads 94.
+fvco gives one rising edge per VCO period at every point: the bench counts fvco's rising edges over the six periods it times and subtracts six (row vco_edges, 0 at all 45 points). The bench also takes the mean supply current of the comparator and logic over the same six periods: the VCO cell's supply less the ramp's copy of I_tune, and the bias cell's less its pMOS master's, so that the fast masters count as the comparator's. In units of I_tune it reads 60 to 183, above the plan's M ≤ 100 at 21 of 45 points (row comparator_current, a listed miss): at every corner at -40 °C (101 to 183), and at fast and sf at 27 °C (101 to 118). The multiple does not depend on f_ref, so the current follows I_tune, but it rises as the temperature falls. A transient of the VCO cell with ammeters in its branches (typ, I_tune = 2.5 nA, a scratch deck and not a bench) puts most of it in the gain stage's source, a 0.45 µm long copy of the 1 µm fast master drawn for 57.6·I_tune: it carries 69·I_tune at 27 °C and 93·I_tune at -40 °C, against 13 and 14 for the units, 7 for the fast masters and 1.4 and 0.6 for the logic. A copy of the master's length would hold the ratio but put about 14 µm of drain on the decision node, which carries 9.7 fF now, and halving the stage's current to meet the row at -40 °C would lengthen the period by a further factor of about 1.4; both were left, because at ff, 85 °C, 50 kHz, the supply budget's worst case, the multiple reads 94 and row 4 is not at risk at -40 °C.
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | C on vc (fF) | f_vco (Hz) | Period lengthening (%) | f_vco a decade beyond (Hz) | Its error (%) | Extra fvco edges | Comparator and logic (I_tune) |
 |---|---|---|---|---|---|---|---|---|---|---|
