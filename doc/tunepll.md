@@ -75,7 +75,7 @@ The device sizes and the reason for each are given in the following table. Every
 
 ### 2.6 A decision held at its switching point: attempts
 
-The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the present one lengthens the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the present comparator, so the core keeps it and row vco_delay stays a listed miss with the present figures. The attempts and their figures are given in the following table.
+The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the present one lengthens the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the present comparator. A sixth attempt kept the present topology and shrank its decision node (attempt6a.sp to attempt6d.sp). It brought the lengthening at typ down to 2.4 % to 8.7 %, but each version failed somewhere else: extra fvco edges, a VCO that ran without fvco edges at fast, 85 °C, 2 kHz, or more than 100·I_tune at -40 °C. The core therefore keeps the present comparator, and row vco_delay stays a listed miss with the present figures. The attempts and their figures are given in the following table.
 
 | Attempt | Circuit | Figures (vco bench, lengthening of the period) | Why it failed |
 |---------|---------|-----------------------------------------------|---------------|
@@ -84,8 +84,12 @@ The plan ("QUARP Architecture", section 3) and design review R16 ask for a compa
 | 3 | a ×1 copy of the units' current against 12·I_tune on a node held by a pMOS feedback device, its gate set from a replica of the inverter's switching point (the plan's first trial with a bias that follows I_tune) | no trip in the DC sweep at typ, 27 °C, 50 kHz; no period at typ, 27 °C, 2 kHz or fast, 85 °C, 2 kHz; +29.2 % (slow, -40 °C, 50 kHz) | the node is held on one side only; on the other it is clamped a few U_t off, and the VCO settled at a trip |
 | 4 | a ×1 copy, limited to 24·I_tune, against 12·I_tune; the first inverter held by an nMOS and a pMOS feedback device, each biased from a replica I_f = 0.1·I_tune away from the switching point; three inverters of the same current density after it | no trip in the DC sweep at typ, 27 °C, 50 kHz or slow, -40 °C, 50 kHz; no figure at typ, 27 °C, 2 kHz (the run was stopped after 411 s); -13.2 % (fast, 85 °C, 2 kHz, the period short of the hand value); in a transient of its own at typ, 27 °C and 2.55 nA the period was 25.9 µs against 20 µs, with vc swinging 21 mV against a 16 mV window | the held node's output moves only U_t per decade of the excess; the second inverter's output still starts from a rail |
 | 5 | the gain stage's output held by the second inverter's feedback pair, the third inverter a transconductor into a node held by the fourth; only every other node carries the signal, every node within about 0.1 V of the switching point | +29.8 % (typ, 27 °C, 2 kHz) with V_thvco at 13.9 mV, 14 % below the present comparator's; +36.6 % (slow, -40 °C, 50 kHz); the VCO stopped after its start at typ, 27 °C, 50 kHz; no trip in the DC sweep at fast, 85 °C, 2 kHz; operating points at some held vc values ended in "timestep too small" | a held node's lag C·U_t/I_f grows as the feedback current I_f is made small for gain |
+| 6a | the core's comparator with one gain device of 0.3/0.45 µm on a sense diode of 0.3/5.4 µm (a gain of 12 by length, the decision node at 4.2 fF against 9.7 fF), its source a copy of its own pMOS master at the gain device's length | at all 45 points: 3.9 % to 8.7 % at typ, -5.6 % to +22.0 % over the corners, 32 to 74·I_tune; 6 extra fvco edges at fast, 27 °C, 10 and 50 kHz and at fs, 27 °C, 50 kHz | the short gain device's ratio to the long diode grows at the fast corner, the diode then carries little at the trip, and the sense node slows; fast, -40 °C lengthens by 18 % to 22 % and fast, 85 °C, 2 kHz by 20.5 % |
+| 6b | 6a with the gain stage's source set by replicas of the sense diode and the gain device, so that the diode carries its design share at the trip | +2.4 % (typ, 27 °C, 50 kHz), +5.0 % (typ, 27 °C, 2 kHz), +5.2 % and +2.8 % (fast, -40 °C, 2 and 50 kHz), +5.5 % (slow, -40 °C, 2 kHz), +2.3 % (fast, 27 °C and fs, 27 °C, 50 kHz); no fvco edge at fast, 85 °C, 2 kHz, where the VCO ran three times too fast; 160 to 164·I_tune at fast, -40 °C | in a transient at fast, 85 °C, 2 kHz the first inverter's output fell only part of the way, the ramp-up clamp (driven by that output) turned on while the ramp-up switch (driven by the state) was still on, and vc lost 33 mV, more than its 19 mV window, through the two, which turned the decision back |
+| 6c | 6b with the gain device and the diode of one length, a gain of 4 by width | +3.1 % (typ, 27 °C, 50 kHz), +7.2 % (typ, 27 °C, 2 kHz), +4.9 % to +7.5 % at fast, -40 °C and fast, 27 °C; the same failure at fast, 85 °C, 2 kHz; 172·I_tune at slow, -40 °C, 2 kHz | as 6b |
+| 6d | 6b with each ramp clamp in series with a copy of 2·I_tune, so that a clamp on before its switch is off cannot discharge vc | -0.1 % at fast, 85 °C, 2 kHz, clean; +2.9 % and +6.8 % (typ, 27 °C, 50 and 2 kHz); 6 extra fvco edges at fs, 27 °C, 50 kHz; 162 to 165·I_tune at fast, -40 °C; at a decade beyond the reference f_vco off by +914 % (fast, 85 °C, 200 Hz) and +1870 % (fast, -40 °C, 500 kHz) | not run at every point; the edges at fs and the current at fast, -40 °C still miss, so it was not taken |
 
-The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 no attempt here beat the square-root law of the present comparator, which measures 9.5 % at typ, 27 °C, 50 kHz.
+The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 none of attempts 1 to 5 beat the present comparator's 9.5 % at typ, 27 °C, 50 kHz. Attempt 6 shows where the present comparator's time goes instead: its decision node is large (9.7 fF, mostly the twelve gain copies' drains and the wide source) and its diode's share at the trip depends on the copies' ratio. A node of 4.2 fF and a source that follows the gain device took typ, 27 °C, 50 kHz from 9.5 % to 2.4 %. Each version then failed at a corner, through the short gain device's ratio, the ramp clamps or the current at -40 °C, and none was run at every point and in the Monte Carlo. Attempt 6d with the fs edges and the current at fast, -40 °C mended is the direction for the comparator's next work.
 
 ## 3. Matching
 
