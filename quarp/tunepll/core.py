@@ -38,11 +38,17 @@ VTOI_BOUND           = (0.3, 50.0)
 # comparator: pMOS threshold units on vc, steering switches, gain stage
 THRESHOLD_UNIT       = (8.0, 1.6)
 UNIT_SWITCH          = (1.0, 0.45)
-DIODE                = (0.3, 0.45)
-REFERENCE_CURRENT    = 12           # I_R in I_tune
+REFERENCE_CURRENT    = 24           # I_R in I_tune
 DIODE_SHARE          = 0.4          # share of I_R left in the diode at the trip
-GAIN                 = 12           # mirror gain of the second stage
-GAIN_SOURCE          = (0.45, 0.45) # its source, per 4 I_tune
+# the sense diode and the one gain device: a gain of 6 by length, so that the decision
+# node carries one narrow drain
+SENSE_DIODE          = (0.3, 3.6)
+GAIN_DEVICE          = (0.3, 0.6)
+# the gain stage's source copies a pMOS master GAIN_RATIO times; the master carries what
+# a replica of the gain device draws from a replica of the sense diode at its share of I_R
+# over GAIN_RATIO, so that the diode keeps its share at the trip whatever the ratio
+GAIN_MASTER          = (0.3, 0.45)
+GAIN_RATIO           = 4
 
 # starved logic: each inverter's supply devices carry STARVE times I_tune
 LOGIC                = (0.3, 0.45)
@@ -147,9 +153,13 @@ def vco(params):
         nmos("rampdownswitch", "vc", "state", "rampdown", RAMP_SWITCH),
         nmos("rampsink", "rampdown", "nbias", "vss", MATCHED),
         # the idle copy's current is steered into a clamp a threshold from the far rail, so
-        # that neither copy leaves saturation at an edge
-        pmos("rampupdump", "vss", "stateb", "rampup", RAMP_SWITCH),
-        nmos("rampdowndump", "vdd", "stateb", "rampdown", RAMP_SWITCH),
+        # that neither copy leaves saturation at an edge; the clamp turns with the first
+        # inverter's output, before the switch, and a copy of 2 I_tune in series bounds what
+        # it can take from vc while both are on
+        pmos("rampupdump", "updump", "stateb", "rampup", RAMP_SWITCH),
+        nmos("updumplimit", "updump", "nbias", "vss", width(SHORT, 2)),
+        nmos("rampdowndump", "downdump", "stateb", "rampdown", RAMP_SWITCH),
+        pmos("downdumplimit", "downdump", "pbias", "vdd", width(SHORT, 2)),
     ]
 
     # threshold units: 1 + 1/X always on, Y - 1/X more while ramping up, so that the
@@ -165,17 +175,25 @@ def vco(params):
         nmos("ydump", "ydrain", "state", "vss", UNIT_SWITCH),
     ]
 
-    # sense node: a sink of (1 - DIODE_SHARE) I_R and a diode that keeps the rest
+    # sense node: a sink of (1 - DIODE_SHARE) I_R and a diode that keeps the rest; one gain
+    # device pulls the decision node against the source
+    share = DIODE_SHARE * REFERENCE_CURRENT
     devices += [
         nmos("sink", "sense", "nfast", "vss", width(fast, fast_copy(REFERENCE_CURRENT * (1 - DIODE_SHARE)))),
-        nmos("sensediode", "sense", "sense", "vss", DIODE),
+        nmos("sensediode", "sense", "sense", "vss", SENSE_DIODE),
+        nmos("gain", "decide", "sense", "vss", GAIN_DEVICE),
+        pmos("gainsource", "decide", "gainmaster", "vdd", width(GAIN_MASTER, GAIN_RATIO)),
+        # the source's master, fed by replicas of the gain device and the sense diode
+        pmos("gainmaster", "gainmaster", "gainmaster", "vdd", GAIN_MASTER),
+        nmos("gainreplica", "gainmaster", "replica", "vss", GAIN_DEVICE),
+        nmos("replicadiode", "replica", "replica", "vss", SENSE_DIODE),
+        pmos("replicafeed", "replica", "pbias", "vdd", width(SHORT, share / GAIN_RATIO)),
     ]
-    devices += [nmos(f"gain{index}", "decide", "sense", "vss", DIODE) for index in range(GAIN)]
-    devices.append(pmos("gainsource", "decide", "pfast", "vdd", width(GAIN_SOURCE, fast_copy(GAIN * DIODE_SHARE * REFERENCE_CURRENT))))
 
-    # starved inverters: decide -> stateb -> state, and the fvco buffer
+    # starved inverters: decide -> stateb -> state, and the fvco buffer from the state, so that
+    # fvco follows the node that turns the ramp and stateb carries only inv2 and the clamps
     for name, source, drain, starve in (("inv1", "decide", "stateb", STARVE), ("inv2", "stateb", "state", STARVE),
-                                        ("inv3", "stateb", "fvcob", STARVE), ("inv4", "fvcob", "fvco", STARVE)):
+                                        ("inv3", "state", "fvcob", STARVE), ("inv4", "fvcob", "fvco", STARVE)):
         devices += [
             pmos(f"{name}starvep", f"{name}p", "pfast", "vdd", width(fast, fast_copy(starve))),
             pmos(f"{name}p", drain, source, f"{name}p", LOGIC),
