@@ -35,17 +35,17 @@ The V-to-I is an sg13_hv_pmos of 1 µm/2 µm with its gate on vctrl, in weak inv
 
 ### 2.2 Hysteretic comparator
 
-The comparator compares the current of pMOS threshold units, whose gates sit on vc, with a reference current I_R = 12·I_tune. The units are sg13_hv_pmos of 8 µm/1.6 µm with their sources on vdd. The drains of 1 + 1/X units are on the sense node. The drains of the Y - 1/X further units are steered, by a pMOS switch into the sense node while vc ramps up and by an nMOS switch to vss while it ramps down, so that 1 + Y units feed the sense node while vc rises and 1 + 1/X while it falls. A unit carries I_0·exp((vdd - vc)/(n_t·U_t)), so the comparator trips when 1 + Y units carry I_R on the way up and when 1 + 1/X units carry it on the way down, and
+The comparator compares the current of pMOS threshold units, whose gates sit on vc, with a reference current I_R = 24·I_tune. The units are sg13_hv_pmos of 8 µm/1.6 µm with their sources on vdd. The drains of 1 + 1/X units are on the sense node. The drains of the Y - 1/X further units are steered, by a pMOS switch into the sense node while vc ramps up and by an nMOS switch to vss while it ramps down, so that 1 + Y units feed the sense node while vc rises and 1 + 1/X while it falls. A unit carries I_0·exp((vdd - vc)/(n_t·U_t)), so the comparator trips when 1 + Y units carry I_R on the way up and when 1 + 1/X units carry it on the way down, and
 
 V_thvco = n_t·U_t·ln((1+Y)/(1+1/X)),
 
 with n_t the slope factor of one unit at the trip. Only the unit count enters V_thvco. The reference current, the sink and the gain stage set where the window lies, not how wide it is. Every unit keeps its source on vdd and its current flowing, so no unit turns on or off at a trip and the units' gate capacitance on vc is the same in both half periods. A former version switched the group's source between vdd and vss instead, and that node stopped ngspice's transient with "timestep too small" in 1 of 40 mismatch samples with any of the integration settings tried.
 
-The units' drains meet at the sense node. A sink takes 0.6·I_R and a diode of 0.3 µm/0.45 µm the rest, so that the node stays low in impedance through both half periods. Twelve copies of the diode pull the decision node against a pMOS source from the short master, drawn for about 12·0.4·I_R, so the decision node swings where the units' current passes the sink and the diode's share together. Two starved inverters (16·I_tune) turn the decision into the state and its complement, which drive the ramp and steering switches, and two more buffer fvco.
+The units' drains meet at the sense node. A sink takes 0.6·I_R and a diode of 0.3 µm/3.6 µm the rest, so that the node stays low in impedance through both half periods. One gain device of 0.3 µm/0.6 µm, a gain of about 6 by length, pulls the decision node against a pMOS source. The source is four times a pMOS master of 0.3 µm/0.45 µm, and the master carries what a replica of the gain device draws from a replica of the sense diode fed with a quarter of the diode's share, 0.4·I_R/4. The source therefore carries the gain device's current at the diode's design share whatever the two devices' ratio is at that corner, and the decision node swings where the units' current passes the sink and the diode's share together. The decision node carries one narrow drain on each side and the first inverter's gate, 1.9 fF (an .ac probe of that node with the units' steering held, typ, 27 °C, vc at the upper trip, I_tune = 2.58 nA, a scratch deck and not a bench), where the former twelve gain copies and their wide source from the fast master put 9.7 fF there. Two starved inverters (16·I_tune) turn the decision into the state's complement and the state, which drive the ramp clamps and the ramp and steering switches, and two more buffer fvco from the state.
 
 ### 2.3 Ramp
 
-vc is charged through an sg13_hv_pmos copy of I_tune and discharged through an sg13_hv_nmos copy, each through a switch of 0.3 µm/3 µm. The switches are long so that the off branch leaks little onto vc. The idle copy's current is steered into a clamp of the same size, a pMOS to vss for the up copy and an nMOS from vdd for the down copy, both driven by the state's complement. The idle copy's drain then rests about a threshold from the far rail instead of at it, so that neither copy leaves saturation. Without the clamps the idle sink's drain fell towards vss at every edge, and nbias dipped there by about 1.5 mV, 4 % of every copy's current (a transient of one mismatch sample at typ, 27 °C, 10 kHz); the dip with the clamps was not measured. The up and down currents come from different masters, and their mismatch cancels to first order in the period.
+vc is charged through an sg13_hv_pmos copy of I_tune and discharged through an sg13_hv_nmos copy, each through a switch of 0.3 µm/3 µm. The switches are long so that the off branch leaks little onto vc. The idle copy's current is steered into a clamp of the same size, a pMOS towards vss for the up copy and an nMOS towards vdd for the down copy, both driven by the state's complement, the first inverter's output. The idle copy's drain then rests about a threshold from the far rail instead of at it, so that neither copy leaves saturation. The clamps turn one inverter before the switches, which stops the ramp early and shortens the comparator's share of the period. Each clamp is in series with a copy of 2·I_tune (0.5 µm/3 µm twice, on nbias and pbias), so that while a clamp and its switch are both on, vc loses at most I_tune: without that bound, the ramp-up clamp and switch discharged vc by 33 mV at fast, 85 °C, 2 kHz, more than the 19 mV window, and turned the decision back (section 2.6). Without the clamps the idle sink's drain fell towards vss at every edge, and nbias dipped there by about 1.5 mV, 4 % of every copy's current (a transient of one mismatch sample at typ, 27 °C, 10 kHz); the dip with the clamps was not measured. The up and down currents come from different masters, and their mismatch cancels to first order in the period.
 
 ### 2.4 Filter
 
@@ -58,13 +58,15 @@ The device sizes and the reason for each are given in the following table. Every
 | Device | Type | W/L (µm) | Reason |
 |--------|------|----------|--------|
 | master, matched copies, monitor | hv nMOS, hv pMOS | 2.5/15 | 37.5 µm², the copies' term of the mismatch estimate (section 3) |
-| short copies | hv nMOS, hv pMOS | 0.5/3, widths ×4 and ×3 | the master's W/L, ratios that set no time constant |
+| short copies | hv nMOS, hv pMOS | 0.5/3, widths ×4, ×3, ×2 and ×2.4 | the master's W/L, ratios that set no time constant (fast-master feeds, follower source, clamp bounds, replica feed) |
 | short masters | hv nMOS, hv pMOS | 1/1 at 4·I_tune | small capacitance in the comparator and logic |
 | V-to-I | hv pMOS | 1/2 | weak inversion at the locked currents |
 | bound | hv pMOS | 0.3/50 | saturates at about ten times the largest locked I_tune with vctrl at 0 V |
 | threshold unit | hv pMOS | 8/1.6 | weak inversion at the trip, 3.2 % of V_thvco's spread, gate share on vc matched to the V_bias share |
 | steering switch and dump | hv pMOS, hv nMOS | 1/0.45 | the switched units' drains into the sense node or to vss |
-| sense diode, gain copies | hv nMOS | 0.3/0.45 | small capacitance on the sense and decision nodes |
+| sense diode and its replica | hv nMOS | 0.3/3.6 | the gain of 6 to the short gain device by length, so that the decision node carries one narrow drain |
+| gain device and its replica | hv nMOS | 0.3/0.6 | 1.9 fF on the decision node, against 9.7 fF for twelve copies of 0.3/0.45 |
+| gain-stage master and source | hv pMOS | 0.3/0.45 and 1.2/0.45 | one length, so that the source holds its ratio to the master at every temperature (the former source, a 0.45 µm copy of the 1 µm fast master, carried 69·I_tune at 27 °C and 93·I_tune at -40 °C against 57.6 drawn) |
 | inverters | hv | 0.3/0.45, starved at 16·I_tune | full swing, current bounded |
 | ramp switches and clamps | hv | 0.3/3 | leakage onto vc below 1 % of the smallest I_tune |
 | M1, M2 | lv nMOS | 0.5/0.5 | moderate inversion at 1 µA, 1.8 fF of gate on V_bias |
@@ -75,7 +77,7 @@ The device sizes and the reason for each are given in the following table. Every
 
 ### 2.6 A decision held at its switching point: attempts
 
-The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the present one lengthens the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the present comparator. A sixth attempt kept the present topology and shrank its decision node (attempt6a.sp to attempt6d.sp). It brought the lengthening at typ down to 2.4 % to 8.7 %, but each version failed somewhere else: extra fvco edges, a VCO that ran without fvco edges at fast, 85 °C, 2 kHz, or more than 100·I_tune at -40 °C. The core therefore keeps the present comparator, and row vco_delay stays a listed miss with the present figures. The attempts and their figures are given in the following table.
+The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the former one lengthened the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the former comparator. A sixth line of attempts kept the former topology and shrank its decision node (attempt6a.sp to attempt6d.sp). It brought the lengthening at typ down to 2.4 % to 8.7 %, but each version failed somewhere else: extra fvco edges, a VCO that ran without fvco edges at fast, 85 °C, 2 kHz, or more than 100·I_tune at -40 °C. The last version, 6e, mends those failures, and the core now uses it (sections 2.2 and 2.3). It still lengthens the period beyond the 2 % line at most points, so row vco_delay stays a listed miss with its figures (section 5.2). The attempts and their figures are given in the following table.
 
 | Attempt | Circuit | Figures (vco bench, lengthening of the period) | Why it failed |
 |---------|---------|-----------------------------------------------|---------------|
@@ -88,8 +90,9 @@ The plan ("QUARP Architecture", section 3) and design review R16 ask for a compa
 | 6b | 6a with the gain stage's source set by replicas of the sense diode and the gain device, so that the diode carries its design share at the trip | +2.4 % (typ, 27 °C, 50 kHz), +5.0 % (typ, 27 °C, 2 kHz), +5.2 % and +2.8 % (fast, -40 °C, 2 and 50 kHz), +5.5 % (slow, -40 °C, 2 kHz), +2.3 % (fast, 27 °C and fs, 27 °C, 50 kHz); no fvco edge at fast, 85 °C, 2 kHz, where the VCO ran three times too fast; 160 to 164·I_tune at fast, -40 °C | in a transient at fast, 85 °C, 2 kHz the first inverter's output fell only part of the way, the ramp-up clamp (driven by that output) turned on while the ramp-up switch (driven by the state) was still on, and vc lost 33 mV, more than its 19 mV window, through the two, which turned the decision back |
 | 6c | 6b with the gain device and the diode of one length, a gain of 4 by width | +3.1 % (typ, 27 °C, 50 kHz), +7.2 % (typ, 27 °C, 2 kHz), +4.9 % to +7.5 % at fast, -40 °C and fast, 27 °C; the same failure at fast, 85 °C, 2 kHz; 172·I_tune at slow, -40 °C, 2 kHz | as 6b |
 | 6d | 6b with each ramp clamp in series with a copy of 2·I_tune, so that a clamp on before its switch is off cannot discharge vc | -0.1 % at fast, 85 °C, 2 kHz, clean; +2.9 % and +6.8 % (typ, 27 °C, 50 and 2 kHz); 6 extra fvco edges at fs, 27 °C, 50 kHz; 162 to 165·I_tune at fast, -40 °C; at a decade beyond the reference f_vco off by +914 % (fast, 85 °C, 200 Hz) and +1870 % (fast, -40 °C, 500 kHz) | not run at every point; the edges at fs and the current at fast, -40 °C still miss, so it was not taken |
+| 6e, taken | 6b with a sense diode of 0.3/3.6 µm and a gain device of 0.3/0.6 µm (a gain of about 6 by length, one length ratio for both replicas), I_R = 24·I_tune, the clamps of 6d, and fvco buffered from the state instead of its complement | as a scratch cell (the clamps' bounds 5/15 µm, at all 45 points): -3.1 % to +15.1 %, 2.6 % to 8.4 % at typ, 37 to 55·I_tune, 6 extra fvco edges at typ, 85 °C, 50 kHz, where the first inverter's output crossed three times at one trip before the state crossed once; with fvco from the state, at eight points, every edge clean and 2.0 % at typ, 27 °C, 50 kHz. The core's figures at every point are in section 5 | taken; still beyond the 2 % line at most points |
 
-The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 none of attempts 1 to 5 beat the present comparator's 9.5 % at typ, 27 °C, 50 kHz. Attempt 6 shows where the present comparator's time goes instead: its decision node is large (9.7 fF, mostly the twelve gain copies' drains and the wide source) and its diode's share at the trip depends on the copies' ratio. A node of 4.2 fF and a source that follows the gain device took typ, 27 °C, 50 kHz from 9.5 % to 2.4 %. Each version then failed at a corner, through the short gain device's ratio, the ramp clamps or the current at -40 °C, and none was run at every point and in the Monte Carlo. Attempt 6d with the fs edges and the current at fast, -40 °C mended is the direction for the comparator's next work.
+The analysis behind them is short. The units' current departs from the reference at the relative rate 1/τ, τ = n_t·U_t·C_vc/I_tune, which the weak-inversion gm/I of any input device fixes. A node that integrates that current from a rail follows the plan's square-root law. Holding a node at its switching point takes feedback in both directions, because the sign of the not-yet current alternates with the ramp. A source-follower hold in both directions needs V_gs + V_sg below 1.2 V at the hold current, which the kit's hv devices miss at ss, -40 °C (1.22 V at 20 nA). A hold by feedback devices biased from replicas fits (their gates at 0.08 V to 0.99 V, typ, 27 °C), but the held node's transimpedance is high only while the excess stays below the feedback current I_f, and its lag C·U_t/I_f is then about 1 % of the half period at I_f = 0.3·I_tune for 2 fF, which is the whole 2 % line before the logic. Within M ≤ 100 none of attempts 1 to 5 beat the former comparator's 9.5 % at typ, 27 °C, 50 kHz. Attempt 6 shows where the former comparator's time went instead: its decision node was large (9.7 fF, mostly the twelve gain copies' drains and the wide source), its diode's share at the trip depended on the copies' ratio, and its clamps could discharge vc. A node of 1.9 fF, a source that follows the gain device and bounded clamps take typ, 27 °C, 50 kHz to about 2 %; the square-root law still rules the rest, because the node still starts its glide from a rail.
 
 ## 3. Matching
 
