@@ -108,7 +108,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - The delay follows t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5 at every f_ref. Six variants reached 5.6 % at best at typ, 27 °C, 50 kHz and 14 % to 23 % at the extremes of f_ref and temperature, and the first core's 9 % to 32 % put 8 of 30 open-loop ratios above the band.
      - The decision starts at its gain stage's switching point on a small node, with starved self-biased stages to logic levels; only a ratio of matched devices may add hysteresis ("QUARP Architecture", section 3).
-     - Not met. Five comparators that hold the decision at its switching point were drawn and run ("QUARP TunePLL core", section 2.6); none came near the present one, which stays. Its delay is printed by the vco bench (row vco_delay, at typ, 5.2 % to 16.0 %) and by the openloop bench (delay_pct) at every point, and stands in the pending list under tunepll:spec:vco_delay/schematic and tunepll:spec:openloop_terms/schematic. Row vco_edges counts fvco's extra edges at all 45 points (none, ``signoff sim`` at commit 9c7dba8).
+     - In part. Five comparators that hold the decision at its switching point were drawn and run and none came near; a sixth line kept the former topology and shrank its decision node from 9.7 fF to 1.9 fF, with a gain-stage source set by replicas and bounded ramp clamps, and the core now uses it ("QUARP TunePLL core", section 2.6). The lengthening reads 2.3 % to 9.2 % at typ and -0.4 % to +13.3 % over the corners (``signoff sim`` of the vco bench at commit 840249b), against 5.2 % to 16.0 % and -4.5 % to +25.3 % before, still beyond the 2 % line, which stands in the pending list under tunepll:spec:vco_delay/schematic. Row vco_edges counts fvco's extra edges at all 45 points (none).
    * - R17
      - Acquisition from above is slow at 50 kHz.
      - high
@@ -126,7 +126,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - An hv inverter of 0.3 µm by 0.45 µm at its switching point draws 0.64 nA at ss, −40 °C and 496 nA at ff, 85 °C, and two such stages at ff, 85 °C take all of row 4.
      - Every self-biased stage is starved by an I_tune copy and counted in M ("QUARP Architecture", section 3).
-     - Every inverter of the present comparator and logic is starved by an I_tune copy. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points on the schematic (0.010 µA to 0.33 µA, ``signoff sim`` at commit 26ee043). Row comparator_current prints the comparator and logic in units of I_tune at all 45 points: 60 to 183, above the plan's M ≤ 100 at 21 points, all at -40 °C or at fast and sf, 27 °C (``signoff sim`` at commit 9c7dba8), which stands in the pending list under tunepll:spec:comparator_current/schematic.
+     - Every inverter of the comparator and logic is starved by an I_tune copy, and row comparator_current prints the comparator and logic in units of I_tune at all 45 points: 37 to 55 (``signoff sim`` at commit 840249b), within the plan's M ≤ 100; the former comparator read 60 to 183, mostly through a gain-stage source that copied a master of another length. Row openloop_idd bounds the running core's supply current at 0.6 µA at all 45 points.
    * - R20
      - The signed systematic budget did not close.
      - medium
