@@ -62,11 +62,12 @@ xprobe  mprobe mprobe vdd vdd sg13_hv_pmos w={m3w} l={m3l}
 .control
 set num_threads=1
 * an operating point that Newton's method misses falls back to a pseudo-transient, whose
-* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line. It starts
-* at 10 us: from 1 us it stopped with "timestep too small" before the running VCO's
-* transient at typ, 50 kHz, 85 degC with the comparator of replica-set gain, and from
-* 100 ns it took 7 to 17 min at slow and fs, -40 degC
-optran 1 1 1 10u 10m 0
+* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line. With the
+* comparator of replica-set gain its first step decides whether the running VCO's operating
+* point is found: from 1 us it stopped with "timestep too small" at typ, 50 kHz, 85 degC, from
+* 3, 5 and 10 us at fs, 50 kHz, -40 degC, and from 100 ns it took 7 to 17 min at -40 degC;
+* from 20 and 50 us both points ran
+optran 1 1 1 20u 10m 0
 op
 let fr = v(fref)
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19
