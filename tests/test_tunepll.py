@@ -129,10 +129,11 @@ def test_fvco_follows_the_ramp_and_threshold():
     vco = recorded()["vco"]
     comparator = recorded()["comparator"]
     hand = pll.f_tune(vco["itune_pa"] * 1e-12, pll.thvco(27, comparator["n_t"]), vco["cvc_ff"] * 1e-15)
-    # the comparator's delay only lengthens the period: f_vco may lie below the hand value, never above
-    assert 0.75 * hand <= vco["fvco_hz"] <= 1.02 * hand
+    # the comparator's delay is small at this point, so f_vco must lie within 5 % either side
+    assert vco["fvco_hz"] == pytest.approx(hand, rel=0.05)
     swapped = pll.f_tune(vco["itune_pa"] * 1e-12, pll.thvco(27, comparator["n_t"], X=2, Y=1), vco["cvc_ff"] * 1e-15)
-    assert not 0.75 * swapped <= vco["fvco_hz"] <= 1.02 * swapped
+    assert not vco["fvco_hz"] == pytest.approx(swapped, rel=0.05)
+    assert not vco["fvco_hz"] == pytest.approx(hand / 2, rel=0.05)
 
 
 def test_fc_follows_itune_and_cbias():

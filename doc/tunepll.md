@@ -458,15 +458,15 @@ tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the
 | Figure | Measured | Hand or second run | Tolerance | Catches |
 |--------|----------|--------------------|-----------|---------|
 | V_thvco | 16.20 mV | n_t·U_t·ln 1.5 = 16.27 mV (n_t = 1.551) | ±5 % | X and Y swapped (-29 %), half the hysteresis |
-| f_vco | 45.7 kHz | I_tune/(2·V_thvco·C_vc) = 50.0 kHz | -25 % to +2 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
+| f_vco | see the record | I_tune/(2·V_thvco·C_vc) | ±5 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
 | f_c (.ac) | 98.5 kHz | I_tune/(2π·n·U_t·C_bias) = 101.3 kHz (n = 1.568) | ±10 % | a factor of 2 |
 | ratio's reference | 2.1529/(1 + 11.21 %) = 1.936 | (15/π)·ln 1.5 = 1.936 | ±0.2 % | a factor of 2, the wrong capacitor ratio |
 | signed sum of the terms | 9.52 % | ratio error 11.21 % | ±3 % | a share or the lengthening missing or of the wrong sign |
 | period lengthening | 10.24 % (openloop bench) | 9.53 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense |
 
-The VCO's tolerance stays one-sided, because the comparator's delay can only lengthen the period and is not yet small; it becomes ±5 % once the delay is.
+The VCO's tolerance is two-sided, ±5 %, now that the comparator's delay at this point is small (2.8 % in the vco bench).
 
-The comparator's delay was compared once with the plan's law, t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5, with the period longer by 2·t_d/(T/2). At typ, 27 °C, 50 kHz, the decision node carries C_d = 9.73 fF (an .ac probe of that node with the units' steering held and vc at the upper trip, 0.690 V, at I_tune = 2.58 nA, a scratch deck and not a bench). It sits at 0.585 V at the trip, so ΔV is about 0.6 V from either rail. With G·k = 144, n_t = 1.551 and C_vc = 1583 fF, the law gives a lengthening of 17.6 %, against 9.5 % measured by the vco bench, 1.85 times too much. The law takes the node from its rail, but the gain stage leaves the rail before the trip (the node is 0.31 V and 0.91 V at vc 5 mV either side of the trip), so the travel is shorter. The comparison does not catch a factor of 2 and stays a listed miss (quarp:miss:delay_law).
+The comparator's delay was compared once with the plan's law, t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5, with the period longer by 2·t_d/(T/2), for the former and the present comparator at typ, 27 °C, 50 kHz. The decision node carries C_d = 9.73 fF in the former and 1.89 fF in the present one (an .ac probe of that node with the units' steering held and vc at the upper trip, a scratch deck and not a bench). It sits near 0.585 V at the trip, so ΔV is about 0.6 V from either rail. With G·k = 144 in both (12 copies and 12·I_tune before, a gain of about 6 by length and 24·I_tune now), n_t = 1.55 and C_vc = 1583 fF and 1591 fF, the law gives 17.6 % and 7.8 %, against 9.5 % and 2.8 % measured by the vco bench: 1.85 and 2.7 times too much. The law takes the node from its rail, but the gain stage leaves the rail before the trip, and the present comparator's clamps stop the ramp one inverter before the switches. The comparison does not catch a factor of 2 and stays a listed miss (quarp:miss:delay_law).
 
 tests/test_tunepll_edges.py runs the vco bench's own lines that count fvco's edges on made-up waveforms: six clean periods give 0, a 200 ns glitch +1, a lost edge -1, pulses outside the six periods 0, a dead fvco -6, and a deck without fvco no figure.
 
@@ -474,35 +474,40 @@ tests/test_tunepll_edges.py runs the vco bench's own lines that count fvco's edg
 
 The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). At the twelve points of section 5.7, twelve runs sharing eight cores, the run took 2.3 s to 3.7 s of CPU per reference cycle, or 2.6 s to 4.2 s per VCO cycle, at 1.1 ms to 1.7 ms per time point and a largest step of a thousandth of the period, close to the former core's 3.3 s to 4.6 s. The 45-point runs of section 5, with four benches at once on eight cores, read 4.2 s to 12.9 s per reference cycle, so those figures measure the load on the machine more than the bench. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
 
-The issue asked whether the openloop bench holds with a largest step of T_ref/100. Both steps were run on copies of the bench's run folder (the cells of commit 6ab826b, typ, 27 °C, four runs sharing eight cores); the results are given in the following table.
+The openloop bench was run with a largest step of T_ref/100 as well as its own T_ref/1000, on copies of its run folder (the core of commit 840249b, the bench's fallback pseudo-transient starting at 10 µs, typ, 27 °C, four runs sharing eight cores); the results are given in the following table, with the former comparator's runs (the cells of commit 6ab826b) below them.
 
-| f_ref | Largest step | f_vco (Hz) | f_c/f_vco by the step | CPU per reference cycle | CPU of the whole deck |
-|-------|--------------|------------|-----------------------|-------------------------|-----------------------|
-| 2 kHz | T_ref/1000 | 1746.9 | 2.2416 | 2.84 s | 32.0 s |
-| 2 kHz | T_ref/100 | 1745.5 (-0.08 %) | 2.2402 (-0.06 %) | 1.32 s | 21.9 s |
-| 50 kHz | T_ref/1000 | 45,713 | 2.1263 | 2.84 s | 31.7 s |
-| 50 kHz | T_ref/100 | 45,979 (+0.58 %) | 2.1147 (-0.55 %) | 1.91 s | 21.8 s |
+| Comparator | f_ref | Largest step | f_vco (Hz) | f_c/f_vco by the step | CPU per reference cycle | CPU of the whole deck |
+|------------|-------|--------------|------------|-----------------------|-------------------------|-----------------------|
+| present | 2 kHz | T_ref/1000 | 1874.8 | 2.0846 | 4.10 s | 41.9 s |
+| present | 2 kHz | T_ref/100 | 1883.3 (+0.45 %) | 2.0724 (-0.59 %) | 2.31 s | 19.4 s |
+| present | 50 kHz | T_ref/1000 | 48,322 | 2.0321 | 3.98 s | 41.5 s |
+| present | 50 kHz | T_ref/100 | 48,559 (+0.49 %) | 2.0239 (-0.40 %) | 1.10 s | 19.3 s |
+| former | 2 kHz | T_ref/1000 | 1746.9 | 2.2416 | 2.84 s | 32.0 s |
+| former | 2 kHz | T_ref/100 | 1745.5 (-0.08 %) | 2.2402 (-0.06 %) | 1.32 s | 21.9 s |
+| former | 50 kHz | T_ref/1000 | 45,713 | 2.1263 | 2.84 s | 31.7 s |
+| former | 50 kHz | T_ref/100 | 45,979 (+0.58 %) | 2.1147 (-0.55 %) | 1.91 s | 21.8 s |
 
-At 50 kHz the coarse step moves f_vco by 0.58 %, beyond the 0.2 % asked, and neither step reaches 1 s of CPU per reference cycle, so the bench keeps T_ref/1000 (quarp:miss:bench_timestep). The comparator's slow glide still takes most of the time points. No run of either step stopped.
+With the present comparator the coarse step moves f_vco by about 0.5 % at both references, beyond the 0.2 % asked, and costs 1.1 s to 2.3 s of CPU per reference cycle, beyond 1 s, so the bench keeps T_ref/1000 (quarp:miss:bench_timestep). At T_ref/1000 the present comparator costs more per cycle than the former, 4.0 s against 2.8 s, because its faster edges take more time points. No run of either step stopped.
 
-The plan's CI budget ("QUARP Architecture", section 5) holds CI at 4 h of CPU, about 40 min on eight cores. Worked out again from these runs, at 2.84 s per reference cycle (T_ref/1000) and at 1.91 s (T_ref/100, if a lock bench held its period at that step), for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at ten times its locked frequency, it comes to the following table.
+The plan's CI budget ("QUARP Architecture", section 5) holds CI at 4 h of CPU, about 40 min on eight cores. Worked out again from the present comparator's runs, at 4.1 s per reference cycle (T_ref/1000) and at 2.3 s (T_ref/100, if a lock bench held its period at that step), for a lock run that ends 12 cycles after lock (about 40 cycles) and swap-fault runs that end at cycle 5 with the VCO at ten times its locked frequency, it comes to the following table.
 
 | Item | Runs | CPU each, T_ref/1000 | CPU each, T_ref/100 | CPU in all, T_ref/1000 | CPU in all, T_ref/100 |
 |------|------|----------------------|---------------------|------------------------|-----------------------|
-| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles | 30 | 114 s | 76 s | 57 min | 38 min |
-| Monte Carlo of row 3, 40 samples | 40 | 114 s | 76 s | 76 min | 51 min |
-| C_vco-cut fault, row fc_ratio | 30 | 114 s | 76 s | 57 min | 38 min |
-| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 142 s | 96 s | 71 min | 48 min |
-| open-loop benches of this core, as signed off (`signoff run` at 4f11e19) | 163 | | | 67 min | 67 min |
+| lock deck, 5 corners × 3 temperatures × 2 references, 40 cycles | 30 | 164 s | 92 s | 82 min | 46 min |
+| Monte Carlo of row 3, 40 samples | 40 | 164 s | 92 s | 109 min | 61 min |
+| C_vco-cut fault, row fc_ratio | 30 | 164 s | 92 s | 82 min | 46 min |
+| UP/DN-swap fault, 5 cycles at ten VCO cycles each | 30 | 205 s | 116 s | 103 min | 58 min |
+| open-loop benches of this core, as signed off (`signoff run` at 4f11e19, former comparator) | 163 | | | 67 min | 67 min |
 | DRC, LVS, extraction, build, unit tests | | | | 30 min | 30 min |
-| total | | | | 358 min, 45 min on eight cores | 272 min, 34 min on eight cores |
+| total | | | | 473 min, 59 min on eight cores | 308 min, 39 min on eight cores |
 
-Either way the total passes the plan's 4 h of CPU, so design review R7 still stands and the budget stays a listed miss (quarp:miss:ci_budget). The lock-type runs, 5,500 reference cycles in all, may take the 143 min that the open-loop benches and the rest leave, so the lock bench must cost at most about 1.6 s per cycle, and its own timed run must confirm it. `signoff run signoff/tunepll.toml` at commit 4f11e19 took 8 min 30 s on eight cores and 67 min of CPU for its 163 runs, which is the open-loop line above.
+Either way the total passes the plan's 4 h of CPU, so design review R7 still stands and the budget stays a listed miss (quarp:miss:ci_budget). The lock-type runs, 5,500 reference cycles in all, may take the 143 min that the open-loop benches and the rest leave, so the lock bench must cost at most about 1.6 s per cycle, and its own timed run must confirm it.
 
 ## 8. Open points
 
-- The comparator's lengthening of the period (5.2 % to 16.0 % at typ, up to 25 % over the corners) is the only systematic term beyond its allowance. It puts 2 of 45 open-loop ratios above row 2's band and the signed sum of the terms outside ±10 % at 35 points, and it varies from 1 % to 32 % under mismatch. Five comparators that hold the decision at its switching point were tried in this work (section 2.6) and none came near; the present one stays, and row vco_delay stays a listed miss.
-- The comparator and logic draw 60 to 183 times I_tune (row comparator_current), above the plan's 100 at every corner at -40 °C and at fast and sf at 27 °C.
+- The comparator's lengthening of the period (2.3 % to 9.2 % at typ, up to 13.3 % over the corners) is still the largest systematic term and beyond the 2 % line at every typ point (row vco_delay). Its decision node still starts from a rail; a node held at its switching point, which five attempts here did not reach, remains the way to the 2 % line.
+- The running VCO's operating point in the openloop bench is found only by ngspice's fallback pseudo-transient at some points, and whether it is found depends on that fallback's first step, which the bench now sets to 20 µs with its reason in a comment (quarp:miss:op_fallback). A form of the comparator whose operating point Newton's method finds from the bench's start is still to be drawn.
+- At four points at -40 °C the filter bench's f_c moved with the new comparator, though the filter did not change (section 5.3).
 - The matched copies put 0.30 pF on nbias (an .ac probe of the three cells at typ, 27 °C and 510 pA, not a bench of the configuration), which the V-to-I charges in the closed loop. Its time constant n·U_t·C/I_tune is (n/n_t)·C/(2·ln 1.5·C_vco), about 0.2 of a reference period at every f_ref, because both scale with I_tune. The loop analysis of the charge-pump work must carry that pole in the integral path.
 - The V-to-I's slope factor rises to 2.2 to 3.2 near 50 kHz, which the charge-pump work must take into K_I.
 - M2's drain sits at 0.6 V and M1's at its gate voltage, so I_bias/I_sens is 1.18 at DC. The ratio f_c/f_tune does not depend on it, but the integrator sees the gain.
