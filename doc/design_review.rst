@@ -78,7 +78,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - An hv pMOS of 1 µm by 10 µm at vctrl = 0.75 V gives 0.15 pA at ss, −40 °C and 1.32 nA at ff, 85 °C, a span of 8,600, where the locked I_tune at 2 kHz spans 65 pA to 137 pA.
      - The open-loop benches force I_tune into the master of the copies at 2·V_thvco·C_vco·f, with V_thvco measured at that corner, and the V-to-I is characterised apart ("QUARP Architecture", section 3).
-     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 45 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 4 and 5). 2 of 45 points by either measure lie above the band (``signoff sim`` at commit 26ee043) and stand in the pending list.
+     - Rows openloop_ratio_ac and openloop_ratio_step of signoff/tunepll.toml at 45 points, with the I_tune of each printed, and the vtoi bench, which gives the V-to-I's current against vctrl at every corner and temperature ("QUARP TunePLL core", sections 4 and 5). Every point lies in the band by either measure with the present comparator (2.037 to 2.225 by .ac, ``signoff sim`` at commit e35bd13); with the former one 2 of 45 lay above it.
    * - R12
      - The C_unit study had no column for node parasitics.
      - medium
@@ -102,7 +102,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - Threshold units of 1 µm² and copies of 4 µm² gave 15.3 % for the 1σ of f_c/f_vco by .ac and 11.4 % for V_thvco (40 samples, typ, 27 °C, 10 kHz, open loop), against 8 %.
      - Threshold units wide and short in weak inversion, copies of at least 30 µm², and a mismatch table per source ("QUARP Architecture", section 5).
-     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is 5.2 % at the slope factors of the typical point and 5.4 % at the low end of the kit's range (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic (4.59 % by the step, ``make tunepll-mc`` at commit 4fd60ba), and test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (3.39 % against 3.17 % by hand, the same run) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
+     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is 5.2 % at the slope factors of the typical point and 5.4 % at the low end of the kit's range (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic: 6.55 % by the step with the present comparator (``make tunepll-mc`` at commit 16a8728), within the row and above the stretch row, which stands in the pending list; the former comparator gave 4.59 %. test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (2.94 % against 3.17 % by hand, the same run) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
    * - R16
      - Sizing cannot bring the comparator's delay to 2 %.
      - high
@@ -132,4 +132,4 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - The units' gates (+5.7 %), the V_bias load (−3.9 %), the comparator (+4 %) and the ± lines at 9 % sum to +14.8 % at slow.
      - The two MOS shares are matched within 1 %, the comparator is held to 2 % at typ, the ± lines combine by root sum of squares, and the bench prints the terms at every point ("QUARP Architecture", section 5).
-     - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (-0.26 % to +0.63 %, ``signoff sim`` at commit 26ee043) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is -1.4 % to +23.7 %, outside the line at 35 of 45 points through the comparator's lengthening of the period, and stands in the pending list under tunepll:spec:openloop_terms/schematic until the comparator is rebuilt.
+     - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (-0.24 % to +0.95 %, ``signoff sim`` at commit e35bd13) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is 2.1 % to 19.1 %, outside the line at 9 of 45 points through the comparator's lengthening of the period (35 of 45 with the former comparator), and stands in the pending list under tunepll:spec:openloop_terms/schematic.

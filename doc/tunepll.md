@@ -121,20 +121,20 @@ Both estimates lie under the design target of 6 %, which leaves a 40-sample figu
 
 ### 3.2 Monte Carlo
 
-`make tunepll-mc` at commit 4fd60ba ran the openloop and comparator benches on 40 fixed-seed samples at typ, 27 °C and 10 kHz, with `signoff sim`, and recorded each sample in tests/cases/tunepll_mc_openloop.txt and tests/cases/tunepll_mc_comparator.txt. Every sample gave its figures. The spreads are given in the following table beside the hand estimate at the typical slope factors.
+`make tunepll-mc` at commit 16a8728 ran the openloop and comparator benches on 40 fixed-seed samples at typ, 27 °C and 10 kHz, with `signoff sim`, and recorded each sample in tests/cases/tunepll_mc_openloop.txt and tests/cases/tunepll_mc_comparator.txt. Every sample gave its figures. The spreads are given in the following table beside the hand estimate at the typical slope factors, with the former comparator's run (commit 4fd60ba) beside them.
 
-| Figure | Mean | 1σ/mean | Hand estimate | Limit |
-|--------|------|---------|---------------|-------|
-| f_c/f_vco, f_c by the step (row openloop_ratio_sigma) | 2.234 | 4.59 % | 5.21 % | 8 %, target 6 % |
-| f_c/f_vco, f_c by .ac | 2.257 | 4.82 % | 5.21 % | |
-| the step ratio over 1 + the sample's lengthening, from the record | 1.943 | 4.90 % | 5.21 % | |
-| V_thvco (comparator bench) | 16.10 mV | 3.39 % | 3.17 % | about 3.5 % |
+| Figure | Mean | 1σ/mean | Former comparator | Hand estimate | Limit |
+|--------|------|---------|-------------------|---------------|-------|
+| f_c/f_vco, f_c by the step (row openloop_ratio_sigma) | 2.104 | 6.55 % | 4.59 % | 5.21 % | 8 %, target 6 % |
+| f_c/f_vco, f_c by .ac | 2.127 | 6.65 % | 4.82 % | 5.21 % | |
+| the step ratio over 1 + the sample's lengthening, from the record | 1.957 | 5.72 % | 4.90 % | 5.21 % | |
+| V_thvco (comparator bench) | 16.14 mV | 2.94 % | 3.39 % | 3.17 % | about 3.5 % |
 
 The histogram of the step ratio is shown below, with row 2's band dotted. doc/tunepll_mc.png is drawn from the record by `python -m quarp.tunepll.montecarlo histogram`.
 
 ![f_c/f_vco over 40 mismatch samples](tunepll_mc.png)
 
-The comparator's lengthening of the period varies from 1.0 % to 31.6 % over the samples (mean 15.2 %), and it is short where V_thvco's window is wide (a correlation of -0.69 with the ratio taken without it, computed from the record). Part of V_thvco's spread therefore does not reach the period, and the ratio spreads less (4.59 %) than it would without the lengthening (4.90 %). A comparator without the lengthening loses that cancellation, so 4.9 % is the figure to expect from the rebuilt one, still within the 6 % target. The mean of 2.234 lies 15 % above 1.936 through the comparator's lengthening, and 7 of the 40 samples by the step (10 by .ac) lie above row 2's band. The tests hold the record's V_thvco spread to the hand estimate within a factor of 1.5 and to `signoff sim`'s own σ within 2 %.
+The ratio spreads by 6.55 %, within row 3's 8 % but above the 6 % target (row openloop_ratio_sigma_target, a listed miss), where the former comparator gave 4.59 %. The comparator's lengthening of the period varies from -3.9 % to +32.0 % over the samples (mean 7.6 %, σ 6.4 % of the period), as widely as the former one's 1.0 % to 31.6 %. It now follows V_thvco's window less (a correlation of -0.35 with the ratio taken without it, against -0.69), so less of V_thvco's spread cancels. The likely cause is the new gain stage's small devices. The gain device and its replica are 0.3/0.6 µm each, and their mismatch sets the diode's share at the trip and with it the sense node's speed; the samples were not taken apart device by device. Larger gain devices would put more drain on the decision node. The mean of 2.104 lies 8.7 % above 1.936, and 3 of the 40 samples by the step (4 by .ac) lie above row 2's band, against 7 (10) before. The tests hold the record's V_thvco spread to the hand estimate within a factor of 1.5 and to `signoff sim`'s own σ within 2 %.
 
 ## 4. Open-loop benches
 
@@ -434,22 +434,22 @@ With vctrl at 0 V the bound gives 23.5 nA to 40.6 nA, 7.4 to 23.8 times the lock
 
 ### 5.7 Between the table's points
 
-The openloop and comparator benches were also run at 5 kHz and 25 kHz, at 0 °C and 55 °C, at typ, slow and fast (`signoff sim` with the benches and core of commit 5b91f9d), to see that the core holds between the table's points as well as at them. Every run gave its figures. V_thvco lies within -1.1 % to +0.2 % of its hand value. The ratio lies from 2.137 to 2.327 by .ac and from 2.110 to 2.301 by the step, with one point (fast, 5 kHz, 55 °C, 2.327 by .ac) just above the band, and the terms behave as at the table's points.
+The openloop and comparator benches were also run at 5 kHz and 25 kHz, at 0 °C and 55 °C, at typ, slow and fast (`signoff sim` with the benches and core of commit 16a8728), to see that the core holds between the table's points as well as at them. Every run gave its figures. V_thvco lies within -1.1 % to +0.2 % of its hand value. The ratio lies from 2.056 to 2.124 by .ac and from 2.038 to 2.096 by the step, every point in the band, where the former comparator put one point (fast, 5 kHz, 55 °C, 2.327 by .ac) just above it. The lengthening reads 4.6 % to 8.5 % and the signed sum of the terms 4.7 % to 8.6 %, within ±10 % at all twelve points.
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | Ratio .ac | Ratio step | Gap (%) | Lengthening (%) | Sum (%) | I_dd (µA) |
 |---|---|---|---|---|---|---|---|---|---|
-| typ | 5 | 0 | 229.8 | 2.207 | 2.191 | -0.04581 | 13.31 | 13.04 | 0.02704 |
-| typ | 5 | 55 | 286.8 | 2.268 | 2.243 | 0.2121 | 15.70 | 15.84 | 0.02696 |
-| typ | 25 | 0 | 1157 | 2.162 | 2.143 | 0.05191 | 10.57 | 10.06 | 0.1375 |
-| typ | 25 | 55 | 1426 | 2.217 | 2.191 | 0.2247 | 13.72 | 13.41 | 0.1383 |
-| slow | 5 | 0 | 253.2 | 2.137 | 2.123 | -0.1060 | 9.560 | 9.259 | 0.02386 |
-| slow | 5 | 55 | 314.4 | 2.186 | 2.163 | 0.04190 | 11.43 | 11.45 | 0.02456 |
-| slow | 25 | 0 | 1269 | 2.164 | 2.143 | -0.01398 | 11.11 | 10.49 | 0.1251 |
-| slow | 25 | 55 | 1572 | 2.137 | 2.110 | 0.1223 | 9.033 | 8.555 | 0.1263 |
-| fast | 5 | 0 | 206.1 | 2.300 | 2.283 | 0.1091 | 19.19 | 18.99 | 0.03068 |
-| fast | 5 | 55 | 260.2 | 2.327 | 2.301 | 0.3636 | 18.66 | 18.82 | 0.02992 |
-| fast | 25 | 0 | 1045 | 2.252 | 2.233 | 0.2133 | 15.37 | 15.10 | 0.1569 |
-| fast | 25 | 55 | 1301 | 2.308 | 2.278 | 0.4265 | 17.63 | 17.55 | 0.1523 |
+| typ | 5 | 0 | 230.3 | 2.067 | 2.053 | -0.001790 | 6.093 | 5.775 | 0.01319 |
+| typ | 5 | 55 | 291.9 | 2.107 | 2.084 | 0.2474 | 6.262 | 6.170 | 0.01721 |
+| typ | 25 | 0 | 1159 | 2.056 | 2.038 | 0.2827 | 4.894 | 4.820 | 0.06448 |
+| typ | 25 | 55 | 1443 | 2.072 | 2.047 | 0.4415 | 5.521 | 5.620 | 0.08275 |
+| slow | 5 | 0 | 253.9 | 2.071 | 2.055 | -0.06315 | 5.893 | 5.531 | 0.01441 |
+| slow | 5 | 55 | 313.8 | 2.072 | 2.051 | 0.06435 | 6.225 | 5.967 | 0.01824 |
+| slow | 25 | 0 | 1278 | 2.097 | 2.079 | 0.2301 | 6.694 | 6.682 | 0.06959 |
+| slow | 25 | 55 | 1587 | 2.066 | 2.040 | 0.3342 | 4.608 | 4.731 | 0.08869 |
+| fast | 5 | 0 | 208.8 | 2.103 | 2.086 | 0.1401 | 8.179 | 8.001 | 0.01227 |
+| fast | 5 | 55 | 262.2 | 2.117 | 2.095 | 0.4123 | 8.499 | 8.558 | 0.01602 |
+| fast | 25 | 0 | 1051 | 2.072 | 2.055 | 0.3582 | 6.017 | 5.904 | 0.06104 |
+| fast | 25 | 55 | 1318 | 2.123 | 2.096 | 0.6624 | 7.981 | 8.228 | 0.07900 |
 
 ## 6. Hand comparisons
 
@@ -472,7 +472,7 @@ tests/test_tunepll_edges.py runs the vco bench's own lines that count fvco's edg
 
 ## 7. Run time
 
-The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). At the twelve points of section 5.7, twelve runs sharing eight cores, the run took 2.3 s to 3.7 s of CPU per reference cycle, or 2.6 s to 4.2 s per VCO cycle, at 1.1 ms to 1.7 ms per time point and a largest step of a thousandth of the period, close to the former core's 3.3 s to 4.6 s. The 45-point runs of section 5, with four benches at once on eight cores, read 4.2 s to 12.9 s per reference cycle, so those figures measure the load on the machine more than the bench. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
+The openloop bench times its transient run of the running core with ngspice's `rusage` (benches/trantime.py). With the former comparator, at the twelve points of section 5.7 (twelve runs sharing eight cores, the benches of commit 5b91f9d), the run took 2.3 s to 3.7 s of CPU per reference cycle, or 2.6 s to 4.2 s per VCO cycle, at 1.1 ms to 1.7 ms per time point and a largest step of a thousandth of the period. The present comparator's runs below take about 4 s per reference cycle at that step. The time per cycle does not depend on f_ref, because the time step follows the period. One trial with a largest step of a fiftieth of the period (former comparator, typ, 27 °C, 50 kHz, at commit 5f1e8bc) ran 902 points instead of 17,211, but the VCO no longer gave the periods that the bench measures, so a coarser step is not a free saving.
 
 The openloop bench was run with a largest step of T_ref/100 as well as its own T_ref/1000, on copies of its run folder (the core of commit 840249b, the bench's fallback pseudo-transient starting at 10 µs, typ, 27 °C, four runs sharing eight cores); the results are given in the following table, with the former comparator's runs (the cells of commit 6ab826b) below them.
 
