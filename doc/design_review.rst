@@ -102,7 +102,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - Threshold units of 1 µm² and copies of 4 µm² gave 15.3 % for the 1σ of f_c/f_vco by .ac and 11.4 % for V_thvco (40 samples, typ, 27 °C, 10 kHz, open loop), against 8 %.
      - Threshold units wide and short in weak inversion, copies of at least 30 µm², and a mismatch table per source ("QUARP Architecture", section 5).
-     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is 5.2 % at the slope factors of the typical point and 5.4 % at the low end of the kit's range (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic: 6.55 % by the step with the present comparator (``make tunepll-mc`` at commit 16a8728), within the row and above the stretch row, which stands in the pending list; the former comparator gave 4.59 %. test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (2.94 % against 3.17 % by hand, the same run) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
+     - The threshold units are sg13_hv_pmos of 8 µm by 1.6 µm and every copy that sets a time constant is 2.5 µm by 15 µm (test_copies_that_set_a_time_constant_are_large). The hand estimate from the kit's mismatch files is 5.2 % at the slope factors of the typical point and 5.4 % at the low end of the kit's range (quarp/tunepll/matching.py, "QUARP TunePLL core", section 3). Row openloop_ratio_sigma and its stretch row at 6 % hold the 40-sample spread of f_c/f_vco on the schematic: 6.55 % by the step with the present comparator (``make tunepll-mc`` at commit 16a8728), within the row and above the stretch row, which `signoff run` prints as missed; the former comparator gave 4.59 %. test_thvco_sigma_against_the_hand_estimate holds the 40-sample spread of V_thvco (2.94 % against 3.17 % by hand, the same run) to the hand estimate within a factor of 1.5. Row fc_ratio_sigma on the closed loop needs the lock bench and is open under tunepll:spec:fc_ratio_sigma.
    * - R16
      - Sizing cannot bring the comparator's delay to 2 %.
      - high

@@ -134,7 +134,7 @@ The histogram of the step ratio is shown below, with row 2's band dotted. doc/tu
 
 ![f_c/f_vco over 40 mismatch samples](tunepll_mc.png)
 
-The ratio spreads by 6.55 %, within row 3's 8 % but above the 6 % target (row openloop_ratio_sigma_target, a listed miss), where the former comparator gave 4.59 %. The comparator's lengthening of the period varies from -3.9 % to +32.0 % over the samples (mean 7.6 %, σ 6.4 % of the period), as widely as the former one's 1.0 % to 31.6 %. It now follows V_thvco's window less (a correlation of -0.35 with the ratio taken without it, against -0.69), so less of V_thvco's spread cancels. The likely cause is the new gain stage's small devices. The gain device and its replica are 0.3/0.6 µm each, and their mismatch sets the diode's share at the trip and with it the sense node's speed; the samples were not taken apart device by device. Larger gain devices would put more drain on the decision node. The mean of 2.104 lies 8.7 % above 1.936, and 3 of the 40 samples by the step (4 by .ac) lie above row 2's band, against 7 (10) before. The tests hold the record's V_thvco spread to the hand estimate within a factor of 1.5 and to `signoff sim`'s own σ within 2 %.
+The ratio spreads by 6.55 %, within row 3's 8 % but above the 6 % target (the stretch row openloop_ratio_sigma_target, which `signoff run` prints as missed; a stretch row takes no pending row), where the former comparator gave 4.59 %. The comparator's lengthening of the period varies from -3.9 % to +32.0 % over the samples (mean 7.6 %, σ 6.4 % of the period), as widely as the former one's 1.0 % to 31.6 %. It now follows V_thvco's window less (a correlation of -0.35 with the ratio taken without it, against -0.69), so less of V_thvco's spread cancels. The likely cause is the new gain stage's small devices. The gain device and its replica are 0.3/0.6 µm each, and their mismatch sets the diode's share at the trip and with it the sense node's speed; the samples were not taken apart device by device. Larger gain devices would put more drain on the decision node. The mean of 2.104 lies 8.7 % above 1.936, and 3 of the 40 samples by the step (4 by .ac) lie above row 2's band, against 7 (10) before. The tests hold the record's V_thvco spread to the hand estimate within a factor of 1.5 and to `signoff sim`'s own σ within 2 %.
 
 ## 4. Open-loop benches
 
