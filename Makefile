@@ -185,17 +185,26 @@ cunit: venv
 # TunePLL
 # ======================================================================
 
-.PHONY: tunepll signoff-tunepll tunepll-corners tunepll-record tunepll-mc
+.PHONY: tunepll signoff-tunepll tunepll-corners tunepll-record tunepll-mc tunepll-lock
 
 TUNEPLL := build/tunepll
 
-tunepll: prims $(TUNEPLL)/tunepll_core.spice
+tunepll: prims $(TUNEPLL)/tunepll.spice
 
-$(TUNEPLL)/tunepll_core.spice: $(SOURCES) | venv
+$(TUNEPLL)/tunepll.spice: $(SOURCES) | venv
 	$(QUARP) block tunepll --fref 20kHz --X 1 --Y 2 --cratio 15 --unit-ff $(C_UNIT) -o $(TUNEPLL)
 
 signoff-tunepll: tunepll
 	signoff run signoff/tunepll.toml
+
+# the closed loop's lock bench by hand, at the points given (about 30 min of CPU a run):
+# make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3
+LOCK_CORNERS ?= typ
+LOCK_TEMPS   ?= 27
+LOCK_FREFS   ?= 2e3,50e3
+tunepll-lock: tunepll
+	signoff sim signoff/tunepll_loop.toml lock --schematic --corner $(LOCK_CORNERS) --at temp=$(LOCK_TEMPS) \
+	    --at fref=$(LOCK_FREFS) --samples 0 > build/tunepll_lock.txt; status=$$?; cat build/tunepll_lock.txt; exit $$status
 
 # the open-loop benches at typ, 27 degC and 50 kHz, for the hand comparisons of the tests;
 # the commit is named before the record is opened, which would dirty the tree

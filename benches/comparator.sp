@@ -19,7 +19,7 @@ vmon    itune   0  dc 0.6
 
 * bias and VCO, vc held by the sweep
 xbias   vdd 0 vdd nbias pbias pfast nfast itune tunepll_bias
-xvco    vdd 0 nbias pbias pfast nfast vc fvco tunepll_vco
+xvco    vdd 0 nbias pbias pfast nfast vc fvco 0 vdd 0 vdd tunepll_vco
 vsweep  vc 0 dc 0.6
 
 * C_vco of this corner, measured on a second array

@@ -19,7 +19,7 @@ vmon    itune   0  dc 0.6
 
 * bias, the VCO held at vc for V_thvco, the filter and the arrays
 xbias   vdd 0 vdd nbias pbias pfast nfast itune tunepll_bias
-xvco    vdd 0 nbias pbias pfast nfast vc fvco tunepll_vco
+xvco    vdd 0 nbias pbias pfast nfast vc fvco 0 vdd 0 vdd tunepll_vco
 vsweep  vc 0 dc 0.6
 xfilter vdd 0 nbias pbias isens ibias vbias tunepll_filter
 xcaps   vc vbias 0 tunepll_caps

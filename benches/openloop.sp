@@ -23,9 +23,9 @@ vwire   wire    0  dc {cbiaswire}
 iforce  0  nbias   dc 100p
 vmon    itune   0  dc 0.6
 
-* the core's cells, wired as in tunepll_core
+* the core's cells, wired as in tunepll, with the proportional path's pulses off
 xbias   vdd 0 vdd nbias pbias pfast nfast itune tunepll_bias
-xvco    vdd 0 nbias pbias pfast nfast vc fvco tunepll_vco
+xvco    vdd 0 nbias pbias pfast nfast vc fvco 0 vdd 0 vdd tunepll_vco
 xfilter vdd 0 nbias pbias isens ibias vbias tunepll_filter
 xcaps   vc vbias 0 tunepll_caps
 cvcow   vc      0  {cvcowire}

@@ -23,7 +23,7 @@ vmon    itune   0  dc 0.6
 vddb    vddb    0  dc {vdd}
 vddc    vddc    0  dc {vdd}
 xbias   vddb 0 vddb nbias pbias pfast nfast itune tunepll_bias
-xvco    vddc 0 nbias pbias pfast nfast vc fvco tunepll_vco
+xvco    vddc 0 nbias pbias pfast nfast vc fvco 0 vddc 0 vddc tunepll_vco
 xcaps   vc cbias 0 tunepll_caps
 vcb     cbias 0 dc 0.6
 

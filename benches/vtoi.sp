@@ -68,5 +68,7 @@ echo "vctrl_lock_50k = $&vlock"
 echo "n_i = $&ni"
 echo "vctrl_lock_2k = $&vlock2"
 echo "n_i_2k = $&ni2"
+let niratio = ni / ni2
+echo "n_i_ratio = $&niratio"
 .endc
 .end

@@ -43,11 +43,29 @@ def test_each_cell_file_holds_its_own_subcircuit(tmp_path):
         assert list(split(path.read_text())) == [path.stem]
 
 
-def test_core_instances_every_cell_once():
+def test_block_instances_every_cell_once():
     top = core.plan(params())["cells"][-1]
-    assert top["name"] == core.TOP
+    assert top["name"] == core.TOP == "tunepll"
+    assert top["ports"] == ["vdd", "vss", "fref", "fvco", "isens", "ibias", "itune", "vctrl"]
     assert sorted(instance["cell"] for instance in top["instances"]) == sorted(
-        ["tunepll_bias", "tunepll_vco", "tunepll_filter", "tunepll_caps"])
+        ["tunepll_bias", "tunepll_vco", "tunepll_filter", "tunepll_caps", "tunepll_loop", "tunepll_cloop"])
+
+
+def test_cloop_holds_seven_units_to_vss():
+    cell = next(cell for cell in core.plan(params())["cells"] if cell["name"] == "tunepll_cloop")
+    assert [(device["model"], device["p"], device["n"]) for device in cell["devices"]] == [("cap_cmim", "vctrl", "vss")] * 7
+
+
+def test_pump_switches_are_held_length_and_thick_oxide():
+    cell = next(cell for cell in core.plan(params())["cells"] if cell["name"] == "tunepll_loop")
+    switches = {device["name"]: device for device in cell["devices"] if device["name"] in
+                ("dnon", "dnoff", "upon", "upoff", "aidon", "aidoff")}
+    assert len(switches) == 6
+    for device in switches.values():
+        assert device["model"].startswith("sg13_hv") and device["l"] == 4.4
+    # every device with a terminal on vctrl is thick oxide
+    on_vctrl = [device for device in cell["devices"] if "vctrl" in (device["d"], device["s"])]
+    assert on_vctrl and all(device["model"].startswith("sg13_hv") for device in on_vctrl)
 
 
 def test_thin_oxide_only_on_the_microamp_path():
@@ -84,8 +102,9 @@ def test_vtoi_is_largest_at_zero_vctrl():
     bias = core.plan(params())["cells"][1]
     vtoi = next(device for device in bias["devices"] if device["name"] == "vtoi")
     bound = next(device for device in bias["devices"] if device["name"] == "vtoibound")
-    assert vtoi["model"] == "sg13_hv_pmos" and vtoi["g"] == "vctrl" and vtoi["d"] == "nbias"
-    assert bound["g"] == "vss" and bound["d"] == vtoi["s"] and bound["s"] == "vdd"
+    # the V-to-I's source on vdd, the bound in series with its drain, into the master
+    assert vtoi["model"] == "sg13_hv_pmos" and vtoi["g"] == "vctrl" and vtoi["s"] == "vdd"
+    assert bound["g"] == "vss" and bound["s"] == vtoi["d"] and bound["d"] == "nbias"
 
 
 def test_spice_parser_refuses_an_empty_text():

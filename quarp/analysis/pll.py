@@ -301,3 +301,95 @@ def side_settling(gains, tolerance=TOLERANCE):
         settling_cycles(gains.lead, tolerance, phase=1.0),
         settling_cycles(gains.lag, tolerance, phase=-1.0),
     )
+
+
+# ======================================================================
+# Acquisition from cold, in time steps of a reference cycle's fraction
+# ======================================================================
+
+# The closed loop from cold start, in units of T_ref and of the locked I_tune: vctrl starts at
+# 0 V, where the V-to-I would give exp(v_lock/(n_i U_t)) times the locked current and the
+# bound holds it at r_max; the phase detector, the pump with its aid and the proportional
+# path act as in the block. It gives the lock cycle by the plan's criterion.
+
+LOCK_WINDOW = 10
+LOCK_SPREAD = 0.005
+
+
+class Acquisition(NamedTuple):
+    lock_cycle: int
+    edges: list
+    currents: list
+
+
+def acquisition(K_I, k_p, v_lock, n_i, temperature, r_max, aid=8.0, cycles=80, steps=2000):
+    """Lock cycle (cycles + 1 if none) of the loop from cold, with each reference edge's VCO
+    edge time (or None) and the mean I_tune over each cycle, in locked currents.
+
+    K_I is the lead-side integral gain, k_p the proportional ramp change, v_lock the locked
+    vctrl in V, r_max the bound's current over the locked one, aid the pump's gain over 1
+    while DN was high at fref's last fall."""
+    K_I = positive(K_I, "K_I")
+    k_p = proportional(k_p)
+    height = positive(v_lock, "v_lock") / (positive(n_i, "n_i") * thermal_voltage(temperature))
+    r_max = above_one(r_max, "r_max")
+    aid = number(aid, "aid")
+    if aid < 0:
+        raise AnalysisError(f"aid must be 0 or more, not {aid:g}")
+    cycles = int(positive(cycles, "cycles"))
+    steps = int(positive(steps, "steps"))
+    dt = 1.0 / steps
+    # x = ln of the V-to-I's own current over the locked one; it falls as vctrl rises
+    x = height
+    theta = 0.0
+    up = down = fast = False
+    vco_edges, currents = [], []
+    charge = 0.0
+    for index in range(cycles * steps + steps // 2):
+        time = index * dt
+        r = min(math.exp(min(x, 700.0)), r_max)
+        # fref rises at whole cycles from 1, falls at half cycles
+        step_in_cycle = index % steps
+        if step_in_cycle == 0 and index > 0:
+            up = True
+        if step_in_cycle == steps // 2:
+            fast = down
+        scale = 1 + k_p * (up - down)
+        theta += r * scale * dt
+        if theta >= 1.0:
+            theta -= 1.0
+            vco_edges.append(time)
+            down = True
+        if up and down:
+            up = down = False
+        pump = (down * (1 + aid * fast) - up) * K_I * r
+        x -= pump * dt
+        charge += r * dt
+        if step_in_cycle == steps - 1:
+            currents.append(charge)
+            charge = 0.0
+    return Acquisition(lock_index(vco_edges, cycles), vco_edges, currents)
+
+
+def lock_index(vco_edges, cycles, window=LOCK_WINDOW, spread=LOCK_SPREAD):
+    """First reference edge n (from 1) from which window edges in a row each have a VCO period
+    within spread of T_ref and a phase that moves by less than spread from the edge before;
+    cycles + 1 if there is none. Edges are times in T_ref, fref's edge k at time k."""
+    edges = sorted(number(edge, "edge time") for edge in vco_edges)
+    run = 0
+    previous_phase = None
+    for k in range(1, cycles + 1):
+        nearest = [edge for edge in edges if k - 0.5 <= edge < k + 0.5]
+        if not nearest:
+            run, previous_phase = 0, None
+            continue
+        edge = nearest[0]
+        before = [other for other in edges if k - 1.5 <= other < edge]
+        phase = edge - k
+        good = bool(before) and abs(edge - before[-1] - 1) <= spread and previous_phase is not None \
+            and abs(phase - previous_phase) < spread
+        run = run + 1 if good else 0
+        previous_phase = phase
+        if run >= window:
+            return k - window + 1
+    return cycles + 1

@@ -1,12 +1,12 @@
 # ----------------------------------------------------------------------
-# core.py   TunePLL core: bias, VCO, filter and arrays
+# core.py   TunePLL: bias, VCO, filter, arrays, phase detector and charge pump
 # ----------------------------------------------------------------------
 
 from ..kit import MODELS
 from ..prims.caparray.units import unit_cap, unit_side
 from .params import TunePLLError
 
-TOP = "tunepll_core"
+TOP = "tunepll"
 
 HV_N = MODELS[("hv", "n")]
 HV_P = MODELS[("hv", "p")]
@@ -30,8 +30,9 @@ FAST_CURRENT         = 4
 # gate capacitors that hold the fast bias lines through the VCO's edges
 DECOUPLE             = (5.0, 5.0)
 
-# V-to-I: weak inversion near lock; a long device with its gate on vss bounds the
-# cold-start current with vctrl at 0 V
+# V-to-I: weak inversion near lock; a long device with its gate on vss, in series with its
+# drain, bounds the cold-start current with vctrl at 0 V and leaves the source on vdd, so
+# that the V-to-I stays exponential up to the largest locked current
 VTOI                 = (1.0, 2.0)
 VTOI_BOUND           = (0.3, 50.0)
 
@@ -57,6 +58,31 @@ STARVE               = 16
 # ramp switches and clamps: long, so that the off branch leaks little onto vc
 RAMP_SWITCH          = (0.3, 3.0)
 
+# proportional path: K_P I_tune as PROP_COPY units of SHORT copying diodes of PROP_DIODE units,
+# which a matched copy of I_tune feeds, steered into the ramp copies' diodes during UP or DN;
+# ratios of one geometry, because SHORT itself carries 1.6 I_tune against MATCHED's master
+# (tt, 27 degC)
+PROP_DIODE           = 5
+PROP_COPY            = 2
+
+# phase detector and aid logic: each gate starved by copies of LOGIC_STARVE I_tune
+LOGIC_STARVE         = 16
+
+# charge pump: I_tune/PUMP_RATIO, one SHORT unit copying diodes of PUMP_RATIO units that matched
+# copies of I_tune feed; the aid adds AID units to DN's while the VCO runs above fref
+PUMP_RATIO           = 16
+AID                  = 8
+# held switches of the C_unit study's length at 100 fF, and charge-cancelling dummies of
+# half their length
+PUMP_SWITCH          = (0.3, 4.4)
+PUMP_DUMMY           = (0.3, 2.2)
+# the buffer that holds the off side of the pump at vctrl
+BUF_INPUT            = (2.0, 1.0)
+BUF_LOAD             = (1.0, 2.0)
+BUF_CURRENT          = 2
+
+LOOP_UNITS           = 7
+
 # filter: M1, M2 matched lv near the minimum; M3, M4 small hv in weak inversion
 M12                  = (0.5, 0.5)
 M34                  = (0.8, 1.0)
@@ -66,9 +92,12 @@ SOURCE_COPIES        = 3
 PORTS = {
     "tunepll_caps":   ["cvco", "cbias", "vss"],
     "tunepll_bias":   ["vdd", "vss", "vctrl", "nbias", "pbias", "pfast", "nfast", "itune"],
-    "tunepll_vco":    ["vdd", "vss", "nbias", "pbias", "pfast", "nfast", "vc", "fvco"],
+    "tunepll_vco":    ["vdd", "vss", "nbias", "pbias", "pfast", "nfast", "vc", "fvco", "up", "upb", "dn", "dnb"],
     "tunepll_filter": ["vdd", "vss", "nbias", "pbias", "isens", "ibias", "vbias"],
-    TOP:              ["vdd", "vss", "vctrl", "nbias", "fvco", "isens", "ibias", "itune"],
+    "tunepll_loop":   ["vdd", "vss", "fref", "fvco", "nbias", "pbias", "pfast", "nfast", "vctrl",
+                       "up", "upb", "dn", "dnb"],
+    "tunepll_cloop":  ["vctrl", "vss"],
+    TOP:              ["vdd", "vss", "fref", "fvco", "isens", "ibias", "itune", "vctrl"],
 }
 
 
@@ -120,8 +149,8 @@ def bias():
     fast = (FAST_W, FAST_L)
     return [
         # V-to-I into the master of the copies
-        pmos("vtoibound", "vtoisource", "vss", "vdd", VTOI_BOUND),
-        pmos("vtoi", "nbias", "vctrl", "vtoisource", VTOI),
+        pmos("vtoi", "vtoidrain", "vctrl", "vdd", VTOI),
+        pmos("vtoibound", "nbias", "vss", "vtoidrain", VTOI_BOUND),
         nmos("master", "nbias", "nbias", "vss", MATCHED),
         # pMOS master
         nmos("pfeed", "pbias", "nbias", "vss", MATCHED),
@@ -147,11 +176,17 @@ def fast_copy(size_factor):
 def vco(params):
     fast = (FAST_W, FAST_L)
     devices = [
+        # the ramp's own masters, fed by matched copies of I_tune, so that the proportional
+        # path can scale both ramp currents from their diodes
+        nmos("vcopfeed", "pvco", "nbias", "vss", MATCHED),
+        pmos("vcopdiode", "pvco", "pvco", "vdd", MATCHED),
+        pmos("vconfeed", "nvco", "pbias", "vdd", MATCHED),
+        nmos("vcondiode", "nvco", "nvco", "vss", MATCHED),
         # ramp: I_tune up through a pMOS copy, down through an nMOS copy
-        pmos("rampsource", "rampup", "pbias", "vdd", MATCHED),
+        pmos("rampsource", "rampup", "pvco", "vdd", MATCHED),
         pmos("rampupswitch", "vc", "state", "rampup", RAMP_SWITCH),
         nmos("rampdownswitch", "vc", "state", "rampdown", RAMP_SWITCH),
-        nmos("rampsink", "rampdown", "nbias", "vss", MATCHED),
+        nmos("rampsink", "rampdown", "nvco", "vss", MATCHED),
         # the idle copy's current is steered into a clamp a threshold from the far rail, so
         # that neither copy leaves saturation at an edge; the clamp turns with the first
         # inverter's output, before the switch, and a copy of 2 I_tune in series bounds what
@@ -160,6 +195,28 @@ def vco(params):
         nmos("updumplimit", "updump", "nbias", "vss", width(SHORT, 2)),
         nmos("rampdowndump", "downdump", "stateb", "rampdown", RAMP_SWITCH),
         pmos("downdumplimit", "downdump", "pbias", "vdd", width(SHORT, 2)),
+        # proportional path: during UP each ramp diode carries K_P I_tune more, during DN K_P
+        # I_tune less, so both ramp currents follow by (1 +- K_P) within a small share of the
+        # period. Each copy is steered between its diode and the far rail, so its drain stays
+        # near one voltage and its switches' charges meet their complements
+        nmos("propfeed", "propp", "nbias", "vss", MATCHED),
+        pmos("proppdiode", "propp", "propp", "vdd", width(SHORT, PROP_DIODE)),
+        pmos("propnfeed", "propn", "pbias", "vdd", MATCHED),
+        nmos("propndiode", "propn", "propn", "vss", width(SHORT, PROP_DIODE)),
+        # UP: a sink from pvco and a source into nvco
+        nmos("fasterpsink", "fasterp", "propn", "vss", width(SHORT, PROP_COPY)),
+        nmos("fasterpon", "pvco", "up", "fasterp", RAMP_SWITCH),
+        nmos("fasterpoff", "vdd", "upb", "fasterp", RAMP_SWITCH),
+        pmos("fasternsource", "fastern", "propp", "vdd", width(SHORT, PROP_COPY)),
+        pmos("fasternon", "nvco", "upb", "fastern", RAMP_SWITCH),
+        pmos("fasternoff", "vss", "up", "fastern", RAMP_SWITCH),
+        # DN: a source into pvco and a sink from nvco
+        pmos("slowerpsource", "slowerp", "propp", "vdd", width(SHORT, PROP_COPY)),
+        pmos("slowerpon", "pvco", "dnb", "slowerp", RAMP_SWITCH),
+        pmos("slowerpoff", "vss", "dn", "slowerp", RAMP_SWITCH),
+        nmos("slowernsink", "slowern", "propn", "vss", width(SHORT, PROP_COPY)),
+        nmos("slowernon", "nvco", "dn", "slowern", RAMP_SWITCH),
+        nmos("slowernoff", "vdd", "dnb", "slowern", RAMP_SWITCH),
     ]
 
     # threshold units: 1 + 1/X always on, Y - 1/X more while ramping up, so that the
@@ -191,14 +248,26 @@ def vco(params):
     ]
 
     # starved inverters: decide -> stateb -> state, and the fvco buffer from the state, so that
-    # fvco follows the node that turns the ramp and stateb carries only inv2 and the clamps
-    for name, source, drain, starve in (("inv1", "decide", "stateb", STARVE), ("inv2", "stateb", "state", STARVE),
-                                        ("inv3", "state", "fvcob", STARVE), ("inv4", "fvcob", "fvco", STARVE)):
+    # fvco follows the node that turns the ramp and stateb carries only inv2 and the clamps.
+    # The buffer has starve masters of its own: on pfast and nfast, its current while it drove
+    # the phase detector's input moved the comparator's reference at the trip, and the state
+    # switched twice a half period (typ, 27 degC, 2.5 nA)
+    devices += [
+        nmos("pbuffeed", "pbuf", "nbias", "vss", width(SHORT, FAST_CURRENT)),
+        pmos("pbufdiode", "pbuf", "pbuf", "vdd", fast),
+        pmos("nbuffeed", "nbuf", "pbias", "vdd", width(SHORT, FAST_CURRENT)),
+        nmos("nbufdiode", "nbuf", "nbuf", "vss", fast),
+        nmos("nbufcap", "vss", "nbuf", "vss", DECOUPLE),
+        pmos("pbufcap", "vdd", "pbuf", "vdd", DECOUPLE),
+    ]
+    for name, source, drain, starve, pline, nline in (
+            ("inv1", "decide", "stateb", STARVE, "pfast", "nfast"), ("inv2", "stateb", "state", STARVE, "pfast", "nfast"),
+            ("inv3", "state", "fvcob", STARVE, "pbuf", "nbuf"), ("inv4", "fvcob", "fvco", STARVE, "pbuf", "nbuf")):
         devices += [
-            pmos(f"{name}starvep", f"{name}p", "pfast", "vdd", width(fast, fast_copy(starve))),
+            pmos(f"{name}starvep", f"{name}p", pline, "vdd", width(fast, fast_copy(starve))),
             pmos(f"{name}p", drain, source, f"{name}p", LOGIC),
             nmos(f"{name}n", drain, source, f"{name}n", LOGIC),
-            nmos(f"{name}starven", f"{name}n", "nfast", "vss", width(fast, fast_copy(starve))),
+            nmos(f"{name}starven", f"{name}n", nline, "vss", width(fast, fast_copy(starve))),
         ]
     return devices
 
@@ -216,13 +285,145 @@ def filter_():
     ]
 
 
+# ======================================================================
+# Phase detector, aid and charge pump
+# ======================================================================
+
+def dual(term):
+    """The pull-up network of a pull-down network: series and parallel exchanged."""
+    if isinstance(term, str):
+        return term
+    kind, *parts = term
+    return ("p" if kind == "s" else "s", *[dual(part) for part in parts])
+
+
+def stack(devices, make, term, top, bottom, prefix):
+    """Devices of a series ('s') and parallel ('p') network of gate inputs between top and bottom."""
+    if isinstance(term, str):
+        devices.append(make(f"{prefix}{len(devices)}", top, term, bottom))
+        return
+    kind, *parts = term
+    if kind == "p":
+        for part in parts:
+            stack(devices, make, part, top, bottom, prefix)
+        return
+    nodes = [top] + [f"{prefix}{len(devices)}s{index}" for index in range(len(parts) - 1)] + [bottom]
+    for index, part in enumerate(parts):
+        stack(devices, make, part, nodes[index], nodes[index + 1], prefix)
+
+
+def gate(name, pulldown):
+    """A static CMOS gate with output name, each side starved by a copy of LOGIC_STARVE I_tune
+    from the loop's own logic bias lines:
+    pulldown between the output and its nMOS rail, its dual between its pMOS rail and the output."""
+    fast = (FAST_W, FAST_L)
+    lower, upper = [], []
+    stack(lower, lambda device, d, g, s: nmos(device, d, g, s, LOGIC), pulldown, name, f"{name}vn", f"{name}n")
+    stack(upper, lambda device, d, g, s: pmos(device, d, g, s, LOGIC), dual(pulldown), name, f"{name}vp", f"{name}p")
+    return lower + upper + [
+        pmos(f"{name}starvep", f"{name}vp", "plogic", "vdd", width(fast, fast_copy(LOGIC_STARVE))),
+        nmos(f"{name}starven", f"{name}vn", "nlogic", "vss", width(fast, fast_copy(LOGIC_STARVE))),
+    ]
+
+
+# the gates of the phase detector and the aid, each (output, pull-down network); an input name
+# alone is an inverter, ("s", a, b) a NAND, ("p", a, b) a NOR
+LOGIC_GATES = [
+    # tri-state detector: a flip-flop of D = 1 on each edge, cleared by rst = UP and DN.
+    # The master m is set while the clock is low and cleared by rst; the output is set on the
+    # clock's rise from m and held until rst
+    ("frefb", "fref"),
+    # fvco enters through one gate only: with every clocked gate on fvco, their edges came back
+    # onto fvco's slow starved edge and crossed its threshold two or three times a period
+    ("fvcoin", "fvco"),
+    ("vclk", "fvcoin"),
+    ("fvcob", "vclk"),
+    ("mrefb", ("p", "frefb", ("s", "mref", "rstb"))),
+    ("mref", "mrefb"),
+    ("upb", ("s", "rstb", ("p", ("s", "fref", "mref"), "up"))),
+    ("up", "upb"),
+    ("mvcob", ("p", "fvcob", ("s", "mvco", "rstb"))),
+    ("mvco", "mvcob"),
+    ("dnb", ("s", "rstb", ("p", ("s", "vclk", "mvco"), "dn"))),
+    ("dn", "dnb"),
+    ("rstb", ("s", "up", "dn")),
+    # aid: at each fvco edge a flip-flop takes DN as it was before the edge (its master is open
+    # while fvco is low, its slave while fvco is high, each with the consensus term that holds
+    # it through the clock's overlap), and UP clears it. DN already high at an fvco edge means
+    # two VCO edges within one reference edge's reach, a VCO above fref, and the aid's pump
+    # then joins DN's until the next fref edge
+    ("sampleb", ("p", ("s", "fvcob", "dn"), ("s", "vclk", "sample"), ("s", "dn", "sample"))),
+    ("sample", "sampleb"),
+    ("fastb", ("s", "upb", ("p", ("s", "vclk", "sample"), ("s", "fvcob", "fast"), ("s", "sample", "fast")))),
+    ("fast", "fastb"),
+    ("aidb", ("s", "fast", "dn")),
+    ("aid", "aidb"),
+]
+
+
+def loop_():
+    fast = (FAST_W, FAST_L)
+    devices = [
+        # the logic's own starve masters at FAST_CURRENT I_tune, apart from the comparator's
+        # pfast and nfast: sharing them, the detector's edges at each fvco edge moved the
+        # comparator's reference and the VCO ran at 1.9 times its frequency (typ, 27 degC,
+        # 2.5 nA)
+        nmos("plogicfeed", "plogic", "nbias", "vss", width(SHORT, FAST_CURRENT)),
+        pmos("plogicdiode", "plogic", "plogic", "vdd", fast),
+        pmos("nlogicfeed", "nlogic", "pbias", "vdd", width(SHORT, FAST_CURRENT)),
+        nmos("nlogicdiode", "nlogic", "nlogic", "vss", fast),
+        nmos("nlogiccap", "vss", "nlogic", "vss", DECOUPLE),
+        pmos("plogiccap", "vdd", "plogic", "vdd", DECOUPLE),
+    ]
+    for out, pulldown in LOGIC_GATES:
+        devices += gate(out, pulldown)
+    devices += [
+        # pump currents: I_tune into diodes of PUMP_RATIO units, one unit copies
+        nmos("pumpfeed", "pumpp", "nbias", "vss", MATCHED),
+        pmos("pumppdiode", "pumpp", "pumpp", "vdd", width(SHORT, PUMP_RATIO)),
+        pmos("pumppfeed", "pumpn", "pbias", "vdd", MATCHED),
+        nmos("pumpndiode", "pumpn", "pumpn", "vss", width(SHORT, PUMP_RATIO)),
+        pmos("pumpsource", "pumpsrc", "pumpp", "vdd", SHORT),
+        nmos("pumpsink", "pumpsnk", "pumpn", "vss", SHORT),
+        pmos("aidsource", "aidsrc", "pumpp", "vdd", width(SHORT, AID)),
+        # each current is steered into vctrl or into the buffer that holds vctrl's voltage,
+        # so the off switch sees no voltage and the copy's drain never moves
+        pmos("dnon", "vctrl", "dnb", "pumpsrc", PUMP_SWITCH),
+        pmos("dnoff", "vbuf", "dn", "pumpsrc", PUMP_SWITCH),
+        nmos("upon", "vctrl", "up", "pumpsnk", PUMP_SWITCH),
+        nmos("upoff", "vbuf", "upb", "pumpsnk", PUMP_SWITCH),
+        pmos("aidon", "vctrl", "aidb", "aidsrc", PUMP_SWITCH),
+        pmos("aidoff", "vbuf", "aid", "aidsrc", PUMP_SWITCH),
+        # dummies on vctrl driven by the switches' complements take back their channel charge
+        pmos("dndummy", "vctrl", "dn", "vctrl", PUMP_DUMMY),
+        nmos("updummy", "vctrl", "upb", "vctrl", PUMP_DUMMY),
+        # unity-gain buffer of vctrl, nMOS input pair on a tail of BUF_CURRENT I_tune
+        nmos("bufplus", "bufmirror", "vctrl", "buftail", BUF_INPUT),
+        nmos("bufminus", "vbuf", "vbuf", "buftail", BUF_INPUT),
+        pmos("bufdiode", "bufmirror", "bufmirror", "vdd", BUF_LOAD),
+        pmos("bufload", "vbuf", "bufmirror", "vdd", BUF_LOAD),
+        nmos("buftail", "buftail", "nbias", "vss", width(SHORT, BUF_CURRENT)),
+    ]
+    return devices
+
+
+def cloop(params):
+    """C_loop as LOOP_UNITS cap_cmim units of the compact array's size, to vss."""
+    side = unit_side(params.unit_ff)
+    return [{"name": f"cl{index}", "model": CAP, "p": "vctrl", "n": "vss", "w": side, "l": side}
+            for index in range(LOOP_UNITS)]
+
+
 def top_instances():
     bias_nets = ["nbias", "pbias", "pfast", "nfast"]
+    pulses = ["up", "upb", "dn", "dnb"]
     return [
         {"name": "bias", "cell": "tunepll_bias", "nets": ["vdd", "vss", "vctrl"] + bias_nets + ["itune"]},
-        {"name": "vco", "cell": "tunepll_vco", "nets": ["vdd", "vss"] + bias_nets + ["vc", "fvco"]},
+        {"name": "vco", "cell": "tunepll_vco", "nets": ["vdd", "vss"] + bias_nets + ["vc", "fvco"] + pulses},
         {"name": "filter", "cell": "tunepll_filter", "nets": ["vdd", "vss", "nbias", "pbias", "isens", "ibias", "vbias"]},
         {"name": "caps", "cell": "tunepll_caps", "nets": ["vc", "vbias", "vss"]},
+        {"name": "loop", "cell": "tunepll_loop", "nets": ["vdd", "vss", "fref", "fvco"] + bias_nets + ["vctrl"] + pulses},
+        {"name": "cloop", "cell": "tunepll_cloop", "nets": ["vctrl", "vss"]},
     ]
 
 
@@ -233,6 +434,8 @@ def plan(params):
         {"name": "tunepll_bias", "devices": bias(), "instances": []},
         {"name": "tunepll_vco", "devices": vco(params), "instances": []},
         {"name": "tunepll_filter", "devices": filter_(), "instances": []},
+        {"name": "tunepll_loop", "devices": loop_(), "instances": []},
+        {"name": "tunepll_cloop", "devices": cloop(params), "instances": []},
         {"name": TOP, "devices": [], "instances": top_instances()},
     ]
     for cell in cells:
