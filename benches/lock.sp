@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------
 
 * the largest step is T_ref/steps; fvco's level for edges
-.param fref=20e3 steps=200 edge=0.6
+.param fref=20e3 steps=100 edge=0.6
 
 * the charges on these nodes are fF times mV, far below the default 1e-14 C of the
 * truncation-error test; with it, steps at the VCO's edges at the cold-start current
@@ -106,8 +106,17 @@ stop when time > $cendv
 stop when v(count) > 50
 alter vdd dc = 0
 tran $tprintv $tendv 0 $tmaxv
+let aborted = 0
 while cycle <= 80
   let now = time[length(time) - 1]
+  * a transient that stopped (ngspice's "timestep too small") no longer advances: the run
+  * fails, and prints no lock_cycles
+  if now <= last
+    let aborted = 1
+    echo "the transient stopped at $&now s, in cycle $&cycle"
+    break
+  end
+  let last = now
   let cnow = v(count)
   let cn = cnow[length(cnow) - 1]
   * after 50 fvco edges, a loop whose vctrl has not left 0 V by 50 mV ends as not locked
@@ -231,13 +240,19 @@ if lockat < 70
   resume
   delete all
   let now = time[length(time) - 1]
+  if now < tfin - per / 1000
+    let aborted = 1
+    echo "the transient stopped at $&now s, after the step"
+  end
   let rcycles = (now - t0) / per + 1
 end
 echo "ref_cycles = $&rcycles"
 rusage trantime tranpoints
 let lockcycles = lockat
-echo "lock_cycles = $&lockcycles"
-if lockat < 70
+if aborted = 0
+  echo "lock_cycles = $&lockcycles"
+end
+if lockat < 70 and aborted = 0
   * the lock window, edges n to n + 10
   let tn = t0 + (lockat - 1) * per
   let tw = tn + 10 * per

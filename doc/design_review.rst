@@ -18,7 +18,7 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - With the pump reversed, vctrl stays at 0 V and the VCO runs at 0.3 MHz to 1.6 MHz. An 80-cycle run at 2 kHz then costs 10 min to 20 min of CPU time.
      - The lock bench runs in segments and gives up (lock_cycles = 81) at cycle 5 when vctrl has moved less than 50 mV, and at cycle 30 when the VCO period is still below T_ref/2. The cold-start current is limited to about ten times the largest locked I_tune ("QUARP Architecture", sections 2 and 3).
-     - The updn_swap fault run and a bench test that a swapped schematic prints 81 within five cycles. These are not built yet and are open in the pending list under quarp:fault:updn_swap and quarp:block:tunepll.
+     - The lock bench (benches/lock.sp) runs in segments and ends as not locked after 50 VCO periods with vctrl within 50 mV of 0 V, and at cycle 30 with the VCO above twice fref; tests/test_tunepll_lock.py runs both ends on a made-up block. tests/faults/updn_swap.patch is written, but no [[fault]] runs it and no swapped schematic was simulated, because the lock bench is not in ``signoff run`` (quarp:fault:updn_swap, quarp:miss:lock_runtime).
    * - R2
      - Device capacitance on V_bias pulls f_c/f_tune out of row 2.
      - high
@@ -30,19 +30,19 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - At 2 kHz and 85 °C a whole cycle of pump charge is about 3 fC. Short switches at sf, 85 °C leak 2.6 pA, which needs φ_0 = 0.44 and shifts f_c/f_tune by 18 %.
      - The error budget carries k_p·φ_0 at 2 % or less. Leakage on C_loop is held below 2.5 % of the pump current by long switches whose off side is driven to vctrl, and the switch charge is cancelled ("QUARP Architecture", sections 3 to 5).
-     - The hand value k_p·φ_0 is computed by the analysis and checked in test_static_offset. The phase_offset_pct figure at every corner and the comparison of the measured I_tune shift with k_p·φ_0 are not built yet and are open in the pending list under quarp:block:tunepll.
+     - The hand value k_p·φ_0 is computed by the analysis and checked in test_static_offset. The lock bench prints phase_offset_pct: 3.9 % at 2 kHz and 0.70 % at 50 kHz (typ, 27 °C, run by hand at commit eb79eea). The other corners were not run, and the comparison of the measured I_tune shift with k_p·φ_0 is not built (quarp:miss:lock_offset).
    * - R4
      - Ripple read at every time point includes displacement current.
      - high
      - A micrometre of itune wire next to a net that swings 1.2 V in 1 ns carries 35 nA, which reads as about 57,000 % of a 61 pA I_tune.
      - Ripple is taken from i(itune) averaged over T_ref/100, a window the filter cannot resolve either, and the itune net is a shielded route ("QUARP Architecture", section 2).
-     - The ripple row on the extracted netlist, and a test of the ripple measure on a synthetic waveform with a 1 ns spike. These are not built yet and are open in the pending list under tunepll:spec:ripple and quarp:block:tunepll.
+     - The lock bench takes the ripple from the exact charge of i(itune) over windows of T_ref/100, and tests/test_tunepll_lock.py holds a 2 ns spike of 100 pA to about 1 %. Measured on the schematic at typ, 27 °C only (1.41 % at 2 kHz, 0.42 % at 50 kHz, run by hand at eb79eea); the row on the extracted netlist needs the layout (tunepll:spec:ripple).
    * - R5
      - The .ac figure is not taken at the locked operating point.
      - medium
      - ngspice solves a fresh operating point from the DC values of the sources. A vdd given only as the start-up ramp is then 0 V, and the block is unpowered during .ac.
      - The vdd source carries ``dc 1.2`` and the I_sens source ``dc 1u`` beside their transient functions ("QUARP Architecture", section 2).
-     - A test that the .ac operating point has vdd at 1.2 V and i(itune) within 2 % of its transient mean. This is not built yet and is open in the pending list under tunepll:spec:fc_ratio_ac and quarp:block:tunepll.
+     - The lock bench's vdd carries ``dc 1.2``, its control sets it to 0 V for the cold start and back for the .ac, and it prints ac_vdd and ac_itune_err_pct; tests/test_tunepll_lock.py holds both on a made-up block. On the schematic the .ac operating point is not found (op stops with 'timestep too small' at typ, 27 °C), so there is no figure (quarp:miss:lock_ac).
    * - R6
      - The mismatch budget leaves no margin for the error of a 40-sample σ.
      - medium
@@ -54,13 +54,13 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - medium
      - ngspice needs about 1.17 ms per time point on 123 PSP devices. An 80-cycle lock run then takes 40 s to 65 s, and sign-off alone 53 min to 74 min on two cores.
      - Lock runs end 12 cycles after lock and swap-fault runs at cycle 5. The budget is rebuilt from a timed schematic run, and benches are made cheaper instead of dropping corners ("QUARP Architecture", section 5).
-     - In part by the openloop bench, which times the running core's transient (benches/trantime.py): 2.84 s of CPU per reference cycle at a largest step of T_ref/1000 and 1.32 s to 1.91 s at T_ref/100, where f_vco moves by up to 0.58 % (typ, 27 °C, 2 and 50 kHz, the cells of commit 6ab826b). "QUARP TunePLL core" (section 7) works the budget out again from these runs: 358 min of CPU at T_ref/1000 and 272 min at T_ref/100, against the plan's 240, which stands in the pending list as quarp:miss:ci_budget and quarp:miss:bench_timestep. The timed lock run is not built yet and is open under tunepll:spec:lock_cycles.
+     - The lock bench prints its own transient CPU time: 630 s for 47 cycles at 50 kHz and 810 s for 55 cycles at 2 kHz (typ, 27 °C, run by hand at eb79eea), 13 s to 15 s a reference cycle against 1 s. The bench is therefore not in ``signoff run`` and the budget is a listed miss (quarp:miss:lock_runtime, quarp:miss:ci_budget). The openloop bench's figures of the former cells are in "QUARP TunePLL core", section 7.
    * - R8
      - Loop gains differ between lead and lag.
      - low
      - An UP pulse stops at the fvco edge, which the (1 + k_p) ramp brings forward. K_P and K_I are therefore 1.4 times smaller on the lag side, and settling is slower there.
      - The analysis and the Verilog-A model keep the two sides apart ("QUARP Architecture", section 3).
-     - In part by test_lag_gains, test_response_side, test_roots_closed_form and test_settling of the hand analysis. The comparison with the schematic lock run at one point is not built yet and is open in the pending list under quarp:block:tunepll and quarp:view:veriloga.
+     - In part by test_lag_gains, test_response_side, test_roots_closed_form and test_settling of the hand analysis, and by tests/test_tunepll_loop.py, which compares the lock bench's records at typ, 27 °C with the per-cycle acquisition model: 36 cycles against 32 at 50 kHz (within the factor of 1.5), 44 against 26 at 2 kHz (outside it, listed miss quarp:miss:lock_model). The Verilog-A model is not built (quarp:view:veriloga).
    * - R9
      - Slope factors and the K_I formula were ambiguous.
      - low
@@ -114,13 +114,13 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - high
      - vctrl must climb 0.38 V to 0.51 V before I_tune halves, on k_i·I_bound. A per-cycle model driven by the simulated V-to-I locked at 44 to 53 cycles at 50 kHz against 26 to 33 at 2 kHz, and C_vco-cut runs at 50 kHz did not lock by cycle 30.
      - The acquisition analysis gains the climb term, and the loop gets an aid that makes the climb short at every f_ref ("QUARP Architecture", section 3).
-     - Not built yet: lock_cycles at 50 kHz, ff, 85 °C needs the lock bench and is open under tunepll:spec:lock_cycles.
+     - The aid is built: a flip-flop that finds DN already high at an fvco edge adds eight times the pump's current to DN's until the next fref edge ("QUARP TunePLL core", section 9). The lock bench gave 36 cycles at typ, 27 °C, 50 kHz; ff, 85 °C at 50 kHz was not run, because the bench is not in ``signoff run`` (tunepll:spec:lock_cycles).
    * - R18
      - Run cost follows VCO periods before lock.
      - high
      - With UP and DN swapped at 2 kHz the VCO runs at 632 kHz to 1.29 MHz, 1,400 to 2,900 periods by cycle 5, 23 min to 48 min a run.
      - Runs end as not locked when vctrl has moved less than 50 mV after 50 VCO periods, the budget is stated per VCO period, and the acquisition aid bounds the VCO periods per reference cycle ("QUARP Architecture", sections 2 and 5).
-     - Not built yet: the swap fault's runs and their time need the lock bench and are open under quarp:fault:updn_swap.
+     - The lock bench's early end by VCO periods is built and tested on a made-up block (tests/test_tunepll_lock.py). The swap fault's runs were not made, so their time is not known (quarp:fault:updn_swap). With the aid the typ, 27 °C run at 2 kHz counted 60 fvco edges up to cycle 53, where its lock was found.
    * - R19
      - A self-biased stage's current is set by its own switching point.
      - medium

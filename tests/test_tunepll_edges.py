@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^fvco_extra_edges = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)\
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
-# six periods of 10 us between t1 = 5 us and t2 = 65 us; fvco rises at 8 us, 18 us, ...
+# six periods of 10 us between t1 = 5 us and t2 = 65 us; fvco rises at 3 us, 13 us, ...
 PERIOD = 10e-6
 T1, T2 = 5e-6, 65e-6
 

@@ -323,12 +323,12 @@ class Acquisition(NamedTuple):
 
 
 def acquisition(K_I, k_p, v_lock, n_i, temperature, r_max, aid=8.0, cycles=80, steps=2000):
-    """Lock cycle (cycles + 1 if none) of the loop from cold, with each reference edge's VCO
-    edge time (or None) and the mean I_tune over each cycle, in locked currents.
+    """Lock cycle (cycles + 1 if none) of the loop from cold, with each VCO edge's time in T_ref
+    and the mean I_tune over each cycle, in locked currents.
 
     K_I is the lead-side integral gain, k_p the proportional ramp change, v_lock the locked
-    vctrl in V, r_max the bound's current over the locked one, aid the pump's gain over 1
-    while DN was high at fref's last fall."""
+    vctrl in V, r_max the bound's current over the locked one, aid the pump's gain over 1 while
+    an fvco edge has found DN already high since the last fref edge."""
     K_I = positive(K_I, "K_I")
     k_p = proportional(k_p)
     height = positive(v_lock, "v_lock") / (positive(n_i, "n_i") * thermal_voltage(temperature))
@@ -348,22 +348,20 @@ def acquisition(K_I, k_p, v_lock, n_i, temperature, r_max, aid=8.0, cycles=80, s
     for index in range(cycles * steps + steps // 2):
         time = index * dt
         r = min(math.exp(min(x, 700.0)), r_max)
-        # fref rises at whole cycles from 1, falls at half cycles
         step_in_cycle = index % steps
+        # fref rises at whole cycles from 1 and clears the aid's flip-flop
         if step_in_cycle == 0 and index > 0:
             up = True
-        if step_in_cycle == steps // 2:
-            fast = down
-        scale = 1 + k_p * (up - down)
-        theta += r * scale * dt
+            fast = False
+        theta += r * (1 + k_p * (up - down)) * dt
         if theta >= 1.0:
             theta -= 1.0
             vco_edges.append(time)
+            fast = fast or down
             down = True
         if up and down:
             up = down = False
-        pump = (down * (1 + aid * fast) - up) * K_I * r
-        x -= pump * dt
+        x -= (down * (1 + aid * fast) - up) * K_I * r * dt
         charge += r * dt
         if step_in_cycle == steps - 1:
             currents.append(charge)

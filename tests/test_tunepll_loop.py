@@ -1,0 +1,92 @@
+# ----------------------------------------------------------------------
+# test_tunepll_loop.py   the closed loop's records against the per-cycle model, and the plot
+# ----------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from quarp.analysis.pll import acquisition, lock_index, loop_gains
+from quarp.tunepll import lockplot
+from quarp.tunepll.core import AID, LOOP_UNITS, PUMP_RATIO
+from quarp.tunepll.params import TunePLLError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+# typ, 27 degC: the V-to-I's locked vctrl and slope factor and the cold-start bound over the
+# 50 kHz current (vtoi bench with the bound in series with the drain, run by hand at eb79eea);
+# n_t of a threshold unit (the comparator run of tests/cases/tunepll_typ.txt, 057faba); k_p of
+# the ramp diodes from the vco bench with UP held (f_vco 1.315 times, run by hand at eb79eea)
+N_T, K_P = 1.56, 0.315
+POINTS = {2e3: (0.791, 1.56, 12.12 * 25), 50e3: (0.661, 1.59, 12.12)}
+
+
+def recorded(name):
+    text = (CASES / name).read_text()
+    figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+    return text, {key: float(value) for key, value in figures.items()}
+
+
+def model(fref):
+    v_lock, n_i, r_max = POINTS[fref]
+    gains = loop_gains(K_P, 1 / PUMP_RATIO, 15, LOOP_UNITS, N_T, n_i)
+    return acquisition(gains.lead.K_I, K_P, v_lock, n_i, 27, r_max, aid=AID)
+
+
+def test_lock_cycles_at_50_khz_within_a_factor_of_1p5_of_the_model():
+    _, figures = recorded("lock_typ_50k.txt")
+    predicted = model(50e3).lock_cycle
+    assert 1 / 1.5 <= figures["lock_cycles"] / predicted <= 1.5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:lock_model: the 2 kHz run rings for about "
+                   "40 cycles and locks at 44 against the model's 26")
+def test_lock_cycles_at_2_khz_within_a_factor_of_1p5_of_the_model():
+    _, figures = recorded("lock_typ_2k.txt")
+    predicted = model(2e3).lock_cycle
+    assert 1 / 1.5 <= figures["lock_cycles"] / predicted <= 1.5
+
+
+@pytest.mark.parametrize("name", ["lock_typ_2k.txt", "lock_typ_50k.txt"])
+def test_recorded_edges_give_the_recorded_lock_cycle(name):
+    # the bench's own criterion, read back from its edge lines, against the model's lock_index
+    text, figures = recorded(name)
+    rows = lockplot.edges(text, name)
+    run, found = 0, None
+    for cycle, _, _, _, state in rows:
+        run = run + 1 if state == 1 else 0
+        if run == 10:
+            found = cycle - 9
+            break
+    assert found == figures["lock_cycles"]
+
+
+def test_lock_index_just_inside_and_outside():
+    inside = [k + 0.1 + 0.004 * k for k in range(1, 40)]
+    outside = [k + 0.1 + 0.006 * k for k in range(1, 40)]
+    assert lock_index(inside, 30) == 2
+    assert lock_index(outside, 30) == 31
+    # a lead drift of the same size, and a lag and a lead of a constant phase
+    assert lock_index([k - 0.1 - 0.004 * k for k in range(1, 40)], 30) == 2
+    assert lock_index([k + 0.3 for k in range(1, 40)], 30) == lock_index([k - 0.3 for k in range(1, 40)], 30) == 2
+
+
+def test_lock_index_without_edges_never_locks():
+    assert lock_index([], 30) == 31
+
+
+def test_edges_refuse_a_log_without_edge_lines_and_a_garbled_line():
+    with pytest.raises(TunePLLError):
+        lockplot.edges("lock_cycles = 81\n")
+    with pytest.raises(TunePLLError):
+        lockplot.edges("edge 1 0.1 1.0 1e-10 1\nedge 3 0.1 1.0 1e-10 1\n")
+    with pytest.raises(TunePLLError):
+        lockplot.edges("edge 1 0.1 1.0 1e-10 2\n")
+
+
+def test_plot_of_both_records(tmp_path):
+    output = tmp_path / "lock.png"
+    assert lockplot.main([f"2 kHz={CASES / 'lock_typ_2k.txt'}", f"50 kHz={CASES / 'lock_typ_50k.txt'}",
+                          "-o", str(output)]) == 0
+    assert output.stat().st_size > 10000
+    assert lockplot.main([f"x={tmp_path / 'missing.log'}", "-o", str(output)]) == 1

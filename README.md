@@ -7,7 +7,7 @@ QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2
 On a fresh machine two commands do all the set-up.
 
 ```
-make tunepll  # venvs, every primitive into build/prims, the TunePLL core into build/tunepll
+make tunepll  # venvs, every primitive into build/prims, the TunePLL schematic into build/tunepll
 make ci       # set-up, builds, unit tests, signoff run of every configuration, open items
 ```
 
@@ -88,7 +88,7 @@ from quarp.tunepll import TunePLL
 TunePLL(fref="20kHz", X=1, Y=2, cratio=15).netlist("build/tunepll")
 ```
 
-The call writes tunepll_core.spice (every subcircuit of the core), tunepll_core.json (the plan) and cells/CELL.spice (one subcircuit each, which sign-off reads). X and Y set the comparator's threshold units, 1 + 1/X always on and Y - 1/X more while the ramp rises, and cratio the number of C_vco units, so each of these must come out as a whole number of units. X or Y at or below 0, a ratio at or below 1, a parameter set without hysteresis and an fref that is not a positive frequency are refused. An fref outside 2 kHz to 50 kHz is built with a warning. `.layout()` and `.views()` are refused until the block has them.
+The call writes tunepll.spice (every subcircuit of the block: the core, the phase detector with the charge pump, and C_loop), tunepll.json (the plan) and cells/CELL.spice (one subcircuit each, which sign-off reads). X and Y set the comparator's threshold units, 1 + 1/X always on and Y - 1/X more while the ramp rises, and cratio the number of C_vco units, so each of these must come out as a whole number of units. X or Y at or below 0, a ratio at or below 1, a parameter set without hysteresis and an fref that is not a positive frequency are refused. An fref outside 2 kHz to 50 kHz is built with a warning. `.layout()` and `.views()` are refused until the block has them.
 
 `signoff run signoff/tunepll.toml` runs the open-loop benches on the schematic. Each forces I_tune into the master of the copies at 2·V_thvco·C_vco·f_ref, with V_thvco taken from its own DC sweep of the comparator at that corner and temperature. The benches are listed in the following table.
 
@@ -99,6 +99,13 @@ The call writes tunepll_core.spice (every subcircuit of the core), tunepll_core.
 | filter | benches/filter.sp | f_c by .ac and by a +2 % step of I_sens, and its error against I_tune/(2π·n·U_t·C_bias) |
 | openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
+
+The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 11 min to 14 min of CPU, so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
+
+```
+make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3   # into build/tunepll_lock.txt
+.venv/bin/python -m quarp.tunepll.lockplot "2 kHz=RUN.LOG" "50 kHz=RUN.LOG" -o lock.png
+```
 
 `make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter and openloop benches at typ, 27 °C and 50 kHz for the hand comparisons of the tests.
 
@@ -133,7 +140,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/layout | klayout.db drawing of the plans (run by `klayout -zz -r`) |
 | quarp/netlist | Hdl21 and plain SPICE schematics |
 | quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
-| quarp/tunepll | the TunePLL core: parameters, cells and devices, schematic writers, bench tables, the mismatch estimate and the Monte Carlo records |
+| quarp/tunepll | TunePLL: parameters, cells and devices, schematic writers, bench tables, the mismatch estimate, the Monte Carlo records and the lock plot |
 | quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`), its mismatch terms, and the C_unit study (`python -m quarp.analysis.cunit`) |
 | benches | ngspice decks that sign-off runs, in study/ those of the C_unit study, and in study/comparator/ the comparator cells tried in place of the core's |
 | signoff | sign-off configurations, copies of the locked limits, open items |

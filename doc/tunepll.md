@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The TunePLL core holds the parts of the tuning loop that set the ratio f_c/f_tune: the bias with the V-to-I, the current-starved relaxation VCO with its hysteretic comparator, the log-domain low-pass filter and the two capacitor arrays. The phase detector, the charge pump, C_loop's node and the layout come with later work. Every current in the core is a copy of I_tune, so the VCO frequency and the filter corner move together, and f_c/f_tune = (1/π)(C_vco/C_bias)·ln((1+Y)/(1+1/X)) = 1.936 for X = 1, Y = 2 and C_vco/C_bias = 15. The devices that set the ratio are sized for a spread of about 5 % under mismatch (section 3), and the two device loads that move it in opposite senses, the threshold units' gates on vc and the devices on V_bias, are matched so that they cancel (section 5.5).
+The TunePLL core holds the parts of the tuning loop that set the ratio f_c/f_tune: the bias with the V-to-I, the current-starved relaxation VCO with its hysteretic comparator, the log-domain low-pass filter and the two capacitor arrays. The phase detector, the charge pump with its aid and C_loop close the loop around it (section 9); the layout comes with later work. Every current in the core is a copy of I_tune, so the VCO frequency and the filter corner move together, and f_c/f_tune = (1/π)(C_vco/C_bias)·ln((1+Y)/(1+1/X)) = 1.936 for X = 1, Y = 2 and C_vco/C_bias = 15. The devices that set the ratio are sized for a spread of about 5 % under mismatch (section 3), and the two device loads that move it in opposite senses, the threshold units' gates on vc and the devices on V_bias, are matched so that they cancel (section 5.5).
 
-The schematic is written from the parameters X, Y, cratio and C_unit by `quarp block tunepll` or `TunePLL(...).netlist()`, with Hdl21 and ihp-hdl21, and the plain SPICE writer gives the same devices. The core is one subcircuit, tunepll_core, built from four cells.
+The schematic is written from the parameters X, Y, cratio and C_unit by `quarp block tunepll` or `TunePLL(...).netlist()`, with Hdl21 and ihp-hdl21, and the plain SPICE writer gives the same devices. The block is one subcircuit, tunepll, with the ports of the plan's port table, built from six cells: the four of the core below, tunepll_loop and tunepll_cloop (section 9).
 
 | Cell | Contents |
 |------|----------|
@@ -13,7 +13,7 @@ The schematic is written from the parameters X, Y, cratio and C_unit by `quarp b
 | tunepll_filter | M1 to M4, the follower that holds M4 at I_tune, and the sinks of the V_bias node |
 | tunepll_caps | C_vco (cratio units) and C_bias (one unit) of the compact array's cap_cmim unit |
 
-The ports of tunepll_core are listed in the following table. nbias, the master of the copies, is a port so that the open-loop benches can force I_tune into it; in the block it is fed by the V-to-I alone.
+The open-loop benches wire the four core cells as the block does, with nbias, the master of the copies, driven by a bench current instead of the V-to-I, and the proportional path's pulses held off. The core's nets that they reach are listed in the following table.
 
 | Port | Direction | Function |
 |------|-----------|----------|
@@ -31,7 +31,7 @@ The ports of tunepll_core are listed in the following table. nbias, the master o
 
 The master is an sg13_hv_nmos diode of 2.5 µm/15 µm that carries I_tune. Every copy that sets a time constant (both ramp currents, the filter's sinks, the pMOS master and its feed) and the itune monitor are devices of the same size, 37.5 µm² each, so that their threshold mismatch stays near 1 mV. The pMOS copies hang from a pMOS diode of the same size fed by one nMOS copy. The copies whose ratio sets no time constant (the feeds of the short masters and the follower's source) have the master's W/L at a length of 3 µm. The comparator and the logic need speed more than ratio accuracy, so they draw from two short masters of 1 µm/1 µm at 4·I_tune, one nMOS and one pMOS, with gate capacitors of 5 µm/5 µm on their lines, where the VCO's edges couple in. nbias and pbias need no capacitor of their own, because the matched copies' gates hold them.
 
-The V-to-I is an sg13_hv_pmos of 1 µm/2 µm with its gate on vctrl, in weak inversion at the locked currents. Its source is fed through a bound device, an sg13_hv_pmos of 0.3 µm/50 µm with its gate on vss. With vctrl at 0 V the bound saturates and sets the cold-start current; near lock it is a small resistance in the V-to-I's source.
+The V-to-I is an sg13_hv_pmos of 1 µm/2 µm with its gate on vctrl and its source on vdd, in weak inversion at the locked currents. Its drain feeds the master through a bound device, an sg13_hv_pmos of 0.3 µm/50 µm with its gate on vss. With vctrl at 0 V the V-to-I falls into its linear region and the bound sets the cold-start current; near lock the bound only drops a voltage in the V-to-I's drain, where it does not degenerate it. With the bound in the source, as drawn before, n_i rose from 1.52 to 1.68 at the 2 kHz currents to 2.16 to 3.19 at the 50 kHz currents; in the drain it is 1.50 to 1.62 and 1.54 to 1.66, a ratio of 1.02 to 1.04 over the 15 corner and temperature points, with the same cold-start current (vtoi bench, run by hand on the cells of commit eb79eea). Row vtoi_slope holds the ratio within 0.75 to 1.25.
 
 ### 2.2 Hysteretic comparator
 
@@ -510,6 +510,85 @@ Either way the total passes the plan's 4 h of CPU, so design review R7 still sta
 - The running VCO's operating point in the openloop bench is found only by ngspice's fallback pseudo-transient at some points, and whether it is found depends on that fallback's first step, which the bench now sets to 20 µs with its reason in a comment (quarp:miss:op_fallback). A form of the comparator whose operating point Newton's method finds from the bench's start is still to be drawn.
 - At four points at -40 °C the filter bench's f_c moved with the new comparator, though the filter did not change (section 5.3).
 - The matched copies put 0.30 pF on nbias (an .ac probe of the three cells at typ, 27 °C and 510 pA, not a bench of the configuration), which the V-to-I charges in the closed loop. Its time constant n·U_t·C/I_tune is (n/n_t)·C/(2·ln 1.5·C_vco), about 0.2 of a reference period at every f_ref, because both scale with I_tune. The loop analysis of the charge-pump work must carry that pole in the integral path.
-- The V-to-I's slope factor rises to 2.2 to 3.2 near 50 kHz, which the charge-pump work must take into K_I.
 - M2's drain sits at 0.6 V and M1's at its gate voltage, so I_bias/I_sens is 1.18 at DC. The ratio f_c/f_tune does not depend on it, but the integrator sees the gain.
-- The closed loop, C_loop's node and the layout are not built, and every row that needs them stays open.
+- The closed loop is built on the schematic, but its lock bench costs 13 s to 15 s of CPU a reference cycle and runs by hand only, at typ, 27 °C (section 9). The layout is not built, and every row that needs it stays open.
+
+## 9. Closed loop
+
+### 9.1 Circuits and sizes
+
+The loop cell, tunepll_loop, holds the phase detector, the aid, the charge pump and the buffer that holds the pump's off side; tunepll_cloop holds C_loop, seven cap_cmim units of the compact array's size from vctrl to vss. The proportional path is in tunepll_vco. Every device whose drain or source touches vctrl is an hv device (test_pump_switches_are_held_length_and_thick_oxide).
+
+| Part | Circuit | Sizes |
+|------|---------|-------|
+| phase detector | tri-state: one flip-flop of D = 1 per input, each a master set while its clock is low and cleared by reset, and an output set on the clock's rise from the master and held until reset; reset = UP·DN through one NAND | static CMOS gates of sg13_hv devices of 0.3 µm/0.45 µm, each side of each gate starved by a copy of 16·I_tune from the loop's own starve masters (1 µm/1 µm diodes at 4·I_tune, with 5 µm/5 µm gate capacitors) |
+| fvco input | one inverter on fvco, then a second, whose output clocks every gate | as above |
+| aid | a flip-flop clocked by fvco takes DN as it was before the edge, and UP clears it; while it is set, DN's pump carries nine times its current | as above; aid source 8 units against the pump's 1 |
+| charge pump | I_tune/16 from one unit copying a diode of 16 units, in each direction; each current is steered into vctrl or into the buffer's output, and a half-length dummy on vctrl, driven by the switch's complement, takes back the channel charge | units 0.5 µm/3 µm; diodes fed by matched copies (2.5 µm/15 µm) of I_tune; switches 0.3 µm/4.4 µm, the held length of the C_unit study at 100 fF; dummies 0.3 µm/2.2 µm |
+| buffer | a five-transistor amplifier in unity gain, nMOS pair on a tail of two SHORT units | pair 2 µm/1 µm, mirror 1 µm/2 µm |
+| proportional path | the ramp copies hang from diodes of their own (pvco, nvco), each fed by a matched copy of I_tune; during UP each diode carries 0.4·I_tune more, during DN 0.4·I_tune less, by copies steered between the diode and the far rail | 2 units copying a diode of 5 units (0.5 µm/3 µm), switches 0.3 µm/3 µm |
+| fvco buffer | the VCO's two output inverters draw from starve masters of their own | 1 µm/1 µm diodes at 4·I_tune, 5 µm/5 µm capacitors |
+
+Three of these choices came from failed runs at typ, 27 °C, with vctrl held so that I_tune was 2.5 nA (benches/lock.sp with its control cut to one transient, cells of the commits before eb79eea, run by hand):
+
+- Proportional currents switched onto the ramp nodes themselves made the comparator chatter at a trip while DN was high: the state switched several times at one vc, and the loop settled with I_tune at about 40 % of its open-loop value. Through the ramp diodes the change reaches vc within about a tenth of the period and the comparator sees only a ramp of another slope.
+- With the detector's gates starved from the comparator's pfast and nfast, or with the fvco buffer on those lines while it drove the detector, the state switched twice a half period: the VCO read 87 kHz to 134 kHz where the same netlist without the detector's fvco input read 45.8 kHz. With separate starve masters for the fvco buffer it reads 45.8 kHz with the detector attached.
+- The copies of SHORT geometry carry 1.6 times the matched copy (tt, 27 °C, an operating point of the bias cell at 2.6 nA), so the pump and the proportional path take their ratios between devices of one geometry, fed by matched copies.
+
+### 9.2 Gains
+
+| Figure | Value | Source |
+|--------|-------|--------|
+| k_i | 1/16 | pump unit over its diode |
+| k_p | 0.315 | the vco bench with UP held: f_vco 63.1 kHz against 48.0 kHz (typ, 27 °C, 50 kHz, cells of eb79eea, run by hand); 0.4 by the ratio of units, less through the ramp diodes |
+| K_I, lead side | 0.109 at 2 kHz, 0.107 at 50 kHz | 2·ln 1.5·(n_t/n_i)·k_i·C_vco/C_loop, n_t = 1.56 (comparator record at 057faba), n_i = 1.56 and 1.59 (vtoi bench at eb79eea) |
+| aid | 8 | DN's pump carries 9·I_tune/16 while the aid's flip-flop is set |
+
+The per-cycle acquisition model of quarp/analysis (acquisition()), driven by the V-to-I's locked vctrl, n_i and bound of the vtoi bench, gives 26 cycles at 2 kHz and 32 at 50 kHz with these gains, and 47 at 50 kHz without the aid.
+
+### 9.3 Lock bench
+
+benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns.
+
+tests/test_tunepll_lock.py runs the bench on a made-up block (tests/cases/lock_stub.sp): periods 0.4 % off lock and 0.6 % off do not, on both sides; a lag and a lead of 20 % give phase_offset_pct of +20 and -20; f_tune, the step's and the .ac's f_c of a one-pole filter, the supply current and the .ac operating point against their hand values; a 2 ns spike of 100 pA gives about 1 % of ripple; a VCO at three times fref ends at cycle 30, one whose vctrl stays at 0 V ends after 50 periods, and no fvco never locks.
+
+The bench is not in `signoff run`: at 13 s to 15 s of CPU a reference cycle, its 30 points and the two faults' runs would take many hours. signoff/tunepll_loop.toml gives it to `signoff sim`, and `make tunepll-lock` runs it at the points given.
+
+### 9.4 Results
+
+Only typ, 27 °C was run at both references, by hand, on the cells of commit eb79eea (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt). The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending.
+
+| Figure | 2 kHz | 50 kHz | Limit |
+|--------|-------|--------|-------|
+| lock_cycles | 44 | 36 | at most 60 (stretch 30) |
+| fc_ratio (step) | 2.014 | 2.052 | 1.5488 to 2.3232 |
+| fc_ratio_ac | no figure: the .ac operating point was not found | no figure | 1.5488 to 2.3232 |
+| idd_ua | 0.0084 | 0.204 | at most 1.0 |
+| ripple_pct | 1.41 | 0.42 | at most 5 |
+| phase_offset_pct | 3.95 | 0.70 | |
+| ftune_hz | 1996.3 | 50,028 | |
+| I_tune at lock | 108.0 pA | 2.719 nA | |
+| transient CPU | 810 s, 55 cycles | 630 s, 47 cycles | 1 s a cycle |
+
+The following figure shows I_tune and the phase of fvco's edge against reference cycles from cold start in both runs; `python -m quarp.tunepll.lockplot "2 kHz=tests/cases/lock_typ_2k.txt" "50 kHz=tests/cases/lock_typ_50k.txt" -o doc/tunepll_lock.png` draws it.
+
+![I_tune and phase error from cold start](tunepll_lock.png)
+
+At 50 kHz the aid takes I_tune from the bound to about 2 nA by cycle 7, and the phase then settles; at 2 kHz the bound is 280 times the locked current, the first cycle ends near lock, and the phase rings with a period of about 20 cycles for 40 cycles, which the per-cycle model does not show (26 cycles). The ringing points at a delay in the loop that the model leaves out, such as the pole of nbias's 0.3 pF (section 8) and the ramp diodes.
+
+Two more runs were made on the same cells by hand, at the corners' extremes, with the bench of eb79eea (whose control did not yet notice a transient that stopped):
+
+- slow, -40 °C, 50 kHz: the phase settled within 0.5 % from cycle 27 and seven edges in a row met the criterion, then ngspice stopped with "timestep too small" at 670 µs (cycle 33). The bench now ends such a run without lock_cycles, so that it fails.
+- fast, 85 °C, 2 kHz: the loop does not lock. From cycle 15 fvco runs below fref and I_tune falls instead of rising, from 74 pA to 24 pA by cycle 59. The pump's I_tune/16, about 4 pA here, loses to a current into vctrl that grows with temperature; the leakage of the pump's pMOS switches and dummy to their n-well at vdd is the likely source, but it was not measured (quarp:miss:lock_hot). Since the pump scales with I_tune and the leakage does not, the loss feeds itself once the leakage wins.
+
+### 9.5 Faults
+
+tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid included, and tests/faults/cvco_8_units.patch cuts C_vco to 8 units. Each says in its first lines that it is a deliberate test bug. Neither is a [[fault]] of a configuration, and neither was simulated: the rows they must fail are in no `signoff run`, and a fault whose row fails without it cannot be caught (quarp:fault:updn_swap, quarp:fault:cvco_8_units).
+
+### 9.6 Not done
+
+- Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs.
+- fc_ratio_ac: op and its pseudo-transient stop at the .ac operating point (quarp:miss:lock_ac).
+- C_loop's leakage at ff and sf, 85 °C, 2 kHz against 2.5 % of the smallest pump current was not simulated (quarp:miss:cloop_leakage).
+- The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references, and 2 kHz is outside the factor of 1.5 (quarp:miss:lock_model).
+- The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before this work. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
