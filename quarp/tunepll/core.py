@@ -333,8 +333,7 @@ LOGIC_GATES = [
     # The master m is set while the clock is low and cleared by rst; the output is set on the
     # clock's rise from m and held until rst
     ("frefb", "fref"),
-    # fvco enters through one gate only: with every clocked gate on fvco, their edges came back
-    # onto fvco's slow starved edge and crossed its threshold two or three times a period
+    # fvco enters through one gate only, and its buffered copy vclk clocks the gates
     ("fvcoin", "fvco"),
     ("vclk", "fvcoin"),
     ("fvcob", "vclk"),
@@ -365,9 +364,7 @@ def loop_():
     fast = (FAST_W, FAST_L)
     devices = [
         # the logic's own starve masters at FAST_CURRENT I_tune, apart from the comparator's
-        # pfast and nfast: sharing them, the detector's edges at each fvco edge moved the
-        # comparator's reference and the VCO ran at 1.9 times its frequency (typ, 27 degC,
-        # 2.5 nA)
+        # pfast and nfast, so that the detector's edges do not reach the comparator's reference
         nmos("plogicfeed", "plogic", "nbias", "vss", width(SHORT, FAST_CURRENT)),
         pmos("plogicdiode", "plogic", "plogic", "vdd", fast),
         pmos("nlogicfeed", "nlogic", "pbias", "vdd", width(SHORT, FAST_CURRENT)),

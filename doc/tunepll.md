@@ -532,7 +532,7 @@ The loop cell, tunepll_loop, holds the phase detector, the aid, the charge pump 
 Three of these choices came from failed runs at typ, 27 °C, with vctrl held so that I_tune was 2.5 nA (benches/lock.sp with its control cut to one transient, cells of the commits before eb79eea, run by hand):
 
 - Proportional currents switched onto the ramp nodes themselves made the comparator chatter at a trip while DN was high: the state switched several times at one vc, and the loop settled with I_tune at about 40 % of its open-loop value. Through the ramp diodes the change reaches vc within about a tenth of the period and the comparator sees only a ramp of another slope.
-- With the detector's gates starved from the comparator's pfast and nfast, or with the fvco buffer on those lines while it drove the detector, the state switched twice a half period: the VCO read 87 kHz to 134 kHz where the same netlist without the detector's fvco input read 45.8 kHz. With separate starve masters for the fvco buffer it reads 45.8 kHz with the detector attached.
+- With the detector attached to fvco, the state switched twice or three times a half period: the VCO read 87 kHz with the detector's gates starved from the comparator's pfast and nfast, 134 kHz with the gates on starve masters of their own, and 90 kHz with one gate on fvco and its buffered copy clocking the rest, where the same netlist without the detector's fvco input read 45.8 kHz. Only starve masters of their own for the VCO's fvco buffer, which had drawn from pfast and nfast while it drove the detector, brought it back to 45.8 kHz with the detector attached. The detector keeps the other two changes.
 - The copies of SHORT geometry carry 1.6 times the matched copy (tt, 27 °C, an operating point of the bias cell at 2.6 nA), so the pump and the proportional path take their ratios between devices of one geometry, fed by matched copies.
 
 ### 9.2 Gains
