@@ -28,6 +28,18 @@ xpll    vdd 0 fref fvco isens ibias itune vctrl tunepll
 vhold   hold    0  dc 0
 rhold   vctrl hold 1e15
 
+* a free relaxation VCO has no operating point, so for .ac the block's ramp node vc is held
+* in the same way, at vdd and so above its upper trip; fref stays low at its dc value of 0 V.
+* The detector's flip-flops have two states each and are held off through their outputs,
+* which are nets of the block's top cell
+vramp   ramp    0  dc 0
+rramp   xpll.vc ramp 1e15
+vpulse  pulse   0  dc 0
+rup     xpll.up 0 1e15
+rupb    xpll.upb pulse 1e15
+rdn     xpll.dn 0 1e15
+rdnb    xpll.dnb pulse 1e15
+
 * detector on a source of its own; I_sens of 1 uA, stepped by 2 % at a time that the control
 * sets once the loop has locked (until then 1 s, beyond every run); integrator at 0.6 V
 vsens   sens    0  dc 1.2
@@ -320,10 +332,20 @@ if lockat < 70 and aborted = 0
   let ftv = ftune
   set ftunev = "$&ftv"
 
-  * f_c by .ac at the locked operating point, vctrl held at its mean over the window
+  * f_c by .ac at the locked operating point: vctrl held at its mean over the window, vc at
+  * vdd and the detector's outputs off
   alter vdd dc = $&vddv
+  alter @vdd[pwl] = [ 0 $&vddv 1 $&vddv ]
+  alter vtstep dc = 1
   alter vhold dc = $vcmv
   alter rhold resistance = 1
+  alter vramp dc = $&vddv
+  alter rramp resistance = 1
+  alter vpulse dc = $&vddv
+  alter rup resistance = 1
+  alter rupb resistance = 1
+  alter rdn resistance = 1
+  alter rdnb resistance = 1
   optran 1 1 1 20u 10m 0
   op
   let itop = -i(vmon)
@@ -331,16 +353,23 @@ if lockat < 70 and aborted = 0
   let operr = 100 * (itop / $itmv - 1)
   echo "ac_vdd = $&vop"
   echo "ac_itune_err_pct = $&operr"
-  let fstart = $ftunev / 100
-  let fstop = $ftunev * 100
-  set fstartv = "$&fstart"
-  set fstopv = "$&fstop"
-  ac dec 100 $fstartv $fstopv
-  let gain = abs(i(vib))
-  let g3 = gain[0] / sqrt(2)
-  meas ac fcac when gain=g3 fall=1
-  let ratioac = fcac / $ftunev
-  echo "fc_ratio_ac = $&ratioac"
+  * where Newton's method finds no point, ngspice's pseudo-transient takes the sources at
+  * time 0, so vdd's ramp is made flat at vdd and the step of I_sens is moved out above;
+  * a point off vdd gives no f_c
+  if abs(vop - vddv) < 1m
+    let fstart = $ftunev / 100
+    let fstop = $ftunev * 100
+    set fstartv = "$&fstart"
+    set fstopv = "$&fstop"
+    ac dec 100 $fstartv $fstopv
+    let gain = abs(i(vib))
+    let g3 = gain[0] / sqrt(2)
+    meas ac fcac when gain=g3 fall=1
+    let ratioac = fcac / $ftunev
+    echo "fc_ratio_ac = $&ratioac"
+  else
+    echo "the .ac operating point is not at vdd"
+  end
 end
 .endc
 .end

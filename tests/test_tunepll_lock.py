@@ -11,10 +11,11 @@ from pathlib import Path
 
 import pytest
 
-ROOT   = Path(__file__).resolve().parent.parent
-BENCH  = ROOT / "benches" / "lock.sp"
-STUB   = ROOT / "tests" / "cases" / "lock_stub.sp"
-FIGURE = re.compile(r"^([a-z_]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
+ROOT       = Path(__file__).resolve().parent.parent
+BENCH      = ROOT / "benches" / "lock.sp"
+STUB       = ROOT / "tests" / "cases" / "lock_stub.sp"
+RELAXATION = ROOT / "tests" / "cases" / "lock_stub_relaxation.sp"
+FIGURE     = re.compile(r"^([a-z_]+) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.MULTILINE)
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
@@ -28,17 +29,17 @@ class LockError(Exception):
     pass
 
 
-def run(folder, per=T, first=None, vc=0.6, it=100e-12, spike=0.0, steps=100):
+def run(folder, per=T, first=None, vc=0.6, it=100e-12, spike=0.0, steps=100, stub=STUB, bench=BENCH):
     """Figures of the lock bench on the stub; first is fvco's first rise, by default 0.1 T after
     fref's first edge at T/2."""
     first = 0.6 * T if first is None else first
-    bench = BENCH.read_text().split("\n", 1)[1]
+    bench = bench.read_text().split("\n", 1)[1]
     params = (f".param vdd=1.2 fref={FREF:g} steps={steps} per={per:.12g} first={first:.12g} vc={vc:g} "
               f"it={it:g} spike={spike:g} tspike={T / 2 + 7.3 * T:.9g} tau={TAU:.9g} idd=1u\n")
     deck = folder / "lock.sp"
     # the bench's own .param line comes first, so these, last, are the ones that hold
     bench = bench.replace("\n.end\n", "\n" + params + ".end\n")
-    deck.write_text("* lock bench on a made-up block\n" + STUB.read_text() + bench)
+    deck.write_text("* lock bench on a made-up block\n" + stub.read_text() + bench)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
@@ -82,6 +83,26 @@ def test_figures_at_lock_against_their_hand_values(tmp_path):
     assert figures["ac_vdd"] == pytest.approx(1.2, abs=1e-6)
     assert figures["ac_itune_err_pct"] == pytest.approx(0, abs=0.01)
     assert figures["ripple_pct"] == pytest.approx(0, abs=0.01)
+
+
+def test_a_free_relaxation_vco_held_at_its_ramp_gives_the_ac_figures(tmp_path):
+    figures = run(tmp_path, stub=RELAXATION)
+    assert figures["fc_ratio_ac"] == pytest.approx(1.936, rel=0.01)
+    assert figures["ac_vdd"] == pytest.approx(1.2, abs=1e-6)
+    assert figures["ac_itune_err_pct"] == pytest.approx(0, abs=2)
+
+
+def test_a_free_relaxation_vco_without_the_ramp_hold_has_no_ac_point(tmp_path):
+    hold = "  alter rramp resistance = 1\n"
+    text = BENCH.read_text()
+    assert text.count(hold) == 1
+    bench = tmp_path / "lock_free.sp"
+    bench.write_text(text.replace(hold, ""))
+    # Newton's method, gmin and source stepping find no point of a free relaxation VCO, and
+    # the pseudo-transient that follows, with vdd at vdd, runs the oscillator: op fails
+    with pytest.raises(LockError) as failure:
+        run(tmp_path, stub=RELAXATION, bench=bench)
+    assert "fc_ratio_ac =" not in str(failure.value)
 
 
 def test_a_one_ns_spike_on_itune_is_averaged_over_a_hundredth_of_the_period(tmp_path):

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from quarp.analysis.pll import acquisition, lock_index, loop_gains
-from quarp.tunepll import lockplot
+from quarp.tunepll import lockplot, report
 from quarp.tunepll.core import AID, LOOP_UNITS, PUMP_RATIO
 from quarp.tunepll.params import TunePLLError
 
@@ -22,9 +22,7 @@ POINTS = {2e3: (0.791, 1.56, 12.12 * 25), 50e3: (0.661, 1.59, 12.12)}
 
 
 def recorded(name):
-    text = (CASES / name).read_text()
-    figures = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
-    return text, {key: float(value) for key, value in figures.items()}
+    return (CASES / name).read_text(), report.figures(CASES / name)
 
 
 def model(fref):
@@ -49,7 +47,7 @@ def test_lock_cycles_at_2_khz_within_a_factor_of_1p5_of_the_model():
 
 @pytest.mark.parametrize("name", ["lock_typ_2k.txt", "lock_typ_50k.txt"])
 def test_recorded_edges_give_the_recorded_lock_cycle(name):
-    # the bench's own criterion, read back from its edge lines, against the model's lock_index
+    # the bench's own criterion, ten edges in a row in the lock state, read back from its edge lines
     text, figures = recorded(name)
     rows = lockplot.edges(text, name)
     run, found = 0, None
