@@ -200,7 +200,7 @@ $(TUNEPLL)/tunepll.spice: $(SOURCES) | venv
 signoff-tunepll: tunepll
 	signoff run signoff/tunepll.toml
 
-# the closed loop's lock bench by hand, at the points given (about 30 min of CPU a run):
+# the closed loop's lock bench by hand, at the points given (5 min to 7 min of CPU a run at typ):
 # make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3
 LOCK_CORNERS ?= typ
 LOCK_TEMPS   ?= 27

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The following table lists the findings R1 to R20 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review), and R15 to R20 from the review of the core's rework and the closed loop (section 4).
+The following table lists the findings R1 to R20, R22 and R24 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review), R15 to R20 from the review of the core's rework and the closed loop (section 4), and R22 and R24 from the review of the closed loop and the layout plan (section 5); that section's other findings are not in the table yet.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +133,15 @@ The following table lists the findings R1 to R20 of the "Design review of the QU
      - The units' gates (+5.7 %), the V_bias load (−3.9 %), the comparator (+4 %) and the ± lines at 9 % sum to +14.8 % at slow.
      - The two MOS shares are matched within 1 %, the comparator is held to 2 % at typ, the ± lines combine by root sum of squares, and the bench prints the terms at every point ("QUARP Architecture", section 5).
      - The openloop bench prints the share of C_vco on vc, the share of C_bias on V_bias, their gap, the comparator's lengthening of the period, the slope-factor ratio, their signed sum and the ratio's own error at every point. Row openloop_share_gap holds the gap within ±1 % (-0.24 % to +0.95 %, ``signoff sim`` at commit e35bd13) and row openloop_terms the signed sum within ±10 % at all 45 points; the sum is 2.1 % to 19.1 %, outside the line at 9 of 45 points through the comparator's lengthening of the period (35 of 45 with the former comparator), and stands in the pending list under tunepll:spec:openloop_terms/schematic.
+   * - R22
+     - The .ac figure of row 2 cannot be measured, and its failure voids every lock run.
+     - high
+     - With only vctrl held, the relaxation VCO and the phase detector stay free, and op stops with "timestep too small"; sign-off voids the whole run at that error, so two held-back lock runs that had locked gave no figure.
+     - The .ac point also holds vc above its upper trip through 1 Ω and fref low; it must converge at every point and sample ("QUARP Architecture", section 2).
+     - In part. The lock bench holds vc at vdd and the detector's outputs off, each through a bench resistor altered from 1e15 Ω to 1 Ω, keeps fref at its dc value of 0 V, flattens vdd's ramp and moves the I_sens step out before the operating point, and gives no fc_ratio_ac from a point off vdd. tests/test_tunepll_lock.py runs it on a made-up block with a free-running relaxation VCO (tests/cases/lock_stub_relaxation.sp): with the hold the .ac figure is within 1 % of its hand value at vdd, and without it op fails. On the block, at typ, 27 °C, the point was found at 2 kHz (fc_ratio_ac 2.081, I_tune within 0.03 % of its transient mean) and not at 50 kHz, where Newton's method, gmin and source stepping fail and the pseudo-transient stops ("QUARP TunePLL core", sections 9.3 and 9.4, quarp:miss:lock_ac). No other point was run, because the lock bench is not in ``signoff run`` (quarp:miss:lock_runtime).
+   * - R24
+     - The CPU budget does not close.
+     - high
+     - The lock bench costs 9.8 s to 15 s of CPU a reference cycle (1,500 to 1,600 time points at 6.6 ms to 7.8 ms each), and every loosening of the simulator's options stopped ngspice at the loop cell's edges.
+     - The loop cell and the V-to-I converge at ngspice's default tolerances with every node on a DC path, the loop cell's starved gates share starve devices by rail, the lock bench costs at most 0.7 s a cycle, and the budget table is kept from measured run lengths ("QUARP Architecture", section 5).
+     - Open. A loop cell of 62 devices on shared rails was drawn (benches/study/loop/attempt1.sp): at the bench's settings it takes 1,018 points and 3.3 s a cycle at 50 kHz against the present cell's 1,352 points and 6.4 s, but it does not lock at 50 kHz and stops at 2 kHz, and at the default tolerances every run stopped within six cycles. The free-running core alone stops at the default tolerances in one run in three at the locked currents and costs 0.6 s a period at the bench's settings, so the 0.7 s line cannot be met by the loop cell ("QUARP TunePLL core", section 9.7, quarp:miss:lock_defaults, quarp:miss:lock_runtime, quarp:miss:ci_budget).

@@ -100,7 +100,7 @@ The call writes tunepll.spice (every subcircuit of the block: the core, the phas
 | openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
 
-The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 11 min to 14 min of CPU, so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
+The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 5 min to 7 min of CPU at typ, 27 °C ("QUARP TunePLL core", section 9.7), so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
 
 ```
 make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3   # into build/tunepll_lock.txt
@@ -142,7 +142,7 @@ Only `SIGNOFF PASS`, the last line of `signoff run`, means signed off. `SIGNOFF 
 | quarp/checks | the ring and shield check (`python -m quarp.checks CELL.gds ...`) |
 | quarp/tunepll | TunePLL: parameters, cells and devices, schematic writers, bench tables, the mismatch estimate, the Monte Carlo records and the lock plot |
 | quarp/analysis | hand analysis of TunePLL (`python -m quarp.analysis`), its mismatch terms, and the C_unit study (`python -m quarp.analysis.cunit`) |
-| benches | ngspice decks that sign-off runs, in study/ those of the C_unit study, and in study/comparator/ the comparator cells tried in place of the core's |
+| benches | ngspice decks that sign-off runs, in study/ those of the C_unit study, in study/comparator/ the comparator cells tried in place of the core's, in study/loop/ a loop cell tried in place of the core's, and in study/convergence/ the free-running core of the default-tolerance study |
 | signoff | sign-off configurations, copies of the locked limits, open items |
 | doc | the primitive report, the C_unit study, the TunePLL core report and the design review table |
 | tests | pytest tests, cases/ (own inputs), faults/ (patches of the planted faults) |

@@ -511,7 +511,7 @@ Either way the total passes the plan's 4 h of CPU, so design review R7 still sta
 - At four points at -40 °C the filter bench's f_c moved with the new comparator, though the filter did not change (section 5.3).
 - The matched copies put 0.30 pF on nbias (an .ac probe of the three cells at typ, 27 °C and 510 pA, not a bench of the configuration), which the V-to-I charges in the closed loop. Its time constant n·U_t·C/I_tune is (n/n_t)·C/(2·ln 1.5·C_vco), about 0.2 of a reference period at every f_ref, because both scale with I_tune. The loop analysis of the charge-pump work must carry that pole in the integral path.
 - M2's drain sits at 0.6 V and M1's at its gate voltage, so I_bias/I_sens is 1.18 at DC. The ratio f_c/f_tune does not depend on it, but the integrator sees the gain.
-- The closed loop is built on the schematic, but its lock bench costs 13 s to 15 s of CPU a reference cycle and runs by hand only, at typ, 27 °C (section 9). The layout is not built, and every row that needs it stays open.
+- The closed loop is built on the schematic, but its lock bench costs 6 s to 7 s of CPU a reference cycle at Gear's method and a charge tolerance of 1e-15 C and runs by hand only, at typ, 27 °C (section 9). At ngspice's default tolerances the free-running core itself stops within 4 to 28 periods (section 9.7). The layout is not built, and every row that needs it stays open.
 
 ## 9. Closed loop
 
@@ -548,9 +548,11 @@ The per-cycle acquisition model of quarp/analysis (acquisition()), driven by the
 
 ### 9.3 Lock bench
 
-benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns.
+benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7).
 
-tests/test_tunepll_lock.py runs the bench on a made-up block (tests/cases/lock_stub.sp): periods 0.4 % off lock and 0.6 % off do not, on both sides; a lag and a lead of 20 % give phase_offset_pct of +20 and -20; f_tune, the step's and the .ac's f_c of a one-pole filter, the supply current and the .ac operating point against their hand values; a 2 ns spike of 100 pA gives about 1 % of ripple; a VCO at three times fref ends at cycle 30, one whose vctrl stays at 0 V ends after 50 periods, and no fvco never locks.
+For the .ac point the bench holds vctrl at its mean over the lock window, the ramp node vc at vdd (above its upper trip) and the detector's outputs up, upb, dn and dnb off, each through a bench resistor altered from 1e15 Ω to 1 Ω, and fref stays at its dc value of 0 V. A free relaxation VCO has no operating point, and the detector's flip-flops have two states each. Where Newton's method finds no point, ngspice's pseudo-transient takes the sources at time 0, so the bench flattens vdd's ramp at vdd and moves the I_sens step out first, and it prints no fc_ratio_ac from a point that is not at vdd.
+
+tests/test_tunepll_lock.py runs the bench on a made-up block (tests/cases/lock_stub.sp): periods 0.4 % off lock and 0.6 % off do not, on both sides; a lag and a lead of 20 % give phase_offset_pct of +20 and -20; f_tune, the step's and the .ac's f_c of a one-pole filter, the supply current and the .ac operating point against their hand values; a 2 ns spike of 100 pA gives about 1 % of ripple; a VCO at three times fref ends at cycle 30, one whose vctrl stays at 0 V ends after 50 periods, and no fvco never locks. A second made-up block (tests/cases/lock_stub_relaxation.sp) runs a free relaxation VCO, a ramp on a node vc between two trips and a latch: with the holds its .ac figure comes within 1 % of 1.936 at vdd, and without the vc hold op fails and the bench gives no .ac figure.
 
 The bench is not in `signoff run`: at 13 s to 15 s of CPU a reference cycle, its 30 points and the two faults' runs would take many hours. signoff/tunepll_loop.toml gives it to `signoff sim`, and `make tunepll-lock` runs it at the points given.
 
@@ -587,8 +589,52 @@ tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid include
 
 ### 9.6 Not done
 
-- Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs.
-- fc_ratio_ac: op and its pseudo-transient stop at the .ac operating point (quarp:miss:lock_ac).
+- Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs: the lock bench is not in `signoff run` (section 9.7).
+- fc_ratio_ac at 50 kHz: the .ac operating point of typ, 27 °C is not found, even with vc and the detector's outputs held (quarp:miss:lock_ac).
+- The loop cell at about 60 devices and the lock bench at ngspice's default tolerances and 0.7 s a cycle (section 9.7, quarp:miss:loop_cell, quarp:miss:lock_defaults, quarp:miss:lock_runtime).
 - C_loop's leakage at ff and sf, 85 °C, 2 kHz against 2.5 % of the smallest pump current was not simulated (quarp:miss:cloop_leakage).
 - The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references, and 2 kHz is outside the factor of 1.5 (quarp:miss:lock_model).
-- The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before this work. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
+- The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before the closed loop. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
+
+### 9.7 Default tolerances and run time
+
+The lock bench was to run at ngspice's default tolerances (the trapezoidal rule, reltol 1e-3, abstol 1e-12, chgtol 1e-14) and cost at most 0.7 s of CPU per reference cycle, from a loop cell of about 60 devices. Neither was reached. The work below shows that the core itself does not run at the default tolerances, so the loop cell alone cannot bring the bench there.
+
+The bench's cost was measured on the core and loop cells of commit 81b79f3, which this work leaves as they are, with the bench's settings (Gear's method, a charge tolerance of 1e-15 C and the configuration's reltol 1e-4 and abstol 1e-15), at typ, 27 °C, run by hand with two to four runs sharing the eight cores. The results are given in the following table, with the redrawn loop cell below them. Points per cycle do not depend on the machine's load; CPU seconds do: the records of the same cells made at eb79eea, with another load, gave 13.4 s and 14.7 s a cycle.
+
+| Cells | f_ref | Cycles | Points a cycle | ms a point | CPU a cycle | Outcome |
+|-------|-------|--------|----------------|------------|-------------|---------|
+| 81b79f3, 148 loop devices, first 11.5 cycles | 50 kHz | 11.5 | 1,575 | 7.4 | 11.6 s | acquiring |
+| 81b79f3, first 11.5 cycles | 2 kHz | 11.5 | 1,815 | 7.5 | 13.6 s | acquiring |
+| 81b79f3, whole run | 50 kHz | 47 | 1,352 | 4.7 | 6.4 s | lock at 36 cycles |
+| 81b79f3, whole run | 2 kHz | 55 | 1,517 | 4.9 | 7.4 s | lock at 44 cycles |
+| attempt 1, 62 loop devices (benches/study/loop/attempt1.sp) | 50 kHz | 69.5 | 1,018 | 3.3 | 3.3 s | no lock: the phase swings by ±0.23 of a cycle with a period of about 20 cycles |
+| attempt 1 | 2 kHz | 14.5 | 1,702 | 3.3 | 5.7 s | "timestep too small" in cycle 16 |
+| attempt 1, at the default tolerances or the configuration's, with and without Gear, KLU, event probes or a step that follows I_tune (below) | 2 and 50 kHz | at most 6 | | | | "timestep too small" in each of 30 runs |
+
+Attempt 1 is the loop cell that this work drew: a tri-state detector of two flip-flops of D = 1 and a reset gate, nine static gates on one starved rail each side (each rail a copy of 16·I_tune at first, 64·I_tune after its rails sagged at 2 kHz), an aid of two series switches that adds eight pump units while DN is high and fvco low, the core's pump, dummies and buffer, 62 devices in all; a proportional path that sinks 0.4·I_tune from the rising ramp's diode during UP and from the falling ramp's diode during DN (8 devices in place of 16); and a V-to-I made of an hv nMOS pair on a tail that copies the long pMOS, so that no device sits in deep triode at the cold start. It costs a third of the former loop's CPU per cycle at the bench's settings, but it does not lock at 50 kHz and stops at 2 kHz, so it was not taken. The pair V-to-I with the former loop cell locked at 50 kHz (50 cycles, f_c/f_tune 2.029 by the step) and did not lock at 2 kHz, where vctrl sits near 0.9 V, above the output range of the pump's buffer.
+
+The core alone was then run free with vctrl held (benches/study/convergence/vco_free.sp, the core's cells of commit 81b79f3, which this work leaves as they were, typ, 27 °C, vc held for 1 µs, the largest step T_ref/100, 50 periods asked, run by hand). The results are given in the following table.
+
+| Settings | 50 kHz (vctrl 0.65 V) | 10 kHz (0.72 V) | 2 kHz (0.785 V) | Cold start (vctrl 0 V) |
+|----------|-----------------------|-----------------|-----------------|------------------------|
+| default tolerances | stopped after 4 rises | stopped after 28 rises | stopped after 4 rises | stopped after 12 rises |
+| default, KLU | | 49 rises, 5,775 points, 27.8 s | | |
+| default, largest step T_ref/400 | | 49 rises, 20,093 points, 33.2 s | | |
+| the configuration's reltol 1e-4, abstol 1e-15 | stopped after 20 rises | stopped after 7 rises | stopped after 11 rises | |
+| the bench's (Gear, chgtol 1e-15 and the configuration's) | 56 rises, 18,913 points, 38.9 s | 49 rises, 16,691 points, 35.1 s | 46 rises, 15,991 points, 33.3 s | |
+
+At the default tolerances and at the configuration's, the free core stopped at every point, after 4 to 28 periods, and whether a run stops does not follow the solver (KLU ran the 10 kHz point through) or the tolerance set. At the bench's settings it runs, but it takes 340 to 350 points and 0.69 s to 0.72 s of CPU per period on its own, which is the whole 0.7 s line before the loop cell. The review's premise that the core runs at the default tolerances held for the openloop bench's eight periods at a largest step of T_ref/1000, and not for 50 free periods at T_ref/100.
+
+Four mechanisms were seen in the runs that stopped (the stopped runs' last accepted points were read back from their raw files):
+
+- The truncation-error test takes a charge error of reltol·chgtol, 1e-17 C at the default tolerances, as small enough, so nodes of a few fF have no say in the step. A chain of three hv inverters of 0.3/0.45 µm flipped within one step of 40 ns without a rejected point (a test deck of its own). The comparator's and the logic's edges therefore pass inside single steps of T_ref/100.
+- Nodes held by a conducting device, such as a logic output at a rail (C/g of 0.1 ns to 10 ns against steps of 200 ns), keep alternating from point to point under the trapezoidal rule after each edge, by ±1 mV to ±17 mV on stateb, state and fvco in the free core at 13.5 nA and 27 nA.
+- The comparator's hysteresis is a regenerative loop; where its time constant is shorter than half a step, the trapezoidal rule amplifies the loop from point to point instead of following it, and the run stopped in the middle of the decision (decide moving 0.3 V in one step).
+- The cold-start current, about ten times the largest locked I_tune (27 nA at typ, 27 °C), is up to 250 times the locked current at 2 kHz, so the first VCO periods are faster than the locked ones by the same factor while the largest step follows T_ref. The V-to-I's drain node sits 2.5 mV below vdd there, with the V-to-I in deep triode, and was the node named in most stops with the core's V-to-I; with the pair V-to-I the stops named its reference node instead, and with an ideal current source the master's nbias.
+
+Three ways round these were tried at the bench, none of them a tolerance of the bench's own, on attempt 1's bias and VCO cells. Bench copies of decide, stateb and state (B-sources that draw nothing, each across a bench capacitor of 1 pF, so that the truncation-error test sees their edges) let the free core run 35 to 45 periods at all three references at the default tolerances, with 145 to 175 points a period. A bench sine whose phase integrates i(itune), which ties the step to the VCO's period, let the free core at the cold-start current run 160 periods at about 190 points a period, and at about 100 points a period the run stopped. KLU in place of Sparse let the free core at the cold-start current run 50 and 138 periods in two runs. None of them carried the closed loop past its second reference cycle at the default tolerances, or past its sixth at the configuration's.
+
+The comparator also chattered at three times the locked current of 50 kHz (8 nA forced into nbias, typ, 27 °C, the configuration's tolerances, a trial cell set of this work): the state ran at about 7 MHz with vc at its trip, because inv1 and inv2 starve from nfast, which also holds the sink that sets I_R, and their edges moved I_R at the trip. With the sink on a master of its own the VCO ran at 7.1 µs periods there. In `signoff run signoff/tunepll.toml` by hand, that change cost the openloop bench its operating point at slow, -40 °C, 10 kHz, which it had found before, so the core keeps its sink on nfast and the chatter stands as an open point (quarp:miss:comparator_chatter).
+
+The lock bench therefore keeps Gear's method and the charge tolerance of 1e-15 C, and it stays out of `signoff run` (quarp:miss:lock_defaults, quarp:miss:lock_runtime). A core that runs at the default tolerances needs every regenerative loop and every edge slower than the largest step at every current the cold start reaches, or a step that follows those edges; that is a design of its own, not a change of the loop cell.
