@@ -558,19 +558,20 @@ The bench is not in `signoff run`: at 13 s to 15 s of CPU a reference cycle, its
 
 ### 9.4 Results
 
-Only typ, 27 °C was run at both references, by hand, on the cells of commit eb79eea (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt). The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending.
+Only typ, 27 °C was run at both references, through `make tunepll-record` at commit f6faff4 (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt), on the cells of commit 81b79f3, which are those of eb79eea. The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending. The lock figures are those of the runs at eb79eea; the .ac point is new, and the CPU time depends on the machine's load (section 9.7).
 
 | Figure | 2 kHz | 50 kHz | Limit |
 |--------|-------|--------|-------|
 | lock_cycles | 44 | 36 | at most 60 (stretch 30) |
-| fc_ratio (step) | 2.014 | 2.052 | 1.5488 to 2.3232 |
-| fc_ratio_ac | no figure: the .ac operating point was not found | no figure | 1.5488 to 2.3232 |
+| fc_ratio (step) | 2.015 | 2.052 | 1.5488 to 2.3232 |
+| fc_ratio_ac | 2.081 | no figure: the .ac operating point is not found | 1.5488 to 2.3232 |
+| .ac operating point | vdd at 1.2 V, I_tune 0.03 % below its transient mean | not found | |
 | idd_ua | 0.0084 | 0.204 | at most 1.0 |
-| ripple_pct | 1.41 | 0.42 | at most 5 |
+| ripple_pct | 1.42 | 0.42 | at most 5 |
 | phase_offset_pct | 3.95 | 0.70 | |
 | ftune_hz | 1996.3 | 50,028 | |
 | I_tune at lock | 108.0 pA | 2.719 nA | |
-| transient CPU | 810 s, 55 cycles | 630 s, 47 cycles | 1 s a cycle |
+| transient CPU | 555 s, 55 cycles | 433 s, 47 cycles | 0.7 s a cycle |
 
 The following figure shows I_tune and the phase of fvco's edge against reference cycles from cold start in both runs; `python -m quarp.tunepll.lockplot "2 kHz=tests/cases/lock_typ_2k.txt" "50 kHz=tests/cases/lock_typ_50k.txt" -o doc/tunepll_lock.png` draws it.
 
@@ -612,7 +613,7 @@ The bench's cost was measured on the core and loop cells of commit 81b79f3, whic
 | attempt 1 | 2 kHz | 14.5 | 1,702 | 3.3 | 5.7 s | "timestep too small" in cycle 16 |
 | attempt 1, at the default tolerances or the configuration's, with and without Gear, KLU, event probes or a step that follows I_tune (below) | 2 and 50 kHz | at most 6 | | | | "timestep too small" in each of 30 runs |
 
-Attempt 1 is the loop cell that this work drew: a tri-state detector of two flip-flops of D = 1 and a reset gate, nine static gates on one starved rail each side (each rail a copy of 16·I_tune at first, 64·I_tune after its rails sagged at 2 kHz), an aid of two series switches that adds eight pump units while DN is high and fvco low, the core's pump, dummies and buffer, 62 devices in all; a proportional path that sinks 0.4·I_tune from the rising ramp's diode during UP and from the falling ramp's diode during DN (8 devices in place of 16); and a V-to-I made of an hv nMOS pair on a tail that copies the long pMOS, so that no device sits in deep triode at the cold start. It costs a third of the former loop's CPU per cycle at the bench's settings, but it does not lock at 50 kHz and stops at 2 kHz, so it was not taken. The pair V-to-I with the former loop cell locked at 50 kHz (50 cycles, f_c/f_tune 2.029 by the step) and did not lock at 2 kHz, where vctrl sits near 0.9 V, above the output range of the pump's buffer.
+Attempt 1 is the loop cell that this work drew: a tri-state detector of two flip-flops of D = 1 and a reset gate, nine static gates on one starved rail each side (each rail a copy of 16·I_tune at first, 64·I_tune after its rails sagged at 2 kHz), an aid of two series switches that adds eight pump units while DN is high and fvco low, the core's pump, dummies and buffer, 62 devices in all; a proportional path that sinks 0.4·I_tune from the rising ramp's diode during UP and from the falling ramp's diode during DN (8 devices in place of 16); and a V-to-I made of an hv nMOS pair on a tail that copies the long pMOS, so that no device sits in deep triode at the cold start. At 50 kHz and the bench's settings it costs about half the former loop cell's CPU per cycle (3.3 s against 6.4 s: 25 % fewer points, at 3.3 ms a point against 4.7 ms), but it does not lock at 50 kHz and stops at 2 kHz, so it was not taken. The pair V-to-I with the former loop cell (and the comparator's sink of the next paragraph but one) locked at 50 kHz (50 cycles, f_c/f_tune 2.029 by the step) and not at 2 kHz, where the loop held I_tune at 44 pA, about 0.4 of its locked value, with vctrl near 0.89 V; the cause was not traced.
 
 The core alone was then run free with vctrl held (benches/study/convergence/vco_free.sp, the core's cells of commit 81b79f3, which this work leaves as they were, typ, 27 °C, vc held for 1 µs, the largest step T_ref/100, 50 periods asked, run by hand). The results are given in the following table.
 
@@ -628,12 +629,14 @@ At the default tolerances and at the configuration's, the free core stopped at e
 
 Four mechanisms were seen in the runs that stopped (the stopped runs' last accepted points were read back from their raw files):
 
-- The truncation-error test takes a charge error of reltol·chgtol, 1e-17 C at the default tolerances, as small enough, so nodes of a few fF have no say in the step. A chain of three hv inverters of 0.3/0.45 µm flipped within one step of 40 ns without a rejected point (a test deck of its own). The comparator's and the logic's edges therefore pass inside single steps of T_ref/100.
-- Nodes held by a conducting device, such as a logic output at a rail (C/g of 0.1 ns to 10 ns against steps of 200 ns), keep alternating from point to point under the trapezoidal rule after each edge, by ±1 mV to ±17 mV on stateb, state and fvco in the free core at 13.5 nA and 27 nA.
+- The truncation-error test takes a charge error of reltol·chgtol, 1e-17 C at the default tolerances, as small enough, so nodes of a few fF have no say in the step. The output of a chain of three hv inverters of 0.3/0.45 µm flipped between two accepted points 40 ns apart (a test deck of its own). The comparator's and the logic's edges therefore pass inside single steps of T_ref/100.
+- Nodes held by a conducting device, such as a logic output at a rail (C/g of 0.1 ns to 10 ns against steps of 200 ns), keep alternating from point to point under the trapezoidal rule after each edge, by ±1 mV to ±17 mV on stateb, state and fvco in trial runs of the free core with 13.5 nA and 27 nA forced into nbias.
 - The comparator's hysteresis is a regenerative loop; where its time constant is shorter than half a step, the trapezoidal rule amplifies the loop from point to point instead of following it, and the run stopped in the middle of the decision (decide moving 0.3 V in one step).
 - The cold-start current, about ten times the largest locked I_tune (27 nA at typ, 27 °C), is up to 250 times the locked current at 2 kHz, so the first VCO periods are faster than the locked ones by the same factor while the largest step follows T_ref. The V-to-I's drain node sits 2.5 mV below vdd there, with the V-to-I in deep triode, and was the node named in most stops with the core's V-to-I; with the pair V-to-I the stops named its reference node instead, and with an ideal current source the master's nbias.
 
 Three ways round these were tried at the bench, none of them a tolerance of the bench's own, on attempt 1's bias and VCO cells. Bench copies of decide, stateb and state (B-sources that draw nothing, each across a bench capacitor of 1 pF, so that the truncation-error test sees their edges) let the free core run 35 to 45 periods at all three references at the default tolerances, with 145 to 175 points a period. A bench sine whose phase integrates i(itune), which ties the step to the VCO's period, let the free core at the cold-start current run 160 periods at about 190 points a period, and at about 100 points a period the run stopped. KLU in place of Sparse let the free core at the cold-start current run 50 and 138 periods in two runs. None of them carried the closed loop past its second reference cycle at the default tolerances, or past its sixth at the configuration's.
+
+The lock bench's figures also depend on the linear solver. With only KLU in place of Sparse (the cells of commit 81b79f3, the bench's settings, typ, 27 °C, run by hand at commit 164e141), the 50 kHz run locked at 31 cycles against 36, with f_c/f_tune 2.098 against 2.052 (+2.2 %), I_tune 2.742 nA against 2.719 nA and a phase offset of -1.39 % against +0.70 %, as the review had found. The 2 kHz run met the lock criterion at 13 cycles against 44, with a static phase offset of 46 % against 3.9 %, I_tune 140.1 pA against 108.0 pA and f_c/f_tune 2.638 against 2.015, outside row 2's band. A loop that holds still with its edges almost half a period apart is a second locked state, which the Sparse run did not enter; the lock criterion of the plan's section 2 takes it, because the offset is constant. The 0.5 % between solvers asked of the bench is missed at both references (quarp:miss:lock_solver).
 
 The comparator also chattered at three times the locked current of 50 kHz (8 nA forced into nbias, typ, 27 °C, the configuration's tolerances, a trial cell set of this work): the state ran at about 7 MHz with vc at its trip, because inv1 and inv2 starve from nfast, which also holds the sink that sets I_R, and their edges moved I_R at the trip. With the sink on a master of its own the VCO ran at 7.1 µs periods there. In `signoff run signoff/tunepll.toml` by hand, that change cost the openloop bench its operating point at slow, -40 °C, 10 kHz, which it had found before, so the core keeps its sink on nfast and the chatter stands as an open point (quarp:miss:comparator_chatter).
 
