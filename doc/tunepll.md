@@ -458,14 +458,14 @@ tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the
 | Figure | Measured | Hand or second run | Tolerance | Catches |
 |--------|----------|--------------------|-----------|---------|
 | V_thvco | 16.40 mV | n_t·U_t·ln 1.5 = 16.36 mV (n_t = 1.560) | ±5 % | X and Y swapped (-29 %), half the hysteresis |
-| f_vco | 48.6 kHz | I_tune/(2·n_t·U_t·ln 1.5·C_vc) = 50.4 kHz | ±5 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
-| f_c (.ac) | 100.2 kHz | I_tune/(2π·n·U_t·C_bias) = 103.0 kHz (n = 1.569) | ±10 % | a factor of 2 |
-| ratio's reference | 2.0584/(1 + 6.32 %) = 1.936 | (15/π)·ln 1.5 = 1.936 | ±0.2 % | a factor of 2, the wrong capacitor ratio |
-| signed sum of the terms | 4.44 % | ratio error 6.32 % | ±3 % | a share or the lengthening missing or of the wrong sign |
-| period lengthening | 4.41 % (openloop bench) | 2.84 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense; fails now, a listed miss (quarp:miss:delay_benches) |
-| comparator and logic | 43.7·I_tune (vco bench) | 50.0·I_tune (openloop bench's supply less 6·I_tune) | ±10 % | a factor of 2; fails now, a listed miss (quarp:miss:comparator_current_benches) |
+| f_vco | 48.0 kHz | I_tune/(2·n_t·U_t·ln 1.5·C_vc) = 50.4 kHz | ±5 % | X and Y swapped (+41 %), a factor of 2, a reversed ramp (no oscillation) |
+| f_c (.ac) | 100.1 kHz | I_tune/(2π·n·U_t·C_bias) = 103.0 kHz (n = 1.569) | ±10 % | a factor of 2 |
+| ratio's reference | 2.0840/(1 + 7.65 %) = 1.936 | (15/π)·ln 1.5 = 1.936 | ±0.2 % | a factor of 2, the wrong capacitor ratio |
+| signed sum of the terms | 5.75 % | ratio error 7.65 % | ±3 % | a share or the lengthening missing or of the wrong sign |
+| period lengthening | 5.72 % (openloop bench) | 4.14 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense; fails now, a listed miss (quarp:miss:delay_benches) |
+| comparator and logic | 56.7·I_tune (vco bench) | 63.0·I_tune (openloop bench's supply less 6·I_tune) | ±10 % | a factor of 2; fails now, a listed miss (quarp:miss:comparator_current_benches) |
 
-The figures are those of the record at commit 057faba. The VCO's tolerance is two-sided, ±5 %, now that the comparator's delay at this point is small (2.8 % in the vco bench). The two cases that fail with the present comparator stay in as listed misses: the two benches' lengthening differs by 1.58 points, so a factor of 2 at 2.8 % can no longer be told apart within 1.5 points, and the comparator's current reads 12.7 % apart in the two benches for a reason not found.
+The figures are those of the record at commit f6faff4, which holds the loop's changes to the VCO (section 9.6); the record of 057faba, before them, read 48.6 kHz, 2.84 % and 4.41 %, and 43.7·I_tune against 50.0·I_tune. The VCO's tolerance is two-sided, ±5 %, because the comparator's delay at this point is small (4.1 % in the vco bench). The two cases that fail with the present comparator stay in as listed misses: the two benches' lengthening differs by 1.58 points, so a small lengthening and twice it are not told apart within 1.5 points, and the comparator's current reads 10.0 % apart in the two benches, just past the 10 %, for a reason not found.
 
 The comparator's delay was compared once with the plan's law, t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5, with the period longer by 2·t_d/(T/2), for the former and the present comparator at typ, 27 °C, 50 kHz. The decision node carries C_d = 9.73 fF in the former and 1.89 fF in the present one (an .ac probe of that node with the units' steering held and vc at the upper trip, a scratch deck and not a bench). It sits near 0.585 V at the trip, so ΔV is about 0.6 V from either rail. With G·k = 144 in both (12 copies and 12·I_tune before, a gain of about 6 by length and 24·I_tune now), n_t = 1.55 and C_vc = 1583 fF and 1591 fF, the law gives 17.6 % and 7.8 %, against 9.5 % and 2.8 % measured by the vco bench: 1.85 and 2.7 times too much. The law takes the node from its rail, but the gain stage leaves the rail before the trip, and the present comparator's clamps stop the ramp one inverter before the switches. The comparison does not catch a factor of 2 and stays a listed miss (quarp:miss:delay_law).
 
