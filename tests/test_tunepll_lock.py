@@ -29,9 +29,10 @@ class LockError(Exception):
     pass
 
 
-def run(folder, per=T, first=None, vc=0.6, it=100e-12, spike=0.0, steps=100, stub=STUB, bench=BENCH):
+def run(folder, per=T, first=None, vc=0.6, it=100e-12, spike=0.0, steps=100, stub=STUB, bench=BENCH, whole=True):
     """Figures of the lock bench on the stub; first is fvco's first rise, by default 0.1 T after
-    fref's first edge at T/2."""
+    fref's first edge at T/2. A run that fails or gives no lock figure raises, unless whole is
+    False, when the figures printed before the failure are returned."""
     first = 0.6 * T if first is None else first
     bench = bench.read_text().split("\n", 1)[1]
     params = (f".param vdd=1.2 fref={FREF:g} steps={steps} per={per:.12g} first={first:.12g} vc={vc:g} "
@@ -44,7 +45,7 @@ def run(folder, per=T, first=None, vc=0.6, it=100e-12, spike=0.0, steps=100, stu
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=300)
     figures = {name: float(value) for name, value in FIGURE.findall(result.stdout)}
-    if result.returncode != 0 or "lock_cycles" not in figures:
+    if whole and (result.returncode != 0 or "lock_cycles" not in figures):
         raise LockError(f"no lock figure: {result.stdout[-600:]}{result.stderr[-600:]}")
     return figures
 
@@ -99,10 +100,11 @@ def test_a_free_relaxation_vco_without_the_ramp_hold_has_no_ac_point(tmp_path):
     bench = tmp_path / "lock_free.sp"
     bench.write_text(text.replace(hold, ""))
     # Newton's method, gmin and source stepping find no point of a free relaxation VCO, and
-    # the pseudo-transient that follows, with vdd at vdd, runs the oscillator: op fails
-    with pytest.raises(LockError) as failure:
-        run(tmp_path, stub=RELAXATION, bench=bench)
-    assert "fc_ratio_ac =" not in str(failure.value)
+    # the pseudo-transient that follows, with vdd at vdd, runs the oscillator: op fails after
+    # a lock, and no .ac figure comes
+    figures = run(tmp_path, stub=RELAXATION, bench=bench, whole=False)
+    assert figures["lock_cycles"] == 3
+    assert "fc_ratio_ac" not in figures
 
 
 def test_a_one_ns_spike_on_itune_is_averaged_over_a_hundredth_of_the_period(tmp_path):
