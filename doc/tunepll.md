@@ -554,7 +554,7 @@ For the .ac point the bench holds vctrl at its mean over the lock window, the ra
 
 tests/test_tunepll_lock.py runs the bench on a made-up block (tests/cases/lock_stub.sp): periods 0.4 % off lock and 0.6 % off do not, on both sides; a lag and a lead of 20 % give phase_offset_pct of +20 and -20; f_tune, the step's and the .ac's f_c of a one-pole filter, the supply current and the .ac operating point against their hand values; a 2 ns spike of 100 pA gives about 1 % of ripple; a VCO at three times fref ends at cycle 30, one whose vctrl stays at 0 V ends after 50 periods, and no fvco never locks. A second made-up block (tests/cases/lock_stub_relaxation.sp) runs a free relaxation VCO, a ramp on a node vc between two trips and a latch: with the holds its .ac figure comes within 1 % of 1.936 at vdd, and without the vc hold op fails and the bench gives no .ac figure.
 
-The bench is not in `signoff run`: at 13 s to 15 s of CPU a reference cycle, its 30 points and the two faults' runs would take many hours. signoff/tunepll_loop.toml gives it to `signoff sim`, and `make tunepll-lock` runs it at the points given.
+The bench is not in `signoff run`: at 6 s to 15 s of CPU a reference cycle (section 9.7), its 30 points, the 40 samples of row 3 and the two faults' runs would take about 13 h of CPU. signoff/tunepll_loop.toml gives it to `signoff sim`, and `make tunepll-lock` runs it at the points given.
 
 ### 9.4 Results
 
