@@ -9,7 +9,10 @@
 * the charges on these nodes are fF times mV, far below the default 1e-14 C of the
 * truncation-error test; with it, steps at the VCO's edges at the cold-start current
 * stopped ngspice with "timestep too small" (typ, 27 degC, 50 kHz, largest step 20 to 100 ns).
-* Gear's method with 1e-15 C ran where the trapezoidal rule needed 1e-16 C and ran slower
+* Gear's method with 1e-15 C ran where the trapezoidal rule needed 1e-16 C and ran slower.
+* The XSPICE counter below makes ngspice reduce trtol from 7 to 1 as well; with an analog
+* counter in its place (benches/study/convergence/analog_counter.sp) and trtol at 7, the run
+* stopped at the VCO's first decision at the cold-start current (typ, 27 degC, 50 kHz, 37.19 us)
 .option method=gear chgtol=1e-15
 
 * cold start: vdd ramps from 0 V in 1 us; fref's first rising edge, cycle 1, comes half a
@@ -346,7 +349,14 @@ if lockat < 70 and aborted = 0
   alter rupb resistance = 1
   alter rdn resistance = 1
   alter rdnb resistance = 1
-  optran 1 1 1 20u 10m 0
+  * the pseudo-transient's step and length follow T_ref, as the transient's largest step does:
+  * a fixed step of 20 us missed the point at typ, 27 degC, 50 kHz, and T_ref/25 found it
+  * there at 2, 10 and 50 kHz
+  let opstep = per / 25
+  let opstop = per * 20
+  set opstepv = "$&opstep"
+  set opstopv = "$&opstop"
+  optran 1 1 1 $opstepv $opstopv 0
   op
   let itop = -i(vmon)
   let vop = v(vdd)

@@ -636,6 +636,30 @@ Four mechanisms were seen in the runs that stopped (the stopped runs' last accep
 
 Three ways round these were tried at the bench, none of them a tolerance of the bench's own, on attempt 1's bias and VCO cells. Bench copies of decide, stateb and state (B-sources that draw nothing, each across a bench capacitor of 1 pF, so that the truncation-error test sees their edges) let the free core run 35 to 45 periods at all three references at the default tolerances, with 145 to 175 points a period. A bench sine whose phase integrates i(itune), which ties the step to the VCO's period, let the free core at the cold-start current run 160 periods at about 190 points a period, and at about 100 points a period the run stopped. KLU in place of Sparse let the free core at the cold-start current run 50 and 138 periods in two runs. None of them carried the closed loop past its second reference cycle at the default tolerances, or past its sixth at the configuration's.
 
+The bench was never at ngspice's default truncation-error tolerance either. Any XSPICE 'A' device makes ngspice reduce trtol from 7 to 1 (it prints "Reducing trtol to 1 for xspice 'A' devices", seen in a two-line deck with and without an adc_bridge), and the bench's edge counter is made of such devices, so every lock run so far took its steps at a truncation-error tolerance seven times tighter than the default. With the counter replaced by the analog lines of benches/study/convergence/analog_counter.sp, which keep trtol at 7 and give the control the same count, the runs stopped early (the cells of 81b79f3, typ, 27 °C, run by hand):
+
+| Settings, trtol 7 | 50 kHz | 2 kHz |
+|-------------------|--------|-------|
+| the bench's (Gear, chgtol 1e-15, the configuration's reltol 1e-4 and abstol 1e-15) | stopped at 37.19 µs, after fref's second edge | stopped at 36.28 µs, before fref's first edge |
+| Gear and chgtol 1e-15 only | stopped at 9.37 µs | |
+| Gear only | stopped at 10.71 µs | |
+
+The stop at 37.19 µs is the VCO's comparator deciding at the cold-start current (vctrl at 5 mV): decide rose from 0.17 V to 0.43 V over the last two accepted points, 0.13 µs apart, read back from the run's raw file. The stop at 10.71 µs came while the loop cell's starved gates were still leaving their cold-start levels, all their rails moving by 0.13 V in one step of 0.2 µs. The point of the 37.19 µs stop did not move with trtol 1000 in place of 7 (which stopped at 0.8 µs instead), chgtol 1e-11, itl4 200, KLU, or fref edges five times slower: the stops came between 37.13 µs and 37.20 µs. The node that ngspice names in each of these stops, the V-to-I's drain or isens, is not the cause: a 10 fF capacitor on the V-to-I's drain left the 10.71 µs stop where it was to six digits.
+
+A transient restarted from the last accepted state of such a stop ran on. The free core at the cold-start current (vco_free.sp with vctrl at 0 V, Gear, trtol 1, which stopped at 7.09 µs) was restarted with every node's voltage of that point as its initial condition and a largest step of 10 ns, and it ran through the decision and four periods in 20 µs. The state is sound; the stop follows from the large steps that led to it, taken while the comparator's loop was already regenerating.
+
+Capacitors on the nodes that regenerate were tried as a fourth way round, at the bench (capacitors to ground on the free core's decide, sense, ydrain, stateb and state, Gear, otherwise the default tolerances, run by hand):
+
+| Capacitor on each of the five nodes | Cold start (vctrl 0 V), 400 µs | 50 kHz (vctrl 0.65 V), 1 ms | 2 kHz (vctrl 0.785 V), 25 ms |
+|-------------------------------------|-------------------------------|-----------------------------|-------------------------------|
+| none | stopped after 30 rises | ran to its end, but fvco stopped after 2 rises | |
+| 3 fF | stopped after 18 rises | | |
+| 5 fF | stopped after 23 rises | | |
+| 10 fF | ran, 155 rises, 62 points a period | ran, 48 rises, 121 points a period | stopped after 8 rises |
+| 10 fF, none on decide | stopped after 9 rises | | |
+
+At 2 kHz the run stopped with stateb crossing from 0.12 V to 0.51 V in two steps of 5 µs: at the locked current of 108 pA the state's edges span a few largest steps even with 10 fF, and the default chgtol of 1e-14 C still leaves a node of 10 fF little say in the step. By hand, 10 fF on decide, charged by the gain stage's source of about 9.6·I_tune (1.0 nA at 2 kHz), would add about 6 µs to the decision, 1.2 % of the period, to a comparator that already lengthens the period by 3.7 % to 14.8 % at typ against its line of 2 %. Free-core runs at the cold-start current with Gear and the default tolerances otherwise stopped with a largest step of 20 ns (after 132 rises), with reltol 1e-4 (after 6), trtol 1 (after 1), backward Euler (after 4), abstol 1e-9 (after 28), chgtol 1e-16 (after 6), vntol 1e-4 (after 1) and gmin 1e-15 (after 1). None of these is a design that meets the plan's line; they are recorded as the second attempt at the default tolerances.
+
 The lock bench's figures also depend on the linear solver. With only KLU in place of Sparse (the cells of commit 81b79f3, the bench's settings, typ, 27 °C, run by hand at commit 164e141), the 50 kHz run locked at 31 cycles against 36, with f_c/f_tune 2.098 against 2.052 (+2.2 %), I_tune 2.742 nA against 2.719 nA and a phase offset of -1.39 % against +0.70 %, as the review had found. The 2 kHz run met the lock criterion at 13 cycles against 44, with a static phase offset of 46 % against 3.9 %, I_tune 140.1 pA against 108.0 pA and f_c/f_tune 2.638 against 2.015, outside row 2's band. A loop that holds still with its edges almost half a period apart is a second locked state, which the Sparse run did not enter; the lock criterion of the plan's section 2 takes it, because the offset is constant. The 0.5 % between solvers asked of the bench is missed at both references (quarp:miss:lock_solver).
 
 The comparator also chattered at three times the locked current of 50 kHz (8 nA forced into nbias, typ, 27 °C, the configuration's tolerances, a trial cell set of this work): the state ran at about 7 MHz with vc at its trip, because inv1 and inv2 starve from nfast, which also holds the sink that sets I_R, and their edges moved I_R at the trip. With the sink on a master of its own the VCO ran at 7.1 µs periods there. In `signoff run signoff/tunepll.toml` by hand, that change cost the openloop bench its operating point at slow, -40 °C, 10 kHz, which it had found before, so the core keeps its sink on nfast and the chatter stands as an open point (quarp:miss:comparator_chatter).
