@@ -138,10 +138,10 @@ The following table lists the findings R1 to R20, R22 and R24 of the "Design rev
      - high
      - With only vctrl held, the relaxation VCO and the phase detector stay free, and op stops with "timestep too small"; sign-off voids the whole run at that error, so two held-back lock runs that had locked gave no figure.
      - The .ac point also holds vc above its upper trip through 1 Ω and fref low; it must converge at every point and sample ("QUARP Architecture", section 2).
-     - In part. The lock bench holds vc at vdd and the detector's outputs off, each through a bench resistor altered from 1e15 Ω to 1 Ω, keeps fref at its dc value of 0 V, flattens vdd's ramp and moves the I_sens step out before the operating point, and gives no fc_ratio_ac from a point off vdd. tests/test_tunepll_lock.py runs it on a made-up block with a free-running relaxation VCO (tests/cases/lock_stub_relaxation.sp): with the hold the .ac figure is within 1 % of its hand value at vdd, and without it op fails. On the block, at typ, 27 °C, the point was found at 2 kHz (fc_ratio_ac 2.081, I_tune within 0.03 % of its transient mean) and not at 50 kHz, where Newton's method, gmin and source stepping fail and the pseudo-transient stops ("QUARP TunePLL core", sections 9.3 and 9.4, quarp:miss:lock_ac). No other point was run, because the lock bench is not in ``signoff run`` (quarp:miss:lock_runtime).
+     - In part. The lock bench holds vc at vdd and the detector's outputs off, each through a bench resistor altered from 1e15 Ω to 1 Ω, keeps fref at its dc value of 0 V, flattens vdd's ramp and moves the I_sens step out before the operating point, and gives no fc_ratio_ac from a point off vdd. tests/test_tunepll_lock.py runs it on a made-up block with a free-running relaxation VCO (tests/cases/lock_stub_relaxation.sp): with the hold the .ac figure is within 1 % of its hand value at vdd, and without it op fails. Newton's method, gmin and source stepping miss the point on the block, so it comes from the pseudo-transient, whose step follows T_ref (T_ref/25) since commit 4a30a67. At typ, 27 °C the point was found at 2 kHz (fc_ratio_ac 2.081, I_tune within 0.03 % of its transient mean) and at 50 kHz (2.065, 0.29 %), where a step of 20 µs had missed it (records of ``make tunepll-record`` at 4a30a67). In a deck of the held block alone, run by hand at 45 corner, temperature and reference points with vctrl held near typ's locked values, the point was missed at 16 ("QUARP TunePLL core", sections 9.3 and 9.4, quarp:miss:lock_ac). No other lock run was made, because the lock bench is not in ``signoff run`` (quarp:miss:lock_runtime).
    * - R24
      - The CPU budget does not close.
      - high
      - The lock bench costs 9.8 s to 15 s of CPU a reference cycle (1,500 to 1,600 time points at 6.6 ms to 7.8 ms each), and every loosening of the simulator's options stopped ngspice at the loop cell's edges.
      - The loop cell and the V-to-I converge at ngspice's default tolerances with every node on a DC path, the loop cell's starved gates share starve devices by rail, the lock bench costs at most 0.7 s a cycle, and the budget table is kept from measured run lengths ("QUARP Architecture", section 5).
-     - Open. A loop cell of 62 devices on shared rails was drawn (benches/study/loop/attempt1.sp): at the bench's settings it takes 1,018 points and 3.3 s a cycle at 50 kHz against the present cell's 1,352 points and 6.4 s, but it does not lock at 50 kHz and stops at 2 kHz, and at the default tolerances every run stopped within six cycles. The free-running core alone stops at the default tolerances in one run in three at the locked currents and costs 0.6 s a period at the bench's settings, so the 0.7 s line cannot be met by the loop cell ("QUARP TunePLL core", section 9.7, quarp:miss:lock_defaults, quarp:miss:lock_runtime, quarp:miss:ci_budget).
+     - Open. A loop cell of 62 devices on shared rails was drawn (benches/study/loop/attempt1.sp): at the bench's settings it takes 1,018 points and 3.3 s a cycle at 50 kHz against the present cell's 1,352 points and 6.4 s, but it does not lock at 50 kHz and stops at 2 kHz, and at the default tolerances every run stopped within six cycles; attempt 2, its loop cell on the core's bias and VCO, stopped at both references. The bench's XSPICE edge counter makes ngspice reduce trtol from 7 to 1; with an analog counter in its place the bench stopped in the comparator's first decisions at the cold-start current, and 10 fF on the comparator's and state's nodes let the free core run at the default tolerances at the cold-start current and at 50 kHz but not at 2 kHz. The free-running core alone stops at the default tolerances in one run in three at the locked currents and costs 0.6 s a period at the bench's settings, so the 0.7 s line cannot be met by the loop cell ("QUARP TunePLL core", section 9.7, quarp:miss:lock_defaults, quarp:miss:lock_runtime, quarp:miss:ci_budget).

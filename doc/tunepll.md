@@ -465,7 +465,7 @@ tests/test_tunepll.py holds V_thvco, f_vco and f_c at typ, 27 °C, 50 kHz to the
 | period lengthening | 5.72 % (openloop bench) | 4.14 % (vco bench) | ±1.5 % | a factor of 2, a swapped sense; fails now, a listed miss (quarp:miss:delay_benches) |
 | comparator and logic | 56.7·I_tune (vco bench) | 63.0·I_tune (openloop bench's supply less 6·I_tune) | ±10 % | a factor of 2; fails now, a listed miss (quarp:miss:comparator_current_benches) |
 
-The figures are those of the record at commit f6faff4, which holds the loop's changes to the VCO (section 9.6); the record of 057faba, before them, read 48.6 kHz, 2.84 % and 4.41 %, and 43.7·I_tune against 50.0·I_tune. The VCO's tolerance is two-sided, ±5 %, because the comparator's delay at this point is small (4.1 % in the vco bench). The two cases that fail with the present comparator stay in as listed misses: the two benches' lengthening differs by 1.58 points, so a small lengthening and twice it are not told apart within 1.5 points, and the comparator's current reads 10.0 % apart in the two benches, just past the 10 %, for a reason not found.
+The figures are those of the record at commit 4a30a67 (the same open-loop figures as at f6faff4), which holds the loop's changes to the VCO (section 9.6); the record of 057faba, before them, read 48.6 kHz, 2.84 % and 4.41 %, and 43.7·I_tune against 50.0·I_tune. The VCO's tolerance is two-sided, ±5 %, because the comparator's delay at this point is small (4.1 % in the vco bench). The two cases that fail with the present comparator stay in as listed misses: the two benches' lengthening differs by 1.58 points, so a small lengthening and twice it are not told apart within 1.5 points, and the comparator's current reads 10.0 % apart in the two benches, just past the 10 %, for a reason not found.
 
 The comparator's delay was compared once with the plan's law, t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5, with the period longer by 2·t_d/(T/2), for the former and the present comparator at typ, 27 °C, 50 kHz. The decision node carries C_d = 9.73 fF in the former and 1.89 fF in the present one (an .ac probe of that node with the units' steering held and vc at the upper trip, a scratch deck and not a bench). It sits near 0.585 V at the trip, so ΔV is about 0.6 V from either rail. With G·k = 144 in both (12 copies and 12·I_tune before, a gain of about 6 by length and 24·I_tune now), n_t = 1.55 and C_vc = 1583 fF and 1591 fF, the law gives 17.6 % and 7.8 %, against 9.5 % and 2.8 % measured by the vco bench: 1.85 and 2.7 times too much. The law takes the node from its rail, but the gain stage leaves the rail before the trip, and the present comparator's clamps stop the ramp one inverter before the switches. The comparison does not catch a factor of 2 and stays a listed miss (quarp:miss:delay_law).
 
@@ -550,7 +550,7 @@ The per-cycle acquisition model of quarp/analysis (acquisition()), driven by the
 
 benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7).
 
-For the .ac point the bench holds vctrl at its mean over the lock window, the ramp node vc at vdd (above its upper trip) and the detector's outputs up, upb, dn and dnb off, each through a bench resistor altered from 1e15 Ω to 1 Ω, and fref stays at its dc value of 0 V. A free relaxation VCO has no operating point, and the detector's flip-flops have two states each. Where Newton's method finds no point, ngspice's pseudo-transient takes the sources at time 0, so the bench flattens vdd's ramp at vdd and moves the I_sens step out first, and it prints no fc_ratio_ac from a point that is not at vdd.
+For the .ac point the bench holds vctrl at its mean over the lock window, the ramp node vc at vdd (above its upper trip) and the detector's outputs up, upb, dn and dnb off, each through a bench resistor altered from 1e15 Ω to 1 Ω, and fref stays at its dc value of 0 V. A free relaxation VCO has no operating point, and the detector's flip-flops have two states each. Where Newton's method finds no point, ngspice's pseudo-transient takes the sources at time 0, so the bench flattens vdd's ramp at vdd and moves the I_sens step out first, and it prints no fc_ratio_ac from a point that is not at vdd. Newton's method, gmin stepping and source stepping missed the point in every run of this work, so the point comes from the pseudo-transient. Its step and length follow T_ref, as the transient's largest step does: T_ref/25 and 20·T_ref, where a fixed step of 20 µs missed the point at typ, 27 °C, 50 kHz. In a deck of the held block alone (the cells of 81b79f3, vctrl held at 0.787 V, 0.72 V and 0.657 V for 2, 10 and 50 kHz, the first and last typ, 27 °C's locked values, at each corner and temperature, the configuration's tolerances, run by hand), T_ref/25 found the point at 29 of the 45 points and 20 µs at 12 of the first 27 points run, where T_ref/25 found 20; at typ, 27 °C, T_ref/25 found it at all three, with I_tune at 108.0 pA, 0.56 nA and 2.713 nA. The missed points are mostly at -40 °C and at 2 kHz. The vctrl of those points is not their locked value, so the sweep shows how often the pseudo-transient stops, not which lock runs lose their .ac figure.
 
 tests/test_tunepll_lock.py runs the bench on a made-up block (tests/cases/lock_stub.sp): periods 0.4 % off lock and 0.6 % off do not, on both sides; a lag and a lead of 20 % give phase_offset_pct of +20 and -20; f_tune, the step's and the .ac's f_c of a one-pole filter, the supply current and the .ac operating point against their hand values; a 2 ns spike of 100 pA gives about 1 % of ripple; a VCO at three times fref ends at cycle 30, one whose vctrl stays at 0 V ends after 50 periods, and no fvco never locks. A second made-up block (tests/cases/lock_stub_relaxation.sp) runs a free relaxation VCO, a ramp on a node vc between two trips and a latch: with the holds its .ac figure comes within 1 % of 1.936 at vdd, and without the vc hold op fails and the bench gives no .ac figure.
 
@@ -558,20 +558,20 @@ The bench is not in `signoff run`: at 6 s to 15 s of CPU a reference cycle (sect
 
 ### 9.4 Results
 
-Only typ, 27 °C was run at both references, through `make tunepll-record` at commit f6faff4 (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt), on the cells of commit 81b79f3, which are those of eb79eea. The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending. The lock figures are those of the runs at eb79eea; the .ac point is new, and the CPU time depends on the machine's load (section 9.7).
+Only typ, 27 °C was run at both references, through `make tunepll-record` at commit 4a30a67 (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt), on the cells of commit 81b79f3, which are those of eb79eea. The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending. The lock figures are those of the runs at eb79eea and f6faff4; the .ac point at 50 kHz is new at 4a30a67, where the pseudo-transient's step became T_ref/25 (section 9.3), and the CPU time depends on the machine's load (section 9.7).
 
 | Figure | 2 kHz | 50 kHz | Limit |
 |--------|-------|--------|-------|
 | lock_cycles | 44 | 36 | at most 60 (stretch 30) |
 | fc_ratio (step) | 2.015 | 2.052 | 1.5488 to 2.3232 |
-| fc_ratio_ac | 2.081 | no figure: the .ac operating point is not found | 1.5488 to 2.3232 |
-| .ac operating point | vdd at 1.2 V, I_tune 0.03 % below its transient mean | not found | |
+| fc_ratio_ac | 2.081 | 2.065 | 1.5488 to 2.3232 |
+| .ac operating point | vdd at 1.2 V, I_tune 0.03 % below its transient mean | vdd at 1.2 V, I_tune 0.29 % below its transient mean | |
 | idd_ua | 0.0084 | 0.204 | at most 1.0 |
 | ripple_pct | 1.42 | 0.42 | at most 5 |
 | phase_offset_pct | 3.95 | 0.70 | |
 | ftune_hz | 1996.3 | 50,028 | |
 | I_tune at lock | 108.0 pA | 2.719 nA | |
-| transient CPU | 555 s, 55 cycles | 433 s, 47 cycles | 0.7 s a cycle |
+| transient CPU | 586 s, 55 cycles | 464 s, 47 cycles | 0.7 s a cycle |
 
 The following figure shows I_tune and the phase of fvco's edge against reference cycles from cold start in both runs; `python -m quarp.tunepll.lockplot "2 kHz=tests/cases/lock_typ_2k.txt" "50 kHz=tests/cases/lock_typ_50k.txt" -o doc/tunepll_lock.png` draws it.
 
@@ -591,7 +591,7 @@ tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid include
 ### 9.6 Not done
 
 - Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs: the lock bench is not in `signoff run` (section 9.7).
-- fc_ratio_ac at 50 kHz: the .ac operating point of typ, 27 °C is not found, even with vc and the detector's outputs held (quarp:miss:lock_ac).
+- The .ac point at every point and sample: it is found at typ, 27 °C at both references since the pseudo-transient's step follows T_ref, but in a deck of the held block alone it was missed at 16 of 45 corner, temperature and reference points (quarp:miss:lock_ac).
 - The loop cell at about 60 devices and the lock bench at ngspice's default tolerances and 0.7 s a cycle (section 9.7, quarp:miss:loop_cell, quarp:miss:lock_defaults, quarp:miss:lock_runtime).
 - C_loop's leakage at ff and sf, 85 °C, 2 kHz against 2.5 % of the smallest pump current was not simulated (quarp:miss:cloop_leakage).
 - The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references, and 2 kHz is outside the factor of 1.5 (quarp:miss:lock_model).
@@ -611,9 +611,11 @@ The bench's cost was measured on the core and loop cells of commit 81b79f3, whic
 | 81b79f3, whole run | 2 kHz | 55 | 1,517 | 4.9 | 7.4 s | lock at 44 cycles |
 | attempt 1, 62 loop devices (benches/study/loop/attempt1.sp) | 50 kHz | 69.5 | 1,018 | 3.3 | 3.3 s | no lock: the phase swings by ±0.23 of a cycle with a period of about 20 cycles |
 | attempt 1 | 2 kHz | 14.5 | 1,702 | 3.3 | 5.7 s | "timestep too small" in cycle 16 |
+| attempt 2, 68 loop devices: attempt 1's loop cell with starve masters of its own, on the bias and VCO cells of 81b79f3 (run at 4a30a67) | 50 kHz | 2.5 | 755 | 7.3 | 5.5 s | "timestep too small" in cycle 3 |
+| attempt 2 | 2 kHz | 22.5 | 1,618 | 4.1 | 6.6 s | "timestep too small" in cycle 24 |
 | attempt 1, at the default tolerances or the configuration's, with and without Gear, KLU, event probes or a step that follows I_tune (below) | 2 and 50 kHz | at most 6 | | | | "timestep too small" in each of 30 runs |
 
-Attempt 1 is the loop cell that this work drew: a tri-state detector of two flip-flops of D = 1 and a reset gate, nine static gates on one starved rail each side (each rail a copy of 16·I_tune at first, 64·I_tune after its rails sagged at 2 kHz), an aid of two series switches that adds eight pump units while DN is high and fvco low, the core's pump, dummies and buffer, 62 devices in all; a proportional path that sinks 0.4·I_tune from the rising ramp's diode during UP and from the falling ramp's diode during DN (8 devices in place of 16); and a V-to-I made of an hv nMOS pair on a tail that copies the long pMOS, so that no device sits in deep triode at the cold start. At 50 kHz and the bench's settings it costs about half the former loop cell's CPU per cycle (3.3 s against 6.4 s: 25 % fewer points, at 3.3 ms a point against 4.7 ms), but it does not lock at 50 kHz and stops at 2 kHz, so it was not taken. The pair V-to-I with the former loop cell (and the comparator's sink of the next paragraph but one) locked at 50 kHz (50 cycles, f_c/f_tune 2.029 by the step) and not at 2 kHz, where the loop held I_tune at 44 pA, about 0.4 of its locked value, with vctrl near 0.89 V; the cause was not traced.
+Attempt 1 is the loop cell that this work drew: a tri-state detector of two flip-flops of D = 1 and a reset gate, nine static gates on one starved rail each side (each rail a copy of 16·I_tune at first, 64·I_tune after its rails sagged at 2 kHz), an aid of two series switches that adds eight pump units while DN is high and fvco low, the core's pump, dummies and buffer, 62 devices in all; a proportional path that sinks 0.4·I_tune from the rising ramp's diode during UP and from the falling ramp's diode during DN (8 devices in place of 16); and a V-to-I made of an hv nMOS pair on a tail that copies the long pMOS, so that no device sits in deep triode at the cold start. At 50 kHz and the bench's settings it costs about half the former loop cell's CPU per cycle (3.3 s against 6.4 s: 25 % fewer points, at 3.3 ms a point against 4.7 ms), but it does not lock at 50 kHz and stops at 2 kHz, so it was not taken. Attempt 2 kept the core's V-to-I, its proportional path of 16 devices and its comparator, and took attempt 1's loop cell with starve masters of its own (six devices more, 68 in all), to see whether attempt 1's limit cycle came from the loop cell. It stopped in ngspice in both runs, with no node named ("cause unrecorded") in either, so the question stays open. The pair V-to-I with the former loop cell (and the comparator's sink of the next paragraph but one) locked at 50 kHz (50 cycles, f_c/f_tune 2.029 by the step) and not at 2 kHz, where the loop held I_tune at 44 pA, about 0.4 of its locked value, with vctrl near 0.89 V; the cause was not traced.
 
 The core alone was then run free with vctrl held (benches/study/convergence/vco_free.sp, the core's cells of commit 81b79f3, which this work leaves as they were, typ, 27 °C, vc held for 1 µs, the largest step T_ref/100, 50 periods asked, run by hand). The results are given in the following table.
 
