@@ -629,11 +629,12 @@ The core alone was then run free with vctrl held (benches/study/convergence/vco_
 
 At the default tolerances and at the configuration's, the free core stopped at every point, after 4 to 28 periods, and whether a run stops does not follow the solver (KLU ran the 10 kHz point through) or the tolerance set. At the bench's settings it runs, but it takes 340 to 350 points and 0.69 s to 0.72 s of CPU per period on its own, which is the whole 0.7 s line before the loop cell. The review's premise that the core runs at the default tolerances held for the openloop bench's eight periods at a largest step of T_ref/1000, and not for 50 free periods at T_ref/100.
 
-Four mechanisms were seen in the runs that stopped (the stopped runs' last accepted points were read back from their raw files):
+Five mechanisms were seen in the runs that stopped or went wrong (their accepted points were read back from their raw files):
 
 - The truncation-error test takes a charge error of reltol·chgtol, 1e-17 C at the default tolerances, as small enough, so nodes of a few fF have no say in the step. The output of a chain of three hv inverters of 0.3/0.45 µm flipped between two accepted points 40 ns apart (a test deck of its own). The comparator's and the logic's edges therefore pass inside single steps of T_ref/100.
 - Nodes held by a conducting device, such as a logic output at a rail (C/g of 0.1 ns to 10 ns against steps of 200 ns), keep alternating from point to point under the trapezoidal rule after each edge, by ±1 mV to ±17 mV on stateb, state and fvco in trial runs of the free core with 13.5 nA and 27 nA forced into nbias.
 - The comparator's hysteresis is a regenerative loop; where its time constant is shorter than half a step, the trapezoidal rule amplifies the loop from point to point instead of following it, and the run stopped in the middle of the decision (decide moving 0.3 V in one step).
+- With Gear's method a run can also end without a stop and still be wrong. The free core at 50 kHz's locked current (the cells of 81b79f3, vctrl 0.65 V, Gear, otherwise the default tolerances, run by hand) ran its 1 ms with two rises of fvco only: from 120 µs to the end it sat at one point, vc at its trip (0.653 V), decide and stateb at 0.589 V, state at 0.583 V and both ramp switches half on. That is the hysteresis' balance point, which the circuit leaves by regeneration; Gear's method damps a mode that grows much faster than its step, so with steps of up to 200 ns it held the point.
 - The cold-start current, about ten times the largest locked I_tune (27 nA at typ, 27 °C), is up to 250 times the locked current at 2 kHz, so the first VCO periods are faster than the locked ones by the same factor while the largest step follows T_ref. The V-to-I's drain node sits 2.5 mV below vdd there, with the V-to-I in deep triode, and was the node named in most stops with the core's V-to-I; with the pair V-to-I the stops named its reference node instead, and with an ideal current source the master's nbias.
 
 Three ways round these were tried at the bench, none of them a tolerance of the bench's own, on attempt 1's bias and VCO cells. Bench copies of decide, stateb and state (B-sources that draw nothing, each across a bench capacitor of 1 pF, so that the truncation-error test sees their edges) let the free core run 35 to 45 periods at all three references at the default tolerances, with 145 to 175 points a period. A bench sine whose phase integrates i(itune), which ties the step to the VCO's period, let the free core at the cold-start current run 160 periods at about 190 points a period, and at about 100 points a period the run stopped. KLU in place of Sparse let the free core at the cold-start current run 50 and 138 periods in two runs. None of them carried the closed loop past its second reference cycle at the default tolerances, or past its sixth at the configuration's.
