@@ -107,7 +107,7 @@ make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3   # into bu
 .venv/bin/python -m quarp.tunepll.lockplot "2 kHz=RUN.LOG" "50 kHz=RUN.LOG" -o lock.png
 ```
 
-`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter and openloop benches at typ, 27 °C and 50 kHz for the hand comparisons of the tests.
+`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter and openloop benches at typ, 27 °C and 50 kHz, and the lock bench at typ, 27 °C, 2 kHz and 50 kHz, for the hand comparisons of the tests and the report.
 
 The spread of f_c/f_tune under mismatch is estimated by hand from the kit's mismatch coefficients and the core's device sizes, term by term, and simulated on 40 fixed-seed samples.
 
