@@ -667,4 +667,6 @@ The lock bench's figures also depend on the linear solver. With only KLU in plac
 
 The comparator also chattered at three times the locked current of 50 kHz (8 nA forced into nbias, typ, 27 °C, the configuration's tolerances, a trial cell set of this work): the state ran at about 7 MHz with vc at its trip, because inv1 and inv2 starve from nfast, which also holds the sink that sets I_R, and their edges moved I_R at the trip. With the sink on a master of its own the VCO ran at 7.1 µs periods there. In `signoff run signoff/tunepll.toml` by hand, that change cost the openloop bench its operating point at slow, -40 °C, 10 kHz, which it had found before, so the core keeps its sink on nfast and the chatter stands as an open point (quarp:miss:comparator_chatter).
 
+A hand estimate shows why no cell of this kind reaches the line. The truncation-error test accepts a charge error of trtol·(reltol·|q| + chgtol), 7·10⁻¹⁴ C at the default tolerances for any node below about 10 pC. A node of capacitance C whose voltage moves by V in an edge time t_e has a second-order local error of about (h/t_e)³·C·V/12 at a step h, so the test holds the step to a quarter of the edge only where C·V exceeds about 12·64·7·10⁻¹⁴ C, some 50 pC; the comparator's and the logic's nodes carry a few fC. Every decision is therefore taken by Newton's method inside one step, which the trapezoidal rule follows by ringing and Gear's method by damping, as the runs above show. The plan allows the comparator to lengthen the period by 2 % at typ, one decision of 1 % of T_ref on each half period, which is one largest step of T_ref/100: a comparator slow enough for the steps to follow would use the whole allowance, and one within it decides inside a step. Steps short enough to follow the decisions, or the tighter tolerances that the bench uses, bring back the points that the 0.7 s line removes. With the loop cell's attempts, the bench-side ways round and the node capacitors, this is the third recorded attempt, and the default tolerances with 0.7 s a cycle are out of reach for this core.
+
 The lock bench therefore keeps Gear's method and the charge tolerance of 1e-15 C, and it stays out of `signoff run` (quarp:miss:lock_defaults, quarp:miss:lock_runtime). A core that runs at the default tolerances needs every regenerative loop and every edge slower than the largest step at every current the cold start reaches, or a step that follows those edges; that is a design of its own, not a change of the loop cell.
