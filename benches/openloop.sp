@@ -62,12 +62,18 @@ xprobe  mprobe mprobe vdd vdd sg13_hv_pmos w={m3w} l={m3l}
 .control
 set num_threads=1
 * an operating point that Newton's method misses falls back to a pseudo-transient, whose
-* default 2 ns left pbias near vdd at pA currents; 10 ms settles every bias line. With the
-* comparator of replica-set gain its first step decides whether the running VCO's operating
-* point is found: from 1 us it stopped with "timestep too small" at typ, 50 kHz, 85 degC, from
-* 3, 5 and 10 us at fs, 50 kHz, -40 degC, and from 100 ns it took 7 to 17 min at -40 degC;
-* from 20 and 50 us both points ran
-optran 1 1 1 20u 10m 0
+* default 2 ns left pbias near vdd at pA currents. Its step decides whether the running VCO's
+* operating point is found: a fixed 1 us stopped with "timestep too small" at typ, 50 kHz,
+* 85 degC, 3, 5 and 10 us at fs, 50 kHz, -40 degC, and 20 us in samples 8, 21 and 40 of typ,
+* 27 degC, 10 kHz, while 100 ns took 7 to 17 min at -40 degC. The step and the length follow
+* T_ref, as in the lock bench: T_ref/25 and 20 T_ref, from whose end Newton's method finishes
+* the point (10 ms at 0.8 us took 129 s against 45 s at fs, 50 kHz, -40 degC)
+let opper = 1 / @vfref[dc]
+let opstep = opper / 25
+let opstop = opper * 20
+set opstepv = "$&opstep"
+set opstopv = "$&opstop"
+optran 1 1 1 $opstepv $opstopv 0
 op
 let fr = v(fref)
 let ut = 1.380649e-23 * v(kelvin) / 1.602176634e-19

@@ -10,6 +10,7 @@ import pytest
 from quarp import build
 from quarp.analysis import pll
 from quarp.tunepll import TunePLL, TunePLLError, core, params
+from quarp.tunepll.core import PUMP_RATIO
 from quarp.tunepll.netlist import cells, spice, split
 
 CASES = Path(__file__).parent / "cases"
@@ -130,7 +131,7 @@ def recorded():
             continue
         bench = line.split()[0]
         found[bench] = {name: float(value) for name, value in FIGURE.findall(line)}
-    assert set(found) == {"comparator", "vco", "filter", "openloop"}, "the record lacks a bench"
+    assert set(found) == {"comparator", "vco", "filter", "openloop", "pump"}, "the record lacks a bench"
     return found
 
 
@@ -153,6 +154,26 @@ def test_fvco_follows_the_ramp_and_threshold():
     swapped = pll.f_tune(vco["itune_pa"] * 1e-12, pll.thvco(27, comparator["n_t"], X=2, Y=1), vco["cvc_ff"] * 1e-15)
     assert not vco["fvco_hz"] == pytest.approx(swapped, rel=0.05)
     assert not vco["fvco_hz"] == pytest.approx(hand / 2, rel=0.05)
+
+
+def test_pump_currents_are_itune_over_the_pump_ratio():
+    pump = recorded()["pump"]
+    hand = pump["itune_pa"] / PUMP_RATIO
+    assert pump["up_pa"] == pytest.approx(hand, rel=0.03)
+    assert pump["dn_pa"] == pytest.approx(hand, rel=0.03)
+    assert pump["dn_up_ratio"] == pytest.approx(pump["dn_pa"] / pump["up_pa"], rel=1e-4)
+    # the tolerance would catch a ratio of 8 or of 32
+    assert not pump["up_pa"] == pytest.approx(2 * hand, rel=0.03)
+    assert not pump["dn_pa"] == pytest.approx(hand / 2, rel=0.03)
+
+
+def test_pump_charges_follow_current_pulse_length_and_sense():
+    # the bench's UP and DN pulses last 0.25 T_ref at 50 kHz: UP takes charge from vctrl, DN gives it
+    pump = recorded()["pump"]
+    length = 0.25 / 50e3
+    assert pump["q_up_fc"] == pytest.approx(-pump["up_pa"] * length * 1e3, rel=0.03)
+    assert pump["q_dn_fc"] == pytest.approx(pump["dn_pa"] * length * 1e3, rel=0.03)
+    assert pump["q_up_fc"] < 0 < pump["q_dn_fc"]
 
 
 def test_fc_follows_itune_and_cbias():

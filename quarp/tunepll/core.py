@@ -345,7 +345,12 @@ LOGIC_GATES = [
     ("mvco", "mvcob"),
     ("dnb", ("s", "rstb", ("p", ("s", "vclk", "mvco"), "dn"))),
     ("dn", "dnb"),
-    ("rstb", ("s", "up", "dn")),
+    # reset: a C-element of UP and DN, set when both are high and held until both are low, so
+    # that the output that clears first cannot end the reset before the other has cleared. A
+    # NAND of UP and DN ended it as soon as DN fell, and UP stayed set through the next cycles
+    # (the pump bench at typ, 27 degC, 2 kHz, with fref's and fvco's edges together)
+    ("rstb", ("p", ("s", "up", "dn"), ("s", "rst", ("p", "up", "dn")))),
+    ("rst", "rstb"),
     # aid: at each fvco edge a flip-flop takes DN as it was before the edge (its master is open
     # while fvco is low, its slave while fvco is high, each with the consensus term that holds
     # it through the clock's overlap), and UP clears it. DN already high at an fvco edge means
@@ -374,23 +379,34 @@ def loop_():
     ]
     for out, pulldown in LOGIC_GATES:
         devices += gate(out, pulldown)
+    # pump currents: I_tune into diodes of PUMP_RATIO/2 SHORT units, copied by two units in
+    # series, so that every device of the ratio has one geometry. One wide diode against a
+    # narrow copy set DN at 1.80 and UP at 0.87 times I_tune/16 (the pump bench, typ, 27 degC,
+    # 50 kHz), through the width's own threshold shift
+    diodes = PUMP_RATIO // 2
+    devices += [nmos("pumpfeed", "pumpp", "nbias", "vss", MATCHED),
+                pmos("pumppfeed", "pumpn", "pbias", "vdd", MATCHED)]
+    devices += [pmos(f"pumppdiode{index}", "pumpp", "pumpp", "vdd", SHORT) for index in range(diodes)]
+    devices += [nmos(f"pumpndiode{index}", "pumpn", "pumpn", "vss", SHORT) for index in range(diodes)]
     devices += [
-        # pump currents: I_tune into diodes of PUMP_RATIO units, one unit copies
-        nmos("pumpfeed", "pumpp", "nbias", "vss", MATCHED),
-        pmos("pumppdiode", "pumpp", "pumpp", "vdd", width(SHORT, PUMP_RATIO)),
-        pmos("pumppfeed", "pumpn", "pbias", "vdd", MATCHED),
-        nmos("pumpndiode", "pumpn", "pumpn", "vss", width(SHORT, PUMP_RATIO)),
-        pmos("pumpsource", "pumpsrc", "pumpp", "vdd", SHORT),
-        nmos("pumpsink", "pumpsnk", "pumpn", "vss", SHORT),
-        pmos("aidsource", "aidsrc", "pumpp", "vdd", width(SHORT, AID)),
-        # each current is steered into vctrl or into the buffer that holds vctrl's voltage,
+        pmos("pumpsource", "pumpsrcmid", "pumpp", "vdd", SHORT),
+        pmos("pumpsourcelow", "pumpsrc", "pumpp", "pumpsrcmid", SHORT),
+        nmos("pumpsink", "pumpsnkmid", "pumpn", "vss", SHORT),
+        nmos("pumpsinkhigh", "pumpsnk", "pumpn", "pumpsnkmid", SHORT),
+    ]
+    # the aid's AID pump units as diode units in parallel, each carrying two pump units
+    devices += [pmos(f"aidsource{index}", "aidsrc", "pumpp", "vdd", SHORT) for index in range(AID // 2)]
+    devices += [
+        # each pump current is steered into vctrl or into the buffer that holds vctrl's voltage,
         # so the off switch sees no voltage and the copy's drain never moves
         pmos("dnon", "vctrl", "dnb", "pumpsrc", PUMP_SWITCH),
         pmos("dnoff", "vbuf", "dn", "pumpsrc", PUMP_SWITCH),
         nmos("upon", "vctrl", "up", "pumpsnk", PUMP_SWITCH),
         nmos("upoff", "vbuf", "upb", "pumpsnk", PUMP_SWITCH),
+        # the aid's idle current goes to vss: into the buffer, it moved vbuf 35 mV to 38 mV
+        # above vctrl (the pump bench, typ, 27 degC), and the buffer is the off path of the pump
         pmos("aidon", "vctrl", "aidb", "aidsrc", PUMP_SWITCH),
-        pmos("aidoff", "vbuf", "aid", "aidsrc", PUMP_SWITCH),
+        pmos("aidoff", "vss", "aid", "aidsrc", PUMP_SWITCH),
         # dummies on vctrl driven by the switches' complements take back their channel charge
         pmos("dndummy", "vctrl", "dn", "vctrl", PUMP_DUMMY),
         nmos("updummy", "vctrl", "upb", "vctrl", PUMP_DUMMY),
