@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The following table lists the findings R1 to R20, R22 and R24 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review), R15 to R20 from the review of the core's rework and the closed loop (section 4), and R22 and R24 from the review of the closed loop and the layout plan (section 5); that section's other findings are not in the table yet.
+The following table lists the findings R1 to R20, R22, R23, R24 and R26 of the "Design review of the QUARP plan", the change each one brought to "QUARP Architecture", and the test or run that covers it. R10 to R14 come from the review of the library, array and core work (section 3 of that review), R15 to R20 from the review of the core's rework and the closed loop (section 4), and R22 to R26 from the review of the closed loop and the layout plan (section 5); of that section, R21 and R25 are not in the table yet.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,7 @@ The following table lists the findings R1 to R20, R22 and R24 of the "Design rev
      - low
      - An UP pulse stops at the fvco edge, which the (1 + k_p) ramp brings forward. K_P and K_I are therefore 1.4 times smaller on the lag side, and settling is slower there.
      - The analysis and the Verilog-A model keep the two sides apart ("QUARP Architecture", section 3).
-     - In part by test_lag_gains, test_response_side, test_roots_closed_form and test_settling of the hand analysis, and by tests/test_tunepll_loop.py, which compares the lock bench's records at typ, 27 °C with the per-cycle acquisition model: 36 cycles against 32 at 50 kHz (within the factor of 1.5), 44 against 26 at 2 kHz (outside it, listed miss quarp:miss:lock_model). The Verilog-A model is not built (quarp:view:veriloga).
+     - In part by test_lag_gains, test_response_side, test_roots_closed_form and test_settling of the hand analysis, and by tests/test_tunepll_loop.py, which compares the lock bench's records at typ, 27 °C with the per-cycle acquisition model: at the records of e70a7f9, 32 cycles against 32 at 50 kHz and 39 against 26 at 2 kHz, on the factor of 1.5 itself (at 4a30a67, before the pump's and the reset's changes, 36 and 44, the latter outside). The Verilog-A model is not built (quarp:view:veriloga).
    * - R9
      - Slope factors and the K_I formula were ambiguous.
      - low
@@ -139,9 +139,21 @@ The following table lists the findings R1 to R20, R22 and R24 of the "Design rev
      - With only vctrl held, the relaxation VCO and the phase detector stay free, and op stops with "timestep too small"; sign-off voids the whole run at that error, so two held-back lock runs that had locked gave no figure.
      - The .ac point also holds vc above its upper trip through 1 Ω and fref low; it must converge at every point and sample ("QUARP Architecture", section 2).
      - In part. The lock bench holds vc at vdd and the detector's outputs off, each through a bench resistor altered from 1e15 Ω to 1 Ω, keeps fref at its dc value of 0 V, flattens vdd's ramp and moves the I_sens step out before the operating point, and gives no fc_ratio_ac from a point off vdd. tests/test_tunepll_lock.py runs it on a made-up block with a free-running relaxation VCO (tests/cases/lock_stub_relaxation.sp): with the hold the .ac figure is within 1 % of its hand value at vdd, and without it op fails. Newton's method, gmin and source stepping miss the point on the block, so it comes from the pseudo-transient, whose step follows T_ref (T_ref/25) since commit 4a30a67. At typ, 27 °C the point was found at 2 kHz (fc_ratio_ac 2.081, I_tune within 0.03 % of its transient mean) and at 50 kHz (2.065, 0.29 %), where a step of 20 µs had missed it (records of ``make tunepll-record`` at 4a30a67). In a deck of the held block alone, run by hand at 45 corner, temperature and reference points with vctrl held near typ's locked values, the point was missed at 16 ("QUARP TunePLL core", sections 9.3 and 9.4, quarp:miss:lock_ac). No other lock run was made, because the lock bench is not in ``signoff run`` (quarp:miss:lock_runtime).
+   * - R23
+     - The hot-corner phase offset breaks the 2 % line.
+     - medium
+     - At fast, 85 °C, 2 kHz the failing lock run gains 1 fC to 2 fC a cycle in the DN direction; DN's and UP's currents differ by 1.5 to 1.9 times and the pump's buffer sits 38 mV to 40 mV above vctrl.
+     - Pump currents equal within 5 %, buffer offset within 5 mV, switch charge counted, and |φ_0| within 6.3 % at every point as an own row ("QUARP Architecture", section 3).
+     - In part. benches/pump.sp holds vctrl at its locked value and drives the pump's switches; own rows pump_balance and pump_offset run at 30 points in ``signoff run``. It measured DN over UP at 1.94 and 1.81 and offsets of 38.0 mV and 35.5 mV on the loop cell of 81b79f3 (typ, 27 °C, 2 and 50 kHz); with the pump's ratio in units of one geometry and the aid's idle current to vss, 26 of 30 points give 0.985 to 1.013 and 0.15 mV to 0.64 mV, and four at -40 °C stop in their operating point (``signoff sim`` at e70a7f9, "QUARP TunePLL core", section 9.8, tunepll:spec:pump_balance, tunepll:spec:pump_offset). tests/test_tunepll.py compares the recorded currents and charges with I_tune/16 and current times length. The phase-offset row at 30 points and the comparison of φ_0 with Q_p/Q_1 are not built, because the lock bench is not in ``signoff run`` (quarp:miss:lock_offset, quarp:miss:lock_runtime).
    * - R24
      - The CPU budget does not close.
      - high
      - The lock bench costs 9.8 s to 15 s of CPU a reference cycle (1,500 to 1,600 time points at 6.6 ms to 7.8 ms each), and every loosening of the simulator's options stopped ngspice at the loop cell's edges.
      - The loop cell and the V-to-I converge at ngspice's default tolerances with every node on a DC path, the loop cell's starved gates share starve devices by rail, the lock bench costs at most 0.7 s a cycle, and the budget table is kept from measured run lengths ("QUARP Architecture", section 5).
      - Open. A loop cell of 62 devices on shared rails was drawn (benches/study/loop/attempt1.sp): at the bench's settings it takes 1,018 points and 3.3 s a cycle at 50 kHz against the present cell's 1,352 points and 6.4 s, but it does not lock at 50 kHz and stops at 2 kHz, and at the default tolerances every run stopped within six cycles; attempt 2, its loop cell on the core's bias and VCO, stopped at both references. The bench's XSPICE edge counter makes ngspice reduce trtol from 7 to 1; with an analog counter in its place the bench stopped in the comparator's first decisions at the cold-start current, and 10 fF on the comparator's and state's nodes let the free core run at the default tolerances at the cold-start current and at 50 kHz but not at 2 kHz. The free-running core alone stops at the default tolerances in one run in three at the locked currents and costs 0.6 s a period at the bench's settings, so the 0.7 s line cannot be met by the loop cell ("QUARP TunePLL core", section 9.7, quarp:miss:lock_defaults, quarp:miss:lock_runtime, quarp:miss:ci_budget).
+   * - R26
+     - Benches stop in the operating point off the table's points.
+     - medium
+     - The openloop bench stopped in its operating point at fast, 60 °C, 31 kHz, at typ, 27 °C, 20 kHz with vdd at 1.14 V, and in samples 8, 21 and 40 of its 40-sample row, which therefore has no figure.
+     - Benches start a running VCO from a state they define and hold every free loop open where they need an operating point ("QUARP Architecture", section 8).
+     - In part. The openloop, lock and pump benches step their pseudo-transient by T_ref/25 over 20·T_ref instead of a fixed step. Own rows openloop_between_ac and _step (60 °C, 31 kHz) and openloop_supply_ac and _step (27 °C, 20 kHz, vdd 1.14 V and 1.26 V) run in ``signoff run``; by hand they ran at all their points, as did all 45 table points and their 90 variants at 1.14 V and 1.26 V, but 2 of the 40 Monte Carlo samples, sample 20 among them, still stop in their operating point (``signoff sim`` at e70a7f9, tunepll:spec:openloop_ratio_sigma). The lock bench was not run off the table's points or at 1.14 V and 1.26 V (quarp:miss:lock_runtime).

@@ -123,13 +123,15 @@ FIGURE = re.compile(r"(\w+)=([-+0-9.eE]+)")
 
 
 def recorded():
-    """{bench: {figure: value}} of the record, which must hold every bench."""
+    """{bench: {figure: value}} of the record at vdd = 1.2 V, which must hold every bench once."""
     text = (CASES / "tunepll_typ.txt").read_text()
     found = {}
     for line in text.splitlines():
-        if line.startswith("#") or not line.strip():
+        # the record also holds the openloop bench at vdd 1.14 V and 1.26 V, which its own rows ask for
+        if line.startswith("#") or not line.strip() or " vdd=" in line.split(":")[0]:
             continue
         bench = line.split()[0]
+        assert bench not in found, f"the record holds {bench} twice"
         found[bench] = {name: float(value) for name, value in FIGURE.findall(line)}
     assert set(found) == {"comparator", "vco", "filter", "openloop", "pump"}, "the record lacks a bench"
     return found

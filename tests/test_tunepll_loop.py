@@ -37,8 +37,6 @@ def test_lock_cycles_at_50_khz_within_a_factor_of_1p5_of_the_model():
     assert 1 / 1.5 <= figures["lock_cycles"] / predicted <= 1.5
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:lock_model: the 2 kHz run rings for about "
-                   "40 cycles and locks at 44 against the model's 26")
 def test_lock_cycles_at_2_khz_within_a_factor_of_1p5_of_the_model():
     _, figures = recorded("lock_typ_2k.txt")
     predicted = model(2e3).lock_cycle

@@ -90,7 +90,7 @@ TunePLL(fref="20kHz", X=1, Y=2, cratio=15).netlist("build/tunepll")
 
 The call writes tunepll.spice (every subcircuit of the block: the core, the phase detector with the charge pump, and C_loop), tunepll.json (the plan) and cells/CELL.spice (one subcircuit each, which sign-off reads). X and Y set the comparator's threshold units, 1 + 1/X always on and Y - 1/X more while the ramp rises, and cratio the number of C_vco units, so each of these must come out as a whole number of units. X or Y at or below 0, a ratio at or below 1, a parameter set without hysteresis and an fref that is not a positive frequency are refused. An fref outside 2 kHz to 50 kHz is built with a warning. `.layout()` and `.views()` are refused until the block has them.
 
-`signoff run signoff/tunepll.toml` runs the open-loop benches on the schematic. Each forces I_tune into the master of the copies at 2·V_thvco·C_vco·f_ref, with V_thvco taken from its own DC sweep of the comparator at that corner and temperature. The benches are listed in the following table.
+`signoff run signoff/tunepll.toml` runs the open-loop benches and the pump bench on the schematic. Each open-loop bench forces I_tune into the master of the copies at 2·V_thvco·C_vco·f_ref, with V_thvco taken from its own DC sweep of the comparator at that corner and temperature. The benches are listed in the following table.
 
 | Bench | Deck | Prints |
 |-------|------|--------|
@@ -99,8 +99,9 @@ The call writes tunepll.spice (every subcircuit of the block: the core, the phas
 | filter | benches/filter.sp | f_c by .ac and by a +2 % step of I_sens, and its error against I_tune/(2π·n·U_t·C_bias) |
 | openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
+| pump | benches/pump.sp | with vctrl held at its locked value and the pump's switches driven by the bench: UP's and DN's currents and their ratio, the charge of an UP, a DN and a reset pulse, the switches' own charge, and the pump buffer's offset from vctrl |
 
-The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 5 min to 7 min of CPU at typ, 27 °C ("QUARP TunePLL core", section 9.7), so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
+The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 5 min to 10 min of CPU at typ, 27 °C ("QUARP TunePLL core", sections 9.4 and 9.7), so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
 
 ```
 make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3   # into build/tunepll_lock.txt

@@ -558,26 +558,29 @@ The bench is not in `signoff run`: at 6 s to 15 s of CPU a reference cycle (sect
 
 ### 9.4 Results
 
-Only typ, 27 °C was run at both references, through `make tunepll-record` at commit 4a30a67 (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt), on the cells of commit 81b79f3, which are those of eb79eea. The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending. The lock figures are those of the runs at eb79eea and f6faff4; the .ac point at 50 kHz is new at 4a30a67, where the pseudo-transient's step became T_ref/25 (section 9.3), and the CPU time depends on the machine's load (section 9.7).
+Only typ, 27 °C was run at both references, through `make tunepll-record` (records in tests/cases/lock_typ_2k.txt and lock_typ_50k.txt). The records at commit e70a7f9 hold the loop cell with the pump's units, the aid's idle current to vss and the C-element reset (section 9.8); those at 4a30a67 hold the loop cell of 81b79f3. The other 28 points of rows 1, 2, 4 and 5 were not run, and each row stays open in signoff/pending. The CPU time depends on the machine's load: both records ran beside other simulations.
 
-| Figure | 2 kHz | 50 kHz | Limit |
-|--------|-------|--------|-------|
-| lock_cycles | 44 | 36 | at most 60 (stretch 30) |
-| fc_ratio (step) | 2.015 | 2.052 | 1.5488 to 2.3232 |
-| fc_ratio_ac | 2.081 | 2.065 | 1.5488 to 2.3232 |
-| .ac operating point | vdd at 1.2 V, I_tune 0.03 % below its transient mean | vdd at 1.2 V, I_tune 0.29 % below its transient mean | |
-| idd_ua | 0.0084 | 0.204 | at most 1.0 |
-| ripple_pct | 1.42 | 0.42 | at most 5 |
-| phase_offset_pct | 3.95 | 0.70 | |
-| ftune_hz | 1996.3 | 50,028 | |
-| I_tune at lock | 108.0 pA | 2.719 nA | |
-| transient CPU | 586 s, 55 cycles | 464 s, 47 cycles | 0.7 s a cycle |
+| Figure | 2 kHz, e70a7f9 | 50 kHz, e70a7f9 | 2 kHz, 4a30a67 | 50 kHz, 4a30a67 | Limit |
+|--------|----------------|-----------------|----------------|-----------------|-------|
+| lock_cycles | 39 | 32 | 44 | 36 | at most 60 (stretch 30) |
+| fc_ratio (step) | 2.136 | 2.099 | 2.015 | 2.052 | 1.5488 to 2.3232 |
+| fc_ratio_ac | no figure: the .ac operating point is not found | 2.076 | 2.081 | 2.065 | 1.5488 to 2.3232 |
+| .ac operating point | not found | I_tune 0.30 % below its transient mean | I_tune 0.03 % below | I_tune 0.29 % below | |
+| idd_ua | 0.0086 | 0.207 | 0.0084 | 0.204 | at most 1.0 |
+| ripple_pct | 0.94 | 0.65 | 1.42 | 0.42 | at most 5 |
+| phase_offset_pct | 0.15 | -0.40 | 3.95 | 0.70 | |
+| ftune_hz | 1999.0 | 49,960 | 1996.3 | 50,028 | |
+| I_tune at lock | 109.9 pA | 2.730 nA | 108.0 pA | 2.719 nA | |
+| transient CPU | 615 s, 50 cycles | 509 s, 43 cycles | 586 s, 55 cycles | 464 s, 47 cycles | 0.7 s a cycle |
+| time points a cycle | 1,528 | 1,453 | 1,517 | 1,352 | |
+
+The time points a cycle at 4a30a67 are those of the same cells' runs at 164e141 (section 9.7); the records do not keep them. With 177 loop devices against 148, the new cell takes 0.7 % and 7.5 % more points a cycle, and 12.3 s and 11.8 s of CPU a cycle in these runs against 10.7 s and 9.9 s, a rise that the device count and the load share. The static phase offset fell from 3.95 % to 0.15 % at 2 kHz, as the balanced pump should give; the .ac point at 2 kHz, found at 4a30a67, was not found on the new cell (quarp:miss:lock_ac).
 
 The following figure shows I_tune and the phase of fvco's edge against reference cycles from cold start in both runs; `python -m quarp.tunepll.lockplot "2 kHz=tests/cases/lock_typ_2k.txt" "50 kHz=tests/cases/lock_typ_50k.txt" -o doc/tunepll_lock.png` draws it.
 
 ![I_tune and phase error from cold start](tunepll_lock.png)
 
-At 50 kHz the aid takes I_tune from the bound to about 2 nA by cycle 7, and the phase then settles; at 2 kHz the bound is 280 times the locked current, the first cycle ends near lock, and the phase rings with a period of about 20 cycles for 40 cycles, which the per-cycle model does not show (26 cycles). The ringing points at a delay in the loop that the model leaves out, such as the pole of nbias's 0.3 pF (section 8) and the ramp diodes.
+The figure is drawn from the records of e70a7f9. At 50 kHz the aid takes I_tune from the bound to about 2.4 nA by cycle 7, and the phase then rings down with a period of about 17 cycles; at 2 kHz the bound is 280 times the locked current, the first cycle ends near lock, and the phase rings with a period of about 15 cycles for 35 cycles, which the per-cycle model does not show (26 cycles). The ringing points at a delay in the loop that the model leaves out, such as the pole of nbias's 0.3 pF (section 8) and the ramp diodes. With the records of 4a30a67 the 2 kHz phase rang with a period of about 20 cycles for 40 cycles.
 
 Two more runs were made on the same cells by hand, at the corners' extremes, with the bench of eb79eea (whose control did not yet notice a transient that stopped):
 
@@ -591,11 +594,15 @@ tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid include
 ### 9.6 Not done
 
 - Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs: the lock bench is not in `signoff run` (section 9.7).
-- The .ac point at every point and sample: it is found at typ, 27 °C at both references since the pseudo-transient's step follows T_ref, but in a deck of the held block alone it was missed at 16 of 45 corner, temperature and reference points (quarp:miss:lock_ac).
+- The .ac point at every point and sample: since the pseudo-transient's step follows T_ref it was found at typ, 27 °C at both references on the loop cell of 81b79f3, and at 50 kHz only on that of e70a7f9; in a deck of the held block alone it was missed at 16 of 45 corner, temperature and reference points (quarp:miss:lock_ac).
 - The loop cell at about 60 devices and the lock bench at ngspice's default tolerances and 0.7 s a cycle (section 9.7, quarp:miss:loop_cell, quarp:miss:lock_defaults, quarp:miss:lock_runtime).
 - C_loop's leakage at ff and sf, 85 °C, 2 kHz against 2.5 % of the smallest pump current was not simulated (quarp:miss:cloop_leakage).
-- The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references, and 2 kHz is outside the factor of 1.5 (quarp:miss:lock_model).
+- The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references: at e70a7f9, 32 against 32 at 50 kHz and 39 against 26 at 2 kHz, on the factor of 1.5 itself (44 before the pump's and the reset's changes).
 - The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before the closed loop. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
+
+- The phase-offset row at 30 points, the lock at every point, and the lock bench at vdd 1.14 V and 1.26 V or between the table's points: the lock bench is not in `signoff run`, and none of these runs was made by hand. The pump's change was not run at fast, 85 °C, 2 kHz, where the loop of 81b79f3 did not lock (quarp:miss:lock_hot).
+- The pump rows at four points at -40 °C and two of the 40 samples of the openloop bench's Monte Carlo, which stop in their operating point (section 9.8, tunepll:spec:pump_balance, tunepll:spec:openloop_ratio_sigma).
+- The openloop bench at slow, -40 °C, 50 kHz with vdd at 1.14 V gives f_c/f_vco 2.334 by .ac, above row 2's band; it is outside the specification's points, and the own rows at 1.14 V and 1.26 V run at 27 °C, 20 kHz only (quarp:miss:openloop_low_vdd).
 
 ### 9.7 Default tolerances and run time
 
@@ -670,3 +677,25 @@ The comparator also chattered at three times the locked current of 50 kHz (8 nA 
 A hand estimate shows why no cell of this kind reaches the line. The truncation-error test accepts a charge error of trtol·(reltol·|q| + chgtol), 7·10⁻¹⁴ C at the default tolerances for any node below about 10 pC. A node of capacitance C whose voltage moves by V in an edge time t_e has a second-order local error of about (h/t_e)³·C·V/12 at a step h, so the test holds the step to a quarter of the edge only where C·V exceeds about 12·64·7·10⁻¹⁴ C, some 50 pC; the comparator's and the logic's nodes carry a few fC. Every decision is therefore taken by Newton's method inside one step, which the trapezoidal rule follows by ringing and Gear's method by damping, as the runs above show. The plan allows the comparator to lengthen the period by 2 % at typ, one decision of 1 % of T_ref on each half period, which is one largest step of T_ref/100: a comparator slow enough for the steps to follow would use the whole allowance, and one within it decides inside a step. Steps short enough to follow the decisions, or the tighter tolerances that the bench uses, bring back the points that the 0.7 s line removes. With the loop cell's attempts, the bench-side ways round and the node capacitors, this is the third recorded attempt, and the default tolerances with 0.7 s a cycle are out of reach for this core.
 
 The lock bench therefore keeps Gear's method and the charge tolerance of 1e-15 C, and it stays out of `signoff run` (quarp:miss:lock_defaults, quarp:miss:lock_runtime). A core that runs at the default tolerances needs every regenerative loop and every edge slower than the largest step at every current the cold start reaches, or a step that follows those edges; that is a design of its own, not a change of the loop cell.
+
+### 9.8 Charge pump and the detector's reset
+
+benches/pump.sp holds vctrl at its locked value (the vctrl at which the V-to-I gives 2·V_thvco·C_vco·f_ref, found by a DC sweep as in the vtoi bench) and drives the pump's switches from bench pulses through 1 Ω on the loop cell's nets up, upb, dn and dnb, which the detector's starved gates cannot move. The loop cell runs on a supply of its own, at 0 V for the operating point and the sweep, so that its flip-flops have one state there, and ramped to vdd in 1 µs at the transient's start; four reference cycles later come an UP pulse of 0.25·T_ref, a DN pulse as long and both together for T_ref/50, one a cycle. It prints UP's and DN's currents over the second half of their pulses, their ratio dn_up_ratio, the charge of each pulse's cycle less the idle current, the switches' own charge (a pulse's charge less its current times its length), and the buffer's output less vctrl while idle. Two own rows hold dn_up_ratio within 0.95 to 1.05 and the buffer's offset within ±5 mV at every corner, -40, 27 and 85 °C, 2 kHz and 50 kHz. tests/test_tunepll.py compares the recorded currents with I_tune/16 and the pulses' charges with current times length, with their signs, at typ, 27 °C, 50 kHz.
+
+The bench found three faults of the loop cell of commit 81b79f3, whose figures are given in the following table (typ, 27 °C, run by hand with the bench of commit e70a7f9, its reset pulse then T_ref/100).
+
+| Figure | 81b79f3, 2 kHz | 81b79f3, 50 kHz | e70a7f9, 2 kHz | e70a7f9, 50 kHz |
+|--------|----------------|-----------------|----------------|-----------------|
+| I_tune/16 | 6.09 pA | 152.3 pA | 6.09 pA | 152.3 pA |
+| UP | 5.08 pA | 131.1 pA | 6.18 pA | 153.2 pA |
+| DN | 9.85 pA | 237.8 pA | 6.15 pA | 153.5 pA |
+| dn_up_ratio | 1.94 | 1.81 | 0.995 | 1.002 |
+| buffer offset | 38.0 mV | 35.5 mV | 0.15 mV | 0.16 mV |
+
+- The pump's ratio of 16 came from one diode of 8/3 µm against a copy of 0.5/3 µm. The narrow copy's own threshold set DN at 1.56 and UP at 0.86 times I_tune/16 at 50 kHz. The diode is now eight units of 0.5/3 µm in parallel and each copy two such units in series, so every device of the ratio has one geometry. A copy of 2/12 µm against four diodes of 2/3 µm was tried and set UP at 1.6 times, because the hv devices' current does not scale with 1/L; it was not taken.
+- The aid's idle current of I_tune/2 flowed into the buffer's output, which moved vbuf 35 mV to 38 mV above vctrl; the buffer is the off path of both pumps. The aid's off switch now goes to vss, which moved the offset to 2.7 mV to 2.9 mV with the former ratio and to 0.15 mV with the new one.
+- With the detector driven by fref and fvco edges together (the bench's first form, typ, 27 °C, 2 kHz), the reset, a NAND of UP and DN, ended as soon as DN fell, and UP stayed set through the rest of the run, four cycles. The reset is now a C-element of UP and DN (set when both are high, held until both are low), so neither output can end it before the other has cleared.
+
+The loop cell holds 177 devices against 148 before: 10 for the reset and 19 for the pump's units. That is further from the plan's aim of about 60 (section 9.7).
+
+At all 30 points (`signoff sim` of the pump bench on the schematic of e70a7f9, its reset pulse then T_ref/100), 26 runs gave dn_up_ratio 0.985 to 1.013 and offsets of 0.15 mV to 0.64 mV, all within the rows. Four runs at -40 °C stopped in their operating point and gave no figure (typ, fast and fs at 2 kHz, fast at 50 kHz). They stand in signoff/pending.
