@@ -601,7 +601,7 @@ tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid include
 - The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before the closed loop. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
 
 - The phase-offset row at 30 points, the lock at every point, and the lock bench at vdd 1.14 V and 1.26 V or between the table's points: the lock bench is not in `signoff run`, and none of these runs was made by hand. The pump's change was not run at fast, 85 °C, 2 kHz, where the loop of 81b79f3 did not lock (quarp:miss:lock_hot).
-- The pump rows at four points at -40 °C and two of the 40 samples of the openloop bench's Monte Carlo, which stop in their operating point (section 9.8, tunepll:spec:pump_balance, tunepll:spec:openloop_ratio_sigma).
+- The pump rows at four points at -40 °C and two of the 40 samples (20 and 36) of the openloop bench's Monte Carlo, which stop in their operating point (section 9.8, tunepll:spec:pump_balance, tunepll:spec:openloop_ratio_sigma).
 - The openloop bench at slow, -40 °C, 50 kHz with vdd at 1.14 V gives f_c/f_vco 2.334 by .ac, above row 2's band; it is outside the specification's points, and the own rows at 1.14 V and 1.26 V run at 27 °C, 20 kHz only (quarp:miss:openloop_low_vdd).
 
 ### 9.7 Default tolerances and run time
@@ -699,3 +699,5 @@ The bench found three faults of the loop cell of commit 81b79f3, whose figures a
 The loop cell holds 177 devices against 148 before: 10 for the reset and 19 for the pump's units. That is further from the plan's aim of about 60 (section 9.7).
 
 At all 30 points (`signoff sim` of the pump bench on the schematic of e70a7f9, its reset pulse then T_ref/100), 26 runs gave dn_up_ratio 0.985 to 1.013 and offsets of 0.15 mV to 0.64 mV, all within the rows. Four runs at -40 °C stopped in their operating point and gave no figure (typ, fast and fs at 2 kHz, fast at 50 kHz). They stand in signoff/pending.
+
+Between the table's points, at 60 °C and 31 kHz with vdd at 1.14 V, 1.2 V and 1.26 V (typ, slow and fast, `signoff sim` at de24418), the nine runs gave dn_up_ratio 0.994 to 1.001 and offsets of 0.154 mV to 0.168 mV. Under mismatch the pump is far less even. In 40 fixed-seed samples at typ, 27 °C, 10 kHz (`signoff sim` at de24418), UP's current spread with σ = 3.56 pA (11.6 % of its nominal 30.8 pA) and DN's with 2.44 pA (7.9 %), so dn_up_ratio ran from 0.70 to 1.30 with σ = 0.127. The buffer's offset ran from -14.5 mV to +16.0 mV with σ = 7.0 mV. The copies are units of 1.5 µm². By hand, with the plan's A_VT of 4.5 mV·µm for the hv pMOS and 7 mV·µm for the hv nMOS, a unit has σ_VT of 3.7 mV and 5.7 mV, 10 % and 15 % of its current at n = 1.5. Two units in series against eight diode units then give about 7.9 % for DN and 11.9 % for UP, close to the measured 7.9 % and 11.6 %. The buffer's input pair is 2/1 µm. The rows hold the typical devices only. In the loop, a DN-UP imbalance Δ is balanced by a phase of about Δ times the reset pulse's share of the period, so its effect on f_c/f_tune through k_p is small where the reset pulse is short. That effect was not measured, because the phase-offset row and the Monte Carlo of row 3 need the lock bench (quarp:miss:pump_mismatch).
