@@ -381,8 +381,8 @@ def loop_():
         devices += gate(out, pulldown)
     # pump currents: I_tune into diodes of PUMP_RATIO/2 SHORT units, copied by two units in
     # series, so that every device of the ratio has one geometry. One wide diode against a
-    # narrow copy set DN at 1.80 and UP at 0.87 times I_tune/16 (the pump bench, typ, 27 degC,
-    # 50 kHz), through the width's own threshold shift
+    # narrow copy set DN at 1.56 and UP at 0.86 times I_tune/16, a ratio of 1.81 (the pump
+    # bench, typ, 27 degC, 50 kHz), through the width's own threshold shift
     diodes = PUMP_RATIO // 2
     devices += [nmos("pumpfeed", "pumpp", "nbias", "vss", MATCHED),
                 pmos("pumppfeed", "pumpn", "pbias", "vdd", MATCHED)]
