@@ -25,6 +25,11 @@ vst     stv     0  dc {steps}
 ved     edv     0  dc {edge}
 vmon    itune   0  dc 0.6
 
+* a charge qleak taken from vctrl in each reference cycle, as a steady current; 0 C in
+* sign-off. make tunepll-record sets it to move the static phase offset by a known Q_p/Q_1
+.param qleak=0
+ileak   vctrl   0  dc {qleak * fref}
+
 xpll    vdd 0 fref fvco isens ibias itune vctrl tunepll
 
 * vctrl held for .ac by a bench source through a resistor of 1e15 ohm, altered to 1 ohm
@@ -54,7 +59,10 @@ bstep   0 sensc i = 0.02u * min(max((time - v(tstep)) / 10n, 0), 1)
 vib     ibias   0  dc 0.6
 
 * bench counter of fvco's rising edges: a 17-bit ripple counter of XSPICE toggle flip-flops,
-* read back as a voltage of one volt per edge
+* read back as a voltage of one volt per edge. With the analog counter of the convergence study
+* in its place (and trtol held at 1), the run at typ, 2 kHz, -40 degC went past its stop at
+* 59.4 us, but the run at typ, 2 kHz, 27 degC stopped at 42.7 us, in the first decisions at the
+* cold-start current (signoff sim at 7df1f12 with the bench changed), so this counter stays
 acin    [fvco] [c0] countin
 .model  countin adc_bridge(in_low=0.4 in_high=0.8)
 aone    one countone

@@ -39,6 +39,13 @@ shold   vc pre hold 0 holdswitch
 rac     vc pre 1e16
 .model  holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e16
 
+* the comparator's state for the transients' operating points, where vc is held above its
+* window and the ramp runs down; its hysteresis loop has two solutions near the window, and
+* without these the last transient's point was not found in samples 20 and 36 of the 40 at
+* typ, 27 degC, 10 kHz (signoff sim at e70a7f9; both run with them, by hand at 7df1f12).
+* .ic holds no node in dc, op or .ac, which find the trips with the loop closed
+.ic v(xvco.state)={vdd} v(xvco.stateb)=0
+
 * detector and integrator, each on a source of its own; a probe current on V_bias
 vsens   sens 0 dc 1.2
 fsens   sens isens vsensc 1

@@ -10,10 +10,10 @@ import pytest
 from quarp import build
 from quarp.analysis import pll
 from quarp.tunepll import TunePLL, TunePLLError, core, params
-from quarp.tunepll.core import PUMP_RATIO
 from quarp.tunepll.netlist import cells, spice, split
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
 needs_hdl21 = pytest.mark.skipif(build.hdl21_python() is None, reason="the Hdl21 venv is not set up")
 
 # nets that carry I_sens, its copy or the filter's gates; only these may touch a thin-oxide device
@@ -160,7 +160,7 @@ def test_fvco_follows_the_ramp_and_threshold():
 
 def test_pump_currents_are_itune_over_the_pump_ratio():
     pump = recorded()["pump"]
-    hand = pump["itune_pa"] / PUMP_RATIO
+    hand = pump["itune_pa"] / core.PUMP_RATIO
     assert pump["up_pa"] == pytest.approx(hand, rel=0.03)
     assert pump["dn_pa"] == pytest.approx(hand, rel=0.03)
     assert pump["dn_up_ratio"] == pytest.approx(pump["dn_pa"] / pump["up_pa"], rel=1e-4)
@@ -169,13 +169,36 @@ def test_pump_currents_are_itune_over_the_pump_ratio():
     assert not pump["dn_pa"] == pytest.approx(hand / 2, rel=0.03)
 
 
+def pump_param(name):
+    """A value of the pump bench's .param line: lead, its pulse length in T_ref, or guess, the n_t that sets I_tune."""
+    found = re.search(rf"^\.param .*\b{name}=([0-9.]+)", (ROOT / "benches" / "pump.sp").read_text(), re.M)
+    assert found, f"benches/pump.sp sets no {name}"
+    return float(found.group(1))
+
+
 def test_pump_charges_follow_current_pulse_length_and_sense():
-    # the bench's UP and DN pulses last 0.25 T_ref at 50 kHz: UP takes charge from vctrl, DN gives it
+    # the record's UP and DN pulses last lead T_ref at 50 kHz: UP takes charge from vctrl, DN gives it
     pump = recorded()["pump"]
-    length = 0.25 / 50e3
+    length = pump_param("lead") / 50e3
     assert pump["q_up_fc"] == pytest.approx(-pump["up_pa"] * length * 1e3, rel=0.03)
     assert pump["q_dn_fc"] == pytest.approx(pump["dn_pa"] * length * 1e3, rel=0.03)
     assert pump["q_up_fc"] < 0 < pump["q_dn_fc"]
+
+
+def test_integral_gain_from_the_measured_slope_factor():
+    # K_I = 2 ln((1+Y)/(1+1/X)) (n_t/n_i) k_i C_vco/C_loop ("QUARP Architecture", section 3), with the n_t
+    # that sets the bench's I_tune, and n_i, C_vco and C_loop as the pump bench measured them; the bench's
+    # ki_step is the fall of ln I_tune over one DN pulse of lead T_ref on C_loop, over lead
+    pump = recorded()["pump"]
+    gains = pll.loop_gains(0.315, 1 / core.PUMP_RATIO, pump["c_vco_ff"], pump["c_vctrl_ff"], pump_param("guess"), pump["n_i"])
+    hand = gains.lead.K_I
+    assert pump["ki_step"] == pytest.approx(hand, rel=0.1)
+    # the tolerance would catch a pump of I_tune/8 or I_tune/32, or C_loop off by 2
+    assert not pump["ki_step"] == pytest.approx(2 * hand, rel=0.1)
+    assert not pump["ki_step"] == pytest.approx(hand / 2, rel=0.1)
+    # and vctrl's step is DN's charge on C_loop, upward
+    assert pump["dv_step_mv"] == pytest.approx(pump["q_dn_fc"] / pump["c_vctrl_ff"] * 1e3, rel=0.05)
+    assert pump["dv_step_mv"] > 0
 
 
 def test_fc_follows_itune_and_cbias():

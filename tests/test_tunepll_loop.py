@@ -2,11 +2,12 @@
 # test_tunepll_loop.py   the closed loop's records against the per-cycle model, and the plot
 # ----------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
 
-from quarp.analysis.pll import acquisition, lock_index, loop_gains
+from quarp.analysis.pll import acquisition, lock_index, loop_gains, static_offset
 from quarp.tunepll import lockplot, report
 from quarp.tunepll.core import AID, LOOP_UNITS, PUMP_RATIO
 from quarp.tunepll.params import TunePLLError
@@ -55,6 +56,23 @@ def test_recorded_edges_give_the_recorded_lock_cycle(name):
             found = cycle - 9
             break
     assert found == figures["lock_cycles"]
+
+
+def test_phase_offset_moves_by_a_planted_charge_over_q1():
+    # phi_0 = Q_p/Q_1, Q_1 = k_i I_tune T_ref ("QUARP Architecture", section 3): the record's qleak takes Q_p
+    # from vctrl each cycle, which DN must give back, so fvco's edge comes Q_p/Q_1 of a cycle earlier than in
+    # the record without it (phase_offset_pct is fvco's edge less fref's, in % of T_ref); the tolerance
+    # catches half or twice the move and the other sense
+    _, base = recorded("lock_typ_50k.txt")
+    text, planted = recorded("lock_typ_50k_qleak.txt")
+    found = re.search(r"qleak = (\S+) C", text)
+    assert found, "the record names no qleak"
+    hand = static_offset(float(found.group(1)), 1 / PUMP_RATIO, planted["itune_pa"] * 1e-12, 1 / 50e3, K_P).phi_0
+    moved = (planted["phase_offset_pct"] - base["phase_offset_pct"]) / 100
+    assert moved == pytest.approx(-hand, rel=0.3)
+    assert not moved == pytest.approx(-2 * hand, rel=0.3)
+    assert not moved == pytest.approx(-hand / 2, rel=0.3)
+    assert moved < 0
 
 
 def test_lock_index_just_inside_and_outside():
