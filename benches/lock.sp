@@ -13,7 +13,12 @@
 * The XSPICE counter below makes ngspice reduce trtol from 7 to 1 as well; with an analog
 * counter in its place (benches/study/convergence/analog_counter.sp) and trtol at 7, the run
 * stopped at the VCO's first decision at the cold-start current (typ, 27 degC, 50 kHz, 37.19 us)
-.option method=gear chgtol=1e-15
+* gmin is 1e-15 S, not ngspice's 1e-12 S. With 1e-12 S, zero-volt sources on the bias cell's and
+* the loop cell's vctrl pins read 0.7 pA each out of vctrl, gmin times vctrl (slow, 27 degC,
+* 2 kHz), which the pump bench, without the running loop, does not show; the loop then locked
+* with DN held for 70 % of each cycle and f_c/f_tune at 2.910 there. With 1e-15 S the same run
+* rang down to a phase within 5 % by cycle 24 (the cells of 7df1f12, run by hand)
+.option method=gear chgtol=1e-15 gmin=1e-15
 
 * cold start: vdd ramps from 0 V in 1 us; fref's first rising edge, cycle 1, comes half a
 * period after t = 0, and its edges take T_ref/100 (10 ns edges stopped ngspice at an edge). The control sets vdd's dc value to 0 V for the transient's operating

@@ -416,6 +416,10 @@ def loop_():
         pmos("bufdiode", "bufmirror", "bufmirror", "vdd", BUF_LOAD),
         pmos("bufload", "vbuf", "bufmirror", "vdd", BUF_LOAD),
         nmos("buftail", "buftail", "nbias", "vss", width(SHORT, BUF_CURRENT)),
+        # the buffer's output is the off side of both pumps; the switches' gate edges kicked it by
+        # +150 mV and -140 mV at fast, 85 degC, 2 kHz, and the source's drain node, which follows
+        # it while off, gave vctrl 1.0 fC at each DN pulse (the pump bench, by hand)
+        nmos("vbufcap", "vss", "vbuf", "vss", DECOUPLE),
     ]
     return devices
 
