@@ -9,7 +9,7 @@ import pytest
 
 from quarp import build
 from quarp.analysis import pll
-from quarp.tunepll import TunePLL, TunePLLError, core, params
+from quarp.tunepll import TunePLL, TunePLLError, core, params, report
 from quarp.tunepll.netlist import cells, spice, split
 
 CASES = Path(__file__).parent / "cases"
@@ -189,7 +189,7 @@ def test_integral_gain_from_the_measured_slope_factor():
     # K_I = 2 ln((1+Y)/(1+1/X)) (n_t/n_i) k_i C_vco/C_loop ("QUARP Architecture", section 3), with the n_t
     # that sets the bench's I_tune, and n_i, C_vco and C_loop as the pump bench measured them; the bench's
     # ki_step is the fall of ln I_tune over one DN pulse of lead T_ref on C_loop, over lead
-    pump = recorded()["pump"]
+    pump = report.figures(CASES / "pump_typ_50k.txt")
     gains = pll.loop_gains(0.315, 1 / core.PUMP_RATIO, pump["c_vco_ff"], pump["c_vctrl_ff"], pump_param("guess"), pump["n_i"])
     hand = gains.lead.K_I
     assert pump["ki_step"] == pytest.approx(hand, rel=0.1)

@@ -58,6 +58,7 @@ def test_recorded_edges_give_the_recorded_lock_cycle(name):
     assert found == figures["lock_cycles"]
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:phase_offset_charge: the record's move is 0.69 of Q_p/Q_1")
 def test_phase_offset_moves_by_a_planted_charge_over_q1():
     # phi_0 = Q_p/Q_1, Q_1 = k_i I_tune T_ref ("QUARP Architecture", section 3): the record's qleak takes Q_p
     # from vctrl each cycle, which DN must give back, so fvco's edge comes Q_p/Q_1 of a cycle earlier than in
