@@ -226,12 +226,6 @@ def test_terms_explain_the_ratio_error():
     assert abs(openloop["ratio_err_pct"] - openloop["terms_pct"]) < 3
 
 
-# listed misses in signoff/pending: cases that fail with the present comparator and stay in
-MISS_DELAY   = pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:delay_benches in signoff/pending")
-MISS_CURRENT = pytest.mark.xfail(strict=True, reason="listed miss quarp:miss:comparator_current_benches in signoff/pending")
-
-
-@MISS_DELAY
 def test_openloop_delay_is_the_vco_bench_delay():
     # two runs of the same point: the vco bench takes C on vc at 0.6 V, the openloop bench
     # at the window's edges, and a sign swapped or a factor of 2 would show
@@ -248,7 +242,6 @@ def test_edge_count_agrees_with_the_edge_frequency():
     assert abs(vco["fvco_edges_pct"]) < 1
 
 
-@MISS_CURRENT
 def test_comparator_current_against_the_openloop_supply():
     # the openloop bench's supply at the same point holds the comparator and logic, the ramp's
     # copy, the pMOS master, the filter's source of 3 I_tune and the forced I_tune itself
