@@ -39,18 +39,6 @@ shold   vc pre hold 0 holdswitch
 rac     vc pre 1e16
 .model  holdswitch sw vt=0.5 vh=0.1 ron=100 roff=1e16
 
-* the comparator's state for the transients' operating points, where vc is held above its
-* window and the ramp runs down: bench conductances of 1 mS pull the state to vdd and its
-* complement to 0 V while v(seth) is 1, which the control sets for the transients only, and
-* release them at 1 us with vc. Its hysteresis loop has two solutions near the window, and
-* without them the last transient's point was not found in samples 20 and 36 of the 40 at
-* typ, 27 degC, 10 kHz (signoff sim at e70a7f9). The same hold by .ic also entered the first
-* operating point, whose pseudo-transient takes .ic, and stopped it in sample 35, where vc is
-* below the window (signoff sim at 1a84a5f)
-vseth   seth    0  dc 0 pwl(0 1 1u 1 1.001u 0)
-bseth   0 xvco.state i = 1m * v(seth) * ({vdd} - v(xvco.state))
-bsethb  0 xvco.stateb i = -1m * v(seth) * v(xvco.stateb)
-
 * detector and integrator, each on a source of its own; a probe current on V_bias
 vsens   sens 0 dc 1.2
 fsens   sens isens vsensc 1
@@ -215,7 +203,6 @@ set stepv = "$&step"
 set tav = "$&ta"
 set tbv = "$&tb"
 alter rac resistance = 1
-alter vseth dc = 1
 tran $stepv $stopv
 let ib = -i(vib)
 let tb0 = $tbv - 50n

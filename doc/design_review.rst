@@ -144,7 +144,7 @@ The following table lists the findings R1 to R20, R22, R23, R24 and R26 of the "
      - medium
      - At fast, 85 °C, 2 kHz the failing lock run gains 1 fC to 2 fC a cycle in the DN direction; DN's and UP's currents differ by 1.5 to 1.9 times and the pump's buffer sits 38 mV to 40 mV above vctrl.
      - Pump currents equal within 5 %, buffer offset within 5 mV, switch charge counted, and |φ_0| within 6.3 % at every point as an own row ("QUARP Architecture", section 3).
-     - In part. benches/pump.sp holds vctrl at its locked value and drives the pump's switches; own rows pump_balance and pump_offset run at 30 points in ``signoff run``. It measured DN over UP at 1.94 and 1.81 and offsets of 38.0 mV and 35.5 mV on the loop cell of 81b79f3 (typ, 27 °C, 2 and 50 kHz); with the pump's ratio in units of one geometry and the aid's idle current to vss, 26 of 30 points give 0.985 to 1.013 and 0.15 mV to 0.64 mV, and four at -40 °C stop in their operating point (``signoff sim`` at e70a7f9, "QUARP TunePLL core", section 9.8, tunepll:spec:pump_balance, tunepll:spec:pump_offset). tests/test_tunepll.py compares the recorded currents and charges with I_tune/16 and current times length. Under mismatch (40 samples, typ, 27 °C, 10 kHz) dn_up_ratio spreads with σ = 0.127 and the buffer's offset with σ = 7.0 mV, which the rows of typical devices do not see (quarp:miss:pump_mismatch). The phase-offset row at 30 points and the comparison of φ_0 with Q_p/Q_1 are not built, because the lock bench is not in ``signoff run`` (quarp:miss:lock_offset, quarp:miss:lock_runtime).
+     - In part. benches/pump.sp holds vctrl at its locked value, drives the pump's switches and prints the switches' own charge; own rows pump_balance and pump_offset run at 30 points in ``signoff run``. The pump's ratio in units of one geometry, the aid's idle current to vss and a capacitor on the buffer's output, whose kick by the switches' edges had put 0.97 fC a cycle on vctrl at fast, 85 °C, 2 kHz, bring all 30 points to 0.972 to 1.013 and -0.53 mV to +0.18 mV, with the reset pulse's charge within ±0.016 fC (``signoff sim`` at 1a84a5f, "QUARP TunePLL core", section 9.8). tests/test_tunepll.py compares the recorded currents and charges with I_tune/16 and current times length, and K_I from one DN pulse on C_loop with 2·ln 1.5·(n_t/n_i)·k_i·C_vco/C_loop from the measured n_i (0.1054 against 0.1020, pump record at ea466c9). The phase-offset row stands in signoff/tunepll.toml and, its lock bench being outside ``signoff run``, is measured by hand at 30 points ("QUARP TunePLL core", sections 9.9 and 9.12). The lock bench now runs with gmin at 1e-15 S, because ngspice's default conductance put about 1.4 pA on vctrl there, which had held seven 2 kHz runs at offsets of 16 % to 35 %. With both changes, 2 kHz at 85 °C still misses: typ locks at +32.5 % and fast and slow do not lock (quarp:miss:lock_hot). The planted-charge test of φ_0 against Q_p/Q_1 moves the offset by 0.69 of the hand value at typ, 27 °C, 50 kHz and stands as a listed miss (quarp:miss:phase_offset_charge). Under mismatch the pump's ratio spreads with σ = 0.127 (quarp:miss:pump_mismatch).
    * - R24
      - The CPU budget does not close.
      - high
@@ -156,4 +156,4 @@ The following table lists the findings R1 to R20, R22, R23, R24 and R26 of the "
      - medium
      - The openloop bench stopped in its operating point at fast, 60 °C, 31 kHz, at typ, 27 °C, 20 kHz with vdd at 1.14 V, and in samples 8, 21 and 40 of its 40-sample row, which therefore has no figure.
      - Benches start a running VCO from a state they define and hold every free loop open where they need an operating point ("QUARP Architecture", section 8).
-     - In part. The openloop, lock and pump benches step their pseudo-transient by T_ref/25 over 20·T_ref instead of a fixed step. Own rows openloop_between_ac and _step (60 °C, 31 kHz) and openloop_supply_ac and _step (27 °C, 20 kHz, vdd 1.14 V and 1.26 V) run in ``signoff run``; by hand they ran at all their points, as did all 45 table points and their 90 variants at 1.14 V and 1.26 V, but 2 of the 40 Monte Carlo samples (20 and 36) still stop in their operating point (``signoff sim`` at e70a7f9, tunepll:spec:openloop_ratio_sigma). The lock bench was not run off the table's points or at 1.14 V and 1.26 V (quarp:miss:lock_runtime).
+     - In part. The openloop, lock and pump benches step their pseudo-transient by T_ref/25 over 20·T_ref. Two holds of the openloop bench's comparator state for its transients' operating points (by .ic, and by bench conductances switched on for them) each let samples 20 and 36 run but stopped another sample in its first operating point, so the bench keeps its former form and samples 20 and 36 stop ("QUARP TunePLL core", section 9.11, tunepll:spec:openloop_ratio_sigma); the pump bench holds vctrl through a bench conductance and takes its operating point at 0.5 V, which let all ten of its -40 °C points run. Own rows openloop_between_ac and _step (60 °C, 31 kHz) and openloop_supply_ac and _step (27 °C, 20 kHz, vdd 1.14 V and 1.26 V) run in ``signoff run``. The lock bench starts cold, with every node at 0 V; at 1a84a5f, four of its 30 runs stopped in ngspice, three in the comparator's first decisions at the cold-start current (quarp:miss:lock_ngspice), and it was not run off the table's points or at 1.14 V and 1.26 V (quarp:miss:lock_runtime).

@@ -1,6 +1,6 @@
 # QUARP
 
-QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner (the current mirror and the common-centroid cap_cmim array, in a compact style that fits TunePLL and a shielded one), the loop capacitor C_loop, the study that chose their unit capacitance, the matched MOS and rppd pairs, the guard rings and the shielded route, the project's own ring and shield check, and the hand analysis of the loop. Of TunePLL, the core is built on schematic: the bias with the V-to-I, the relaxation VCO with its hysteretic comparator, the log-domain filter and the capacitor arrays, measured open loop at every corner. Its phase detector, charge pump, lock bench and layout are not built yet.
+QUARP is a Python library of layout primitives for the IHP SG13G2 process at 1.2 V, and the home of TunePLL, the in-pixel tuning loop of an event-based infrared pixel. Each primitive is a generator that writes a schematic netlist and a layout from the same parameters, built apart so that LVS compares two independent views. This release holds the two matched cells that set TunePLL's filter corner (the current mirror and the common-centroid cap_cmim array, in a compact style that fits TunePLL and a shielded one), the loop capacitor C_loop, the study that chose their unit capacitance, the matched MOS and rppd pairs, the guard rings and the shielded route, the project's own ring and shield check, and the hand analysis of the loop. Of TunePLL, the core is built on schematic: the bias with the V-to-I, the relaxation VCO with its hysteretic comparator, the log-domain filter and the capacitor arrays, measured open loop at every corner. Its phase detector, charge pump and C_loop are built on schematic too, and the closed loop runs by hand in the lock bench; its layout is not drawn yet.
 
 ## 1. Set-up and use
 
@@ -99,7 +99,7 @@ The call writes tunepll.spice (every subcircuit of the block: the core, the phas
 | filter | benches/filter.sp | f_c by .ac and by a +2 % step of I_sens, and its error against I_tune/(2π·n·U_t·C_bias) |
 | openloop | benches/openloop.sp | f_c/f_vco by .ac and by the step, the supply current, the signed systematic terms (the load on vc and on V_bias, the comparator's lengthening of the period, the slope-factor ratio) and the run time per cycle |
 | vtoi | benches/vtoi.sp | the cold-start current with vctrl at 0 V, the vctrl of the locked currents and the slope factor n_i |
-| pump | benches/pump.sp | with vctrl held at its locked value and the pump's switches driven by the bench: UP's and DN's currents and their ratio, the charge of an UP, a DN and a reset pulse, the switches' own charge, and the pump buffer's offset from vctrl |
+| pump | benches/pump.sp | with vctrl held at its locked value and the pump's switches driven by the bench: UP's and DN's currents and their ratio, the charge of an UP, a DN and a reset pulse, the switches' own charge, and the pump buffer's offset from vctrl; then, with the hold released on C_loop, K_I from one DN pulse (ki_step) beside n_i and the capacitances of its hand value |
 
 The closed loop's lock bench, benches/lock.sp, starts the block from cold and prints lock_cycles, phase_offset_pct, fc_ratio, fc_ratio_ac, idd_ua, ripple_pct, ftune_hz and its own CPU time. One run costs 5 min to 10 min of CPU at typ, 27 °C ("QUARP TunePLL core", sections 9.4 and 9.7), so it is not part of `signoff run`; it runs by hand through signoff/tunepll_loop.toml:
 
@@ -108,7 +108,7 @@ make tunepll-lock LOCK_CORNERS=typ LOCK_TEMPS=27 LOCK_FREFS=2e3,50e3   # into bu
 .venv/bin/python -m quarp.tunepll.lockplot "2 kHz=RUN.LOG" "50 kHz=RUN.LOG" -o lock.png
 ```
 
-`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter and openloop benches at typ, 27 °C and 50 kHz, and the lock bench at typ, 27 °C, 2 kHz and 50 kHz, for the hand comparisons of the tests and the report.
+`make tunepll-corners` runs every bench with `signoff sim` at every corner, temperature and reference (2, 10 and 50 kHz), and `python -m quarp.tunepll.report build/signoff/tunepll.sim.BENCH/spec BENCH --columns ...` prints a bench's points as a table. `make tunepll-record` records the comparator, vco, filter, openloop and pump benches at typ, 27 °C and 50 kHz, and the lock bench at typ, 27 °C, 2 kHz and 50 kHz, and at 50 kHz with a planted charge of 0.15 fC a cycle on vctrl (the bench's qleak), for the hand comparisons of the tests and the report.
 
 The spread of f_c/f_tune under mismatch is estimated by hand from the kit's mismatch coefficients and the core's device sizes, term by term, and simulated on 40 fixed-seed samples.
 

@@ -548,7 +548,7 @@ The per-cycle acquisition model of quarp/analysis (acquisition()), driven by the
 
 ### 9.3 Lock bench
 
-benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7).
+benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7). A bench parameter qleak, 0 C unless set, takes that charge from vctrl in each reference cycle as a steady current, for the phase offset's test (section 9.10).
 
 For the .ac point the bench holds vctrl at its mean over the lock window, the ramp node vc at vdd (above its upper trip) and the detector's outputs up, upb, dn and dnb off, each through a bench resistor altered from 1e15 Ω to 1 Ω, and fref stays at its dc value of 0 V. A free relaxation VCO has no operating point, and the detector's flip-flops have two states each. Where Newton's method finds no point, ngspice's pseudo-transient takes the sources at time 0, so the bench flattens vdd's ramp at vdd and moves the I_sens step out first, and it prints no fc_ratio_ac from a point that is not at vdd. Newton's method, gmin stepping and source stepping missed the point in every run of this work, so the point comes from the pseudo-transient. Its step and length follow T_ref, as the transient's largest step does: T_ref/25 and 20·T_ref, where a fixed step of 20 µs missed the point at typ, 27 °C, 50 kHz. In a deck of the held block alone (the cells of 81b79f3, vctrl held at 0.787 V, 0.72 V and 0.657 V for 2, 10 and 50 kHz, the first and last typ, 27 °C's locked values, at each corner and temperature, the configuration's tolerances, run by hand), T_ref/25 found the point at 29 of the 45 points and 20 µs at 12 of the first 27 points run, where T_ref/25 found 20; at typ, 27 °C, T_ref/25 found it at all three, with I_tune at 108.0 pA, 0.56 nA and 2.713 nA. The missed points are mostly at -40 °C and at 2 kHz. The vctrl of those points is not their locked value, so the sweep shows how often the pseudo-transient stops, not which lock runs lose their .ac figure.
 
@@ -580,7 +580,7 @@ The following figure shows I_tune and the phase of fvco's edge against reference
 
 ![I_tune and phase error from cold start](tunepll_lock.png)
 
-The figure is drawn from the records of e70a7f9. At 50 kHz the aid takes I_tune from the bound to about 2.4 nA by cycle 7, and the phase then rings down with a period of about 17 cycles; at 2 kHz the bound is 280 times the locked current, the first cycle ends near lock, and the phase rings with a period of about 15 cycles for 35 cycles, which the per-cycle model does not show (26 cycles). The ringing points at a delay in the loop that the model leaves out, such as the pole of nbias's 0.3 pF (section 8) and the ramp diodes. With the records of 4a30a67 the 2 kHz phase rang with a period of about 20 cycles for 40 cycles.
+The records of make tunepll-record at 1a84a5f, with the buffer's capacitor and the lock bench's gmin of 1e-15 S, give at 2 kHz and 50 kHz: lock_cycles 38 and 32, fc_ratio 2.142 and 2.098, fc_ratio_ac 2.114 and 2.081 (the .ac point is found at both), phase_offset_pct +0.13 and -0.40, idd_ua 0.0086 and 0.2067, ripple_pct 1.02 and 0.65, I_tune 109.9 pA and 2.730 nA. The figure is drawn from these records; the description that follows was written from the records of e70a7f9 (39 and 32 cycles). At 50 kHz the aid takes I_tune from the bound to about 2.4 nA by cycle 7, and the phase then rings down with a period of about 17 cycles; at 2 kHz the bound is 280 times the locked current, the first cycle ends near lock, and the phase rings with a period of about 15 cycles for 35 cycles, which the per-cycle model does not show (26 cycles). The ringing points at a delay in the loop that the model leaves out, such as the pole of nbias's 0.3 pF (section 8) and the ramp diodes. With the records of 4a30a67 the 2 kHz phase rang with a period of about 20 cycles for 40 cycles.
 
 Two more runs were made on the same cells by hand, at the corners' extremes, with the bench of eb79eea (whose control did not yet notice a transient that stopped):
 
@@ -593,15 +593,15 @@ tests/faults/updn_swap.patch swaps UP and DN at the charge pump, its aid include
 
 ### 9.6 Not done
 
-- Rows 1, 2, 4 and 5 at 28 of their 30 points, the stretch row of 30 cycles at any point but these two, and the faults' runs: the lock bench is not in `signoff run` (section 9.7).
-- The .ac point at every point and sample: since the pseudo-transient's step follows T_ref it was found at typ, 27 °C at both references on the loop cell of 81b79f3, and at 50 kHz only on that of e70a7f9; in a deck of the held block alone it was missed at 16 of 45 corner, temperature and reference points (quarp:miss:lock_ac).
+- Rows 1, 2, 4 and 5, the stretch row and the phase-offset row in `signoff run`, and the faults' runs: the lock bench is not in `signoff run` (section 9.7). Its 30 points were run by hand at 1a84a5f (section 9.12): 4 stopped in ngspice, 3 do not lock by cycle 69, and of the 23 that locked, row 1 misses at 1 and the phase-offset row at 3; row 2, 4 and 5 hold at all 23 (section 9.9 gives the runs of 7df1f12).
+- The .ac point at every point and sample: it was missed at 4 of the 23 locked runs of section 9.12, all at -40 °C, 2 kHz; in a deck of the held block alone it was missed at 16 of 45 corner, temperature and reference points (quarp:miss:lock_ac).
 - The loop cell at about 60 devices and the lock bench at ngspice's default tolerances and 0.7 s a cycle (section 9.7, quarp:miss:loop_cell, quarp:miss:lock_defaults, quarp:miss:lock_runtime).
-- C_loop's leakage at ff and sf, 85 °C, 2 kHz against 2.5 % of the smallest pump current was not simulated (quarp:miss:cloop_leakage).
-- The hand comparisons of K_I from the measured n_i and of the static phase offset against Q_p/Q_1 are not built (quarp:miss:lock_offset); the lock cycles are compared with the model at both references: at e70a7f9, 32 against 32 at 50 kHz and 39 against 26 at 2 kHz, on the factor of 1.5 itself (44 before the pump's and the reset's changes).
+- C_loop's own leakage: the kit's cap_cmim has no leakage element, so only the whole held node was simulated, with C_loop on it (section 9.8).
+- The source of the current that holds the 2 kHz phase offsets of section 9.10 was not found, and the pump bench was not driven by the loop's own gates (quarp:miss:lock_offset). The lock cycles are compared with the model at typ, 27 °C only: at e70a7f9, 32 against 32 at 50 kHz and 39 against 26 at 2 kHz, on the factor of 1.5 itself; the model was not set against the other 20 locked runs.
 - The open-loop benches of sections 5 to 7 were not run again by hand on the cells of eb79eea; the figures there are of the core before the closed loop. CI's `signoff run` at eb79eea gave the present ones at 45 points: f_c/f_vco 2.060 to 2.237 by .ac and 2.033 to 2.219 by the step (all in band), supply current 0.005 to 0.249 µA, the signed terms 3.2 to 18.2 % (16 points outside ±10 %, 9 before), the comparator's lengthening 4.4 to 18.3 % (3.7 to 14.8 % at typ), V_thvco outside ±5 % at 3 points (1 before), n_i's ratio 1.009 to 1.040, and the Monte Carlo of the openloop bench 6.68 % over the 37 of 40 samples that ran (3 stopped in their operating point). 11 of the 45 vco runs give no value, because the bench's run a decade beyond fref finds no crossing. The ramp copies' own diodes, which the proportional path needs, are the likely cause of the longer delay: the switches' edges move their gates, where pbias and nbias, which many matched gates hold, moved less. A ramp copy that keeps the proportional path but hangs from a stiff line is the next design step.
 
-- The phase-offset row at 30 points, the lock at every point, and the lock bench at vdd 1.14 V and 1.26 V or between the table's points: the lock bench is not in `signoff run`, and none of these runs was made by hand. The pump's change was not run at fast, 85 °C, 2 kHz, where the loop of 81b79f3 did not lock (quarp:miss:lock_hot).
-- The pump rows at four points at -40 °C and two of the 40 samples (20 and 36) of the openloop bench's Monte Carlo, which stop in their operating point (section 9.8, tunepll:spec:pump_balance, tunepll:spec:openloop_ratio_sigma).
+- The lock bench at vdd 1.14 V and 1.26 V or between the table's points was not run. At 85 °C, 2 kHz slow and fast do not lock and typ, sf and fs lock with offsets of 17 % to 44 % (quarp:miss:lock_hot). The loop's gains and poles were not changed, the model was not set against the locked runs beyond typ, 27 °C, and the figures' change with the linear solver was not run again (quarp:miss:lock_solver).
+- Samples 20 and 36 of the openloop bench's Monte Carlo still stop in their operating point, so that row has no figure (section 9.11). The pump rows' -40 °C points, which had stopped, ran by hand with the pump bench of 93f72b3 and 1a84a5f (section 9.8).
 - The openloop bench at slow, -40 °C, 50 kHz with vdd at 1.14 V gives f_c/f_vco 2.334 by .ac, above row 2's band; it is outside the specification's points, and the own rows at 1.14 V and 1.26 V run at 27 °C, 20 kHz only (quarp:miss:openloop_low_vdd).
 
 ### 9.7 Default tolerances and run time
@@ -698,6 +698,141 @@ The bench found three faults of the loop cell of commit 81b79f3, whose figures a
 
 The loop cell holds 177 devices against 148 before: 10 for the reset and 19 for the pump's units. That is further from the plan's aim of about 60 (section 9.7).
 
-At all 30 points (`signoff sim` of the pump bench on the schematic of e70a7f9, its reset pulse then T_ref/100), 26 runs gave dn_up_ratio 0.985 to 1.013 and offsets of 0.15 mV to 0.64 mV, all within the rows. Four runs at -40 °C stopped in their operating point and gave no figure (typ, fast and fs at 2 kHz, fast at 50 kHz). They stand in signoff/pending.
+At all 30 points (`signoff sim` of the pump bench on the schematic of e70a7f9, its reset pulse then T_ref/100), 26 runs gave dn_up_ratio 0.985 to 1.013 and offsets of 0.15 mV to 0.64 mV, all within the rows. Four runs at -40 °C stopped in their operating point and gave no figure (typ, fast and fs at 2 kHz, fast at 50 kHz).
+
+Since commit 93f72b3 the bench carries C_loop on vctrl and measures K_I. vctrl is held through a bench conductance of 1 S times a control that falls to 0 at 7.5·T_ref; one more DN pulse of 0.25·T_ref comes at 8.5·T_ref, and the bench prints ki_step, the fall of ln I_tune from the quarter cycle before that pulse to the last half cycle, over 0.25, with n_i from I_tune's slope over vlock ± 5 mV, the capacitance on vctrl by .ac and vctrl's step. The operating point is taken at 0.5 V, where the V-to-I carries nA at every corner, and the search for the locked vctrl ends at 1.02 V. A bench switch (ron 1 Ω) in place of the conductance stopped that search near 1.05 V to 1.1 V at typ and fast, -40 °C; with the conductance, all ten -40 °C runs gave figures (`signoff sim` of the bench of 93f72b3 on the cells of 7df1f12, by hand): dn_up_ratio 0.998 to 1.013 and offsets of 0.150 mV to 0.643 mV. tests/test_tunepll.py compares ki_step with 2·ln 1.5·(n_t/n_i)·k_i·C_vco/C_loop from the recorded n_i and capacitances and the bench's n_t of 1.55: 0.1054 against 0.1020 (+3.3 %, within the test's 10 %), and vctrl's step with DN's charge on C_loop, 1.084 mV against 1.055 mV (+2.7 %, within 5 %; record of make tunepll-record-pump at ea466c9). ki_step lies from 0.102 to 0.114 at the 30 points of 1a84a5f.
+
+The switches' charge. At 85 °C and 2 kHz the DN pulse put more on vctrl than its current times its length: q_switch_dn_fc was 1.02 fC at fast, 0.44 fC at sf, 0.14 fC at typ, 0.069 fC at fs and 0.035 fC at slow, and the reset pulse's cycle (q_zero_fc) 0.97, 0.41, 0.13, 0.059 and 0.025 fC, all in the DN direction; at 27 °C and at 50 kHz they stay within ±0.06 fC (the pump bench of 93f72b3 on the cells of 7df1f12 at the 20 points of 27 °C and 85 °C, `signoff sim` by hand). Q_1 there is about 3.3 fC, so fast, 85 °C, 2 kHz needed a static phase offset of 0.29 of a cycle for the reset pulse alone; the five corners' order is the order of their 2 kHz, 85 °C phase offsets in section 9.9, and fast, where it is largest, does not lock. The ki_step printed there was off by the same charge (0.234 at fast and 0.156 at sf, against 0.102 to 0.114 elsewhere, the bench's first form with a switch for its hold). The bench's waveforms at fast, 85 °C, 2 kHz show the cause: each edge of dn and dnb kicked the buffer's output vbuf, +150 mV at DN's rise and -140 mV at its fall, and the source's drain node pumpsrc, which follows vbuf while DN is off, carried the kick into vctrl as DN's switch closed. The buffer, on a tail of 2·I_tune (about 210 pA there), brought vbuf back within about 10 µs to 20 µs, after the switch had closed. The loop cell now holds vbuf with a MOS capacitor of 5 µm by 5 µm (the DECOUPLE size of the bias lines), which took q_switch_dn_fc at fast, 85 °C, 2 kHz from 1.02 fC to 0.013 fC and q_zero_fc from 0.97 fC to 0.004 fC, with dn_up_ratio 0.972, the buffer's offset -0.23 mV and ki_step 0.108 (the pump bench, by hand). At the 30 points of commit 1a84a5f (`signoff sim` by hand) dn_up_ratio lies from 0.972 to 1.013, the buffer's offset from -0.53 mV to +0.18 mV, the reset pulse's charge within ±0.016 fC and the current into the held vctrl from -23 fA to +186 fA. The loop cell holds 178 devices. C_loop's own leakage cannot be read from the kit's cap_cmim, which has no leakage element; the current into the held vctrl with C_loop on it, at ff and sf, 85 °C, 2 kHz, is +84 fA and +46 fA at 1a84a5f, against 2.5 % of the smallest pump current, 132 fA (I_tune/16 of the lowest locked I_tune in section 9.9, 84.6 pA at fs, -40 °C, 2 kHz).
 
 Between the table's points, at 60 °C and 31 kHz with vdd at 1.14 V, 1.2 V and 1.26 V (typ, slow and fast, `signoff sim` at de24418), the nine runs gave dn_up_ratio 0.994 to 1.001 and offsets of 0.154 mV to 0.168 mV. Under mismatch the pump is far less even. In 40 fixed-seed samples at typ, 27 °C, 10 kHz (`signoff sim` at de24418), UP's current spread with σ = 3.56 pA (11.6 % of its nominal 30.8 pA) and DN's with 2.44 pA (7.9 %), so dn_up_ratio ran from 0.70 to 1.30 with σ = 0.127. The buffer's offset ran from -14.5 mV to +16.0 mV with σ = 7.0 mV. The copies are units of 1.5 µm². By hand, with the plan's A_VT of 4.5 mV·µm for the hv pMOS and 7 mV·µm for the hv nMOS, a unit has σ_VT of 3.7 mV and 5.7 mV, 10 % and 15 % of its current at n = 1.5. Two units in series against eight diode units then give about 7.9 % for DN and 11.9 % for UP, close to the measured 7.9 % and 11.6 %. The buffer's input pair is 2/1 µm. The rows hold the typical devices only. In the loop, a DN-UP imbalance Δ is balanced by a phase of about Δ times the reset pulse's share of the period, so its effect on f_c/f_tune through k_p is small where the reset pulse is short. That effect was not measured, because the phase-offset row and the Monte Carlo of row 3 need the lock bench (quarp:miss:pump_mismatch).
+
+### 9.9 Lock at the 30 points
+
+The lock bench ran at all 30 points of rows 1, 2, 4 and 5 by hand (`signoff sim` of signoff/tunepll_loop.toml on the schematic at commit 7df1f12, whose bench differs from the present one only by the planted-charge source of section 9.10, at 0 C there). The following table gives its figures; a dash is a figure that the run did not print.
+
+| Corner | °C | kHz | lock_cycles | phase_offset_pct | fc_ratio | fc_ratio_ac | I_tune (pA) | idd_ua | ripple_pct | Note |
+|--------|----|-----|-------------|------------------|----------|-------------|-------------|--------|------------|------|
+| typ | -40 | 2 | – | – | – | – | – | – | – | stopped at 59.4 µs (cycle 2) |
+| typ | 27 | 2 | 39 | +0.15 | 2.136 | – | 109.9 | 0.0086 | 0.94 |  |
+| typ | 85 | 2 | 42 | +26.29 | 1.925 | 1.955 | 125.5 | 0.0104 | 2.59 |  |
+| typ | -40 | 50 | 34 | -0.47 | 2.101 | 2.071 | 2073.5 | 0.1536 | 0.71 |  |
+| typ | 27 | 50 | 32 | -0.40 | 2.099 | 2.076 | 2730.4 | 0.2067 | 0.65 |  |
+| typ | 85 | 50 | 34 | +0.12 | 2.074 | 2.106 | 3376.2 | 0.2622 | 0.61 |  |
+| slow | -40 | 2 | – | – | – | – | – | – | – | stopped at 2210.5 µs (cycle 6) |
+| slow | 27 | 2 | 16 | +30.22 | 2.910 | 2.967 | 168.6 | 0.0139 | 1.16 |  |
+| slow | 85 | 2 | 63 | +6.23 | 1.979 | 2.023 | 146.7 | 0.0116 | 1.63 |  |
+| slow | -40 | 50 | – | – | – | – | – | – | – | stopped at 287.5 µs (cycle 16) |
+| slow | 27 | 50 | 29 | -2.63 | 2.111 | 2.119 | 3080.3 | 0.2247 | 0.61 |  |
+| slow | 85 | 50 | 31 | -0.05 | 2.063 | 2.083 | 3701.7 | 0.2754 | 0.54 |  |
+| fast | -40 | 2 | – | – | – | – | – | – | – | stopped at 29.9 µs (cycle 2) |
+| fast | 27 | 2 | 59 | +15.94 | 2.082 | 2.104 | 98.3 | 0.0081 | 2.50 |  |
+| fast | 85 | 2 | 81 | – | – | – | – | – | – | no lock by cycle 69 |
+| fast | -40 | 50 | – | – | – | – | – | – | – | stopped at 29.9 µs (cycle 3) |
+| fast | 27 | 50 | 38 | -0.25 | 2.135 | 2.112 | 2480.6 | 0.1992 | 0.73 |  |
+| fast | 85 | 50 | 35 | +5.93 | 2.052 | 2.112 | 3033.8 | 0.2500 | 0.69 |  |
+| sf | -40 | 2 | 21 | +16.56 | 3.487 | 3.527 | 136.6 | 0.0107 | 1.22 |  |
+| sf | 27 | 2 | 20 | +22.94 | 3.214 | – | 167.3 | 0.0134 | 1.38 |  |
+| sf | 85 | 2 | 40 | +34.88 | 1.914 | 1.953 | 124.7 | 0.0098 | 2.97 |  |
+| sf | -40 | 50 | 36 | -4.21 | 2.159 | 2.152 | 2141.7 | 0.1502 | 0.98 |  |
+| sf | 27 | 50 | 26 | -3.52 | 2.132 | 2.139 | 2788.5 | 0.2013 | 1.10 |  |
+| sf | 85 | 50 | 37 | +0.33 | 2.115 | 2.139 | 3413.4 | 0.2524 | 0.72 |  |
+| fs | -40 | 2 | 54 | -0.61 | 2.209 | – | 84.6 | 0.0071 | 2.63 |  |
+| fs | 27 | 2 | – | – | – | – | – | – | – | stopped at 50.5 µs (cycle 2) |
+| fs | 85 | 2 | 54 | +16.39 | 1.907 | 1.948 | 125.0 | 0.0111 | 2.52 |  |
+| fs | -40 | 50 | 43 | -0.97 | 2.082 | 2.052 | 2063.6 | 0.1655 | 0.94 |  |
+| fs | 27 | 50 | – | – | – | – | – | – | – | stopped at 71.3 µs (cycle 5) |
+| fs | 85 | 50 | 34 | -0.00 | 2.061 | 2.083 | 3353.6 | 0.2766 | 0.78 |  |
+
+What the table shows against the rows:
+
+- Seven runs stopped in ngspice with "timestep too small" and gave no figure: five at -40 °C and fs at 27 °C at both references. Six of them stopped within the first five cycles, in the comparator's first decisions at the cold-start current, where section 9.7 found the core's stops. The bench fails such a run by printing no lock_cycles.
+- fast, 85 °C, 2 kHz does not lock on the balanced pump either: I_tune falls from about 160 pA to 50 pA by cycle 69 instead of settling (quarp:miss:lock_hot).
+- Of the 22 runs that locked, 21 locked within row 1's 60 cycles (16 to 59); slow, 85 °C, 2 kHz locked at 63. Five locked within the stretch row's 30 cycles.
+- Row 2 by the step holds at 19 of the 22, and by .ac at 17 of the 19 that printed it. It misses at sf, -40 °C, 2 kHz (3.487), sf, 27 °C, 2 kHz (3.214) and slow, 27 °C, 2 kHz (2.910), all with a phase offset of 16 % to 30 %. The .ac point was not found at three 2 kHz points.
+- Rows 4 and 5 hold at all 22: idd_ua 0.0071 to 0.2766, ripple_pct 0.54 to 2.97.
+- The phase offset holds within ±6.3 % at all twelve runs that locked at 50 kHz (-4.21 % to +5.93 %) but at only 3 of the 10 that locked at 2 kHz (typ, 27 °C, +0.15 %; fs, -40 °C, -0.61 %; slow, 85 °C, +6.23 %); the other seven lie from +15.9 % to +34.9 %.
+
+The following figure shows I_tune and the phase against reference cycles at six of the points; `python -m quarp.tunepll.lockplot` drew it from the run logs of that `signoff sim`, which are not kept.
+
+![I_tune and phase at six points](tunepll_lock_extremes_7df1f12.png)
+
+The bench was also tried with the analog edge counter of the convergence study in place of its XSPICE counter (trtol held at 1, `signoff sim` of typ at 7df1f12 with the bench changed). It ran typ, -40 °C, 2 kHz past the point where the XSPICE counter's run stopped, but typ, 27 °C, 2 kHz then stopped at 42.7 µs ("trouble with node vctrl"), which the XSPICE counter's run had locked. The stops move between points with the counter, as they moved with the step in section 9.7, so the bench keeps its XSPICE counter, whose run at typ, 27 °C locks at both references for the records. The lock bench was not run at vdd 1.14 V and 1.26 V or between the table's points.
+
+### 9.10 Static phase offset
+
+At 2 kHz the loop locks with a static phase offset of 16 % to 35 % at seven of its ten locked points. Each such state holds fvco's edge 16 % to 35 % of a cycle after fref's, so the detector, which takes the nearer edges, holds DN for the rest of the cycle, 65 % to 84 % of it. The proportional path slows the ramp by k_p for that time, so I_tune must rise to keep the period, by about k_p times DN's share, and f_c with it. At slow, 27 °C, 2 kHz that share would give 22 %; I_tune at lock is 168.6 pA against 107.1 pA for 2·V_thvco·C_vco·f_ref with the pump bench's n_t (+57 %), and f_c/f_tune is 2.910. The rest of the rise was not explained.
+
+A DN of 70 % of the cycle gives vctrl 70 % of Q_1 each cycle, which something must take back. The following runs of slow, 27 °C, 2 kHz (the deck of that `signoff sim`, run by hand) looked for it.
+
+- The pump bench at that point found no such current. With vctrl held at its locked value and C_loop on it, the current into vctrl while idle is +48 fA, DN over UP 0.994 and the buffer's offset 0.16 mV.
+- In the lock run, vctrl falls by 1.2 mV while UP and DN are both low and rises by 1.4 mV while DN is high, each cycle (cycles 18 to 22). On C_loop's 796 fF these are a fall at 6.7 pA and a rise at 2.9 pA, so a current of about 6.7 pA leaves vctrl through the cycle, which is 64 % of the pump's I_tune/16.
+- Zero-volt sources on the bias cell's, the loop cell's and C_loop's vctrl pins read 0.7 pA into the bias cell and 0.7 pA into the loop cell while idle, and C_loop's current over the DN part of a cycle does not agree with its voltage: its charge there is 2.3 fC against 0.8 fC for 796 fF times its rise. The cause of that disagreement was not found.
+- The same state came with the trapezoidal rule (chgtol 1e-16 C), with reltol 1e-5 and with a largest step of T_ref/300: the phase reached 0.288, 0.278 and 0.248 by cycles 14, 13 and 11, on the same path as the bench's own run.
+- With C_loop as one ideal capacitor of 796 fF in place of the seven cap_cmim units, the run took another path from cycle 2 and settled with the phase at -27 %, fvco's edge ahead of fref's, and I_tune at 130 pA.
+
+Two further runs of the same deck found the current:
+
+- With abstol at 1e-17 A and vntol at 1e-9 V the run took the same path (phase 0.303 at cycle 18).
+- With gmin at 1e-15 S in place of ngspice's default 1e-12 S, the run took another path from cycle 2, rang down about zero phase (0.148 at cycle 17, -0.053 at cycle 25) and locked at 37 cycles with a phase offset of +0.01 % and f_c/f_tune 2.110 (section 9.12 gives the present cell's runs).
+
+The pin currents of 0.7 pA are 1e-12 S times vctrl's 0.72 V, so ngspice's gmin puts a conductance from vctrl to ground in each of the two cells in this deck. The pump bench, run with gmin at 1e-12 S and at 1e-15 S at the same point, gave the same idle current (68.85 fA and 68.86 fA), so that bench does not see it; why the lock bench does was not found. At 2 kHz the pump's I_tune/16 is 5 pA to 10 pA, and 1.4 pA of conductance current needs a DN of 14 % to 28 % of the cycle; at 50 kHz the pump is 25 times stronger, and the same current needs 0.6 % to 1.1 %. The lock bench therefore sets gmin to 1e-15 S since commit 1a84a5f, which scales that current down a thousandfold, to about 1.4 fA.
+
+The offsets at 85 °C have a second source, which the pump bench does show: the switches' charge into vctrl through the buffer's output (section 9.8), 0.97 fC a cycle at fast, 85 °C, 2 kHz, where the loop did not lock. The loop cell holds that output with a capacitor since the same commit.
+
+Planted charge. The lock bench's parameter qleak takes a charge from vctrl each cycle as a steady current; make tunepll-record runs typ, 27 °C, 50 kHz with qleak = 0.15 fC, which is Q_p/Q_1 = 4.33 % of a cycle at the recorded I_tune of 2,768 pA (records of make tunepll-record at 1a84a5f). The phase offset moved from -0.40 % to -3.37 %, by -2.97 points against the hand value of -4.33, 0.69 of it, in the right sense. tests/test_tunepll_loop.py holds the move to the hand value within 30 %, which a factor of 2 or the other sense would fail; the record misses that by a point, so the test stands as a listed miss (quarp:miss:phase_offset_charge). The bench takes the offset over the first ten edges of lock, where the phase still rings: in the planted run it went from -3.44 % at the first of them to -3.70 % and back to -2.93 % at the last, and in the run without the charge from -1.00 % to -0.14 %. The phase moves by 0.8 to 0.9 points within each window, so the windows' means are uncertain by a part of a point, near the size of the 1.36-point shortfall; a longer window was not tried.
+
+
+### 9.12 The present cell at the 30 points
+
+With the buffer's capacitor in the loop cell and gmin at 1e-15 S in the lock bench (commit 1a84a5f), the lock bench ran again at all 30 points (`signoff sim` of signoff/tunepll_loop.toml on the schematic, by hand). The following table gives its figures.
+
+| Corner | °C | kHz | lock_cycles | phase_offset_pct | fc_ratio | fc_ratio_ac | I_tune (pA) | idd_ua | ripple_pct | Note |
+|--------|----|-----|-------------|------------------|----------|-------------|-------------|--------|------------|------|
+| typ | -40 | 2 | 53 | -0.69 | 2.221 | – | 85.0 | 0.0065 | 2.35 |  |
+| typ | 27 | 2 | 38 | +0.13 | 2.142 | 2.114 | 109.9 | 0.0086 | 1.02 |  |
+| typ | 85 | 2 | 43 | +32.54 | 1.876 | 1.912 | 122.5 | 0.0102 | 2.74 |  |
+| typ | -40 | 50 | 34 | -0.46 | 2.101 | 2.071 | 2073.7 | 0.1536 | 0.71 |  |
+| typ | 27 | 50 | 32 | -0.40 | 2.098 | 2.081 | 2730.4 | 0.2067 | 0.65 |  |
+| typ | 85 | 50 | 34 | +0.13 | 2.074 | 2.105 | 3375.5 | 0.2622 | 0.63 |  |
+| slow | -40 | 2 | 63 | -0.31 | 2.205 | – | 93.9 | 0.0071 | 2.59 |  |
+| slow | 27 | 2 | 37 | +0.06 | 2.100 | 2.091 | 120.1 | 0.0092 | 0.82 |  |
+| slow | 85 | 2 | no lock | – | – | – | – | – | – | no lock by cycle 69 |
+| slow | -40 | 50 | – | – | – | – | – | – | – | stopped at 569.1 µs (cycle 30) |
+| slow | 27 | 50 | 30 | -0.36 | 2.109 | 2.099 | 3050.3 | 0.2216 | 0.56 |  |
+| slow | 85 | 50 | 30 | -0.08 | 2.055 | 2.086 | 3702.9 | 0.2755 | 0.59 |  |
+| fast | -40 | 2 | – | – | – | – | – | – | – | stopped at 31.8 µs (cycle 2) |
+| fast | 27 | 2 | no lock | – | – | – | – | – | – | no lock by cycle 69 |
+| fast | 85 | 2 | no lock | – | – | – | – | – | – | no lock by cycle 69 |
+| fast | -40 | 50 | – | – | – | – | – | – | – | stopped at 37.5 µs (cycle 3) |
+| fast | 27 | 50 | 37 | -0.29 | 2.134 | 2.112 | 2480.5 | 0.1992 | 0.96 |  |
+| fast | 85 | 50 | 32 | +2.22 | 2.125 | 2.141 | 3080.4 | 0.2532 | 0.90 |  |
+| sf | -40 | 2 | 48 | -0.39 | 2.261 | – | 86.7 | 0.0062 | 2.59 |  |
+| sf | 27 | 2 | 37 | +0.28 | 2.176 | 2.162 | 112.0 | 0.0083 | 0.88 |  |
+| sf | 85 | 2 | 41 | +43.82 | 1.788 | 1.889 | 120.6 | 0.0095 | 3.09 |  |
+| sf | -40 | 50 | 39 | -1.18 | 2.151 | 2.125 | 2115.3 | 0.1474 | 1.21 |  |
+| sf | 27 | 50 | 32 | -0.03 | 2.126 | 2.110 | 2758.8 | 0.1983 | 0.55 |  |
+| sf | 85 | 50 | 36 | +0.10 | 2.112 | 2.141 | 3416.9 | 0.2526 | 0.78 |  |
+| fs | -40 | 2 | 54 | -0.60 | 2.208 | – | 84.6 | 0.0071 | 2.63 |  |
+| fs | 27 | 2 | – | – | – | – | – | – | – | stopped at 50.5 µs (cycle 2) |
+| fs | 85 | 2 | 58 | +16.94 | 1.905 | 1.946 | 125.1 | 0.0111 | 2.22 |  |
+| fs | -40 | 50 | 42 | -0.94 | 2.080 | 2.052 | 2063.8 | 0.1655 | 0.89 |  |
+| fs | 27 | 50 | 28 | -0.36 | 2.075 | 2.059 | 2714.9 | 0.2193 | 0.63 |  |
+| fs | 85 | 50 | 34 | +0.04 | 2.056 | 2.083 | 3352.7 | 0.2765 | 0.78 |  |
+
+Against section 9.9:
+
+- Four runs stopped in ngspice with "timestep too small" against seven: fast at -40 °C at both references and fs, 27 °C, 2 kHz in their first cycles at the cold-start current, and slow, -40 °C, 50 kHz at cycle 30. typ, slow and fs at -40 °C, 2 kHz, which had stopped, now lock.
+- Three runs do not lock by cycle 69, all at 2 kHz: slow and fast at 85 °C, and fast at 27 °C, whose phase still rings (0.117 of a cycle at cycle 69). fast, 27 °C, 2 kHz had "locked" at 59 with a phase offset of 15.9 % before.
+- 23 runs locked, 22 of them within row 1's 60 cycles (28 to 58); slow, -40 °C, 2 kHz locked at 63. Three locked within the stretch row's 30.
+- Row 2 holds at all 23 by the step (1.788 to 2.261) and at the 19 that printed it by .ac (1.889 to 2.162); the .ac point was not found at four runs, typ, slow, sf and fs at -40 °C, 2 kHz.
+- The phase offset holds within ±6.3 % at 20 of the 23 (-1.18 % to +2.22 %), and misses at typ, sf and fs, 85 °C, 2 kHz (+32.5 %, +43.8 % and +16.9 %), where the pump bench now shows no charge of that size (section 9.8). The 85 °C, 2 kHz offsets and the failures to lock there keep a cause that was not found (quarp:miss:lock_hot).
+- Rows 4 and 5 hold at all 23: idd_ua 0.0062 to 0.2765, ripple_pct 0.55 to 3.09.
+
+### 9.11 The openloop bench's transients
+
+Samples 20 and 36 of the openloop bench's 40-sample row (typ, 27 °C, 10 kHz) stopped in their operating point at e70a7f9 and in CI's `signoff run` at de24418. Run by hand at 7df1f12, both found their first operating point and the step's transient, and stopped in the operating point of the last transient, in which the VCO runs from 1 µs ("Transient op failed", then "trouble with node nbias"). Both transients start with vc held above the comparator's window, where the ramp runs down, but the comparator's hysteresis loop is still closed there. Two ways of holding the comparator's state for the transients' operating points were tried:
+
+- `.ic v(xvco.state)={vdd} v(xvco.stateb)=0` (commit 93f72b3): samples 20 and 36 ran by hand (f_c/f_vco by the step 1.959 and 2.090), but in the 40-sample run at 1a84a5f sample 35 stopped in its first operating point, whose pseudo-transient takes .ic while vc is held below the window. The openloop line of the record of make tunepll-record at 1a84a5f comes from this bench.
+- Bench conductances of 1 mS from state to vdd and from its complement to 0 V, switched on for the transients alone (commit cc68df6): samples 20, 35 and 36 ran by hand, but in the 40-sample run sample 8 stopped in its first operating point, where the conductances carry no current, and the run at vdd 1.26 V stopped in its .ac.
+
+Each change to the deck moved the stops to other samples, as the pseudo-transient's step had moved them before, so the bench is back in its form of 7df1f12, whose stops in CI (samples 20 and 36) are known (tunepll:spec:openloop_ratio_sigma). A start that needs no operating point of the free comparator at all is the way left.
