@@ -828,6 +828,10 @@ Against section 9.9:
 - The phase offset holds within ±6.3 % at 20 of the 23 (-1.18 % to +2.22 %), and misses at typ, sf and fs, 85 °C, 2 kHz (+32.5 %, +43.8 % and +16.9 %), where the pump bench now shows no charge of that size (section 9.8). The 85 °C, 2 kHz offsets and the failures to lock there keep a cause that was not found (quarp:miss:lock_hot).
 - Rows 4 and 5 hold at all 23: idd_ua 0.0062 to 0.2765, ripple_pct 0.55 to 3.09.
 
+The following figure shows six of these runs; `python -m quarp.tunepll.lockplot` drew it from the run logs of that `signoff sim`, which are not kept. fast, 27 °C, 2 kHz does not settle: its phase swings by about ±30 % of a cycle with a period of about 21 cycles from cycle 15 to 69, a limit cycle of the loop rather than a slow lock; slow, 85 °C, 2 kHz rings with a period of about 18 cycles and has not settled to the criterion by cycle 69; sf, 85 °C, 2 kHz slips by a cycle at cycle 26 and settles at +43.8 %. The loop's damping at 2 kHz is what item 3 of the plan's lock work asks to set, and it was not changed here.
+
+![I_tune and phase at six points of 1a84a5f](tunepll_lock_extremes.png)
+
 ### 9.11 The openloop bench's transients
 
 Samples 20 and 36 of the openloop bench's 40-sample row (typ, 27 °C, 10 kHz) stopped in their operating point at e70a7f9 and in CI's `signoff run` at de24418. Run by hand at 7df1f12, both found their first operating point and the step's transient, and stopped in the operating point of the last transient, in which the VCO runs from 1 µs ("Transient op failed", then "trouble with node nbias"). Both transients start with vc held above the comparator's window, where the ramp runs down, but the comparator's hysteresis loop is still closed there. Two ways of holding the comparator's state for the transients' operating points were tried:
