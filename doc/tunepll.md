@@ -828,7 +828,7 @@ Against section 9.9:
 - The phase offset holds within ±6.3 % at 20 of the 23 (-1.18 % to +2.22 %), and misses at typ, sf and fs, 85 °C, 2 kHz (+32.5 %, +43.8 % and +16.9 %), where the pump bench now shows no charge of that size (section 9.8). The 85 °C, 2 kHz offsets and the failures to lock there keep a cause that was not found (quarp:miss:lock_hot).
 - Rows 4 and 5 hold at all 23: idd_ua 0.0062 to 0.2765, ripple_pct 0.55 to 3.09.
 
-The following figure shows six of these runs; `python -m quarp.tunepll.lockplot` drew it from the run logs of that `signoff sim`, which are not kept. fast, 27 °C, 2 kHz does not settle: its phase swings by about ±30 % of a cycle with a period of about 21 cycles from cycle 15 to 69, a limit cycle of the loop rather than a slow lock; slow, 85 °C, 2 kHz rings with a period of about 18 cycles and has not settled to the criterion by cycle 69; sf, 85 °C, 2 kHz slips by a cycle at cycle 26 and settles at +43.8 %. The loop's damping at 2 kHz is what item 3 of the plan's lock work asks to set, and it was not changed here.
+The following figure shows six of these runs; `python -m quarp.tunepll.lockplot` drew it from the run logs of that `signoff sim`, which are not kept. fast, 27 °C, 2 kHz does not settle: its phase swings by about ±30 % of a cycle with a period of about 21 cycles from cycle 15 to 69, a limit cycle of the loop rather than a slow lock; slow, 85 °C, 2 kHz rings with a period of about 18 cycles and has not settled to the criterion by cycle 69; sf, 85 °C, 2 kHz slips by a cycle at cycle 26 and settles at +43.8 %. The loop's gains and damping were not changed here.
 
 ![I_tune and phase at six points of 1a84a5f](tunepll_lock_extremes.png)
 
