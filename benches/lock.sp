@@ -17,7 +17,8 @@
 * the loop cell's vctrl pins read 0.7 pA each out of vctrl, gmin times vctrl (slow, 27 degC,
 * 2 kHz), which the pump bench, without the running loop, does not show; the loop then locked
 * with DN held for 70 % of each cycle and f_c/f_tune at 2.910 there. With 1e-15 S the same run
-* rang down to a phase within 5 % by cycle 24 (the cells of 7df1f12, run by hand)
+* locked at 37 cycles with a phase offset of 0.01 % and f_c/f_tune at 2.110 (the cells of
+* 7df1f12, run by hand)
 .option method=gear chgtol=1e-15 gmin=1e-15
 
 * cold start: vdd ramps from 0 V in 1 us; fref's first rising edge, cycle 1, comes half a

@@ -101,7 +101,7 @@ set clv = "$&cl"
 alter vhold ac = 0
 
 * the locked vctrl: I_tune against vctrl, where it crosses 2 V_thvco C_vco fref; the search
-* ends at 1.02 V, above every locked vctrl of the table's points (0.61 V to 0.97 V)
+* ends at 1.02 V, above every locked vctrl of the table's points (0.51 V to 0.97 V)
 dc vhold 0.3 1.02 1m
 let itune = -i(vmon)
 let locked = 2 * $gsv * $utv * $hyv * $cvv * $frv
