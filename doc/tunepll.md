@@ -702,7 +702,7 @@ At all 30 points (`signoff sim` of the pump bench on the schematic of e70a7f9, i
 
 Since commit 93f72b3 the bench carries C_loop on vctrl and measures K_I. vctrl is held through a bench conductance of 1 S times a control that falls to 0 at 7.5·T_ref; one more DN pulse of 0.25·T_ref comes at 8.5·T_ref, and the bench prints ki_step, the fall of ln I_tune from the quarter cycle before that pulse to the last half cycle, over 0.25, with n_i from I_tune's slope over vlock ± 5 mV, the capacitance on vctrl by .ac and vctrl's step. The operating point is taken at 0.5 V, where the V-to-I carries nA at every corner, and the search for the locked vctrl ends at 1.02 V. A bench switch (ron 1 Ω) in place of the conductance stopped that search near 1.05 V to 1.1 V at typ and fast, -40 °C; with the conductance, all ten -40 °C runs gave figures (`signoff sim` of the bench of 93f72b3 on the cells of 7df1f12, by hand): dn_up_ratio 0.998 to 1.013 and offsets of 0.150 mV to 0.643 mV. tests/test_tunepll.py compares ki_step with 2·ln 1.5·(n_t/n_i)·k_i·C_vco/C_loop from the recorded n_i and capacitances and the bench's n_t of 1.55: 0.1054 against 0.1020 (+3.3 %, within the test's 10 %), and vctrl's step with DN's charge on C_loop, 1.084 mV against 1.055 mV (+2.7 %, within 5 %; record of make tunepll-record-pump at ea466c9). ki_step lies from 0.102 to 0.114 at the 30 points of 1a84a5f.
 
-The switches' charge. At 85 °C and 2 kHz the DN pulse put more on vctrl than its current times its length: q_switch_dn_fc was 1.02 fC at fast, 0.44 fC at sf, 0.14 fC at typ, 0.069 fC at fs and 0.035 fC at slow, and the reset pulse's cycle (q_zero_fc) 0.97, 0.41, 0.13, 0.059 and 0.025 fC, all in the DN direction; at 27 °C and at 50 kHz they stay within ±0.06 fC (the pump bench of 93f72b3 on the cells of 7df1f12 at the 20 points of 27 °C and 85 °C, `signoff sim` by hand). Q_1 there is about 3.3 fC, so fast, 85 °C, 2 kHz needed a static phase offset of 0.29 of a cycle for the reset pulse alone; the five corners' order is the order of their 2 kHz, 85 °C phase offsets in section 9.9, and fast, where it is largest, does not lock. The ki_step printed there was off by the same charge (0.234 at fast and 0.156 at sf, against 0.102 to 0.114 elsewhere, the bench's first form with a switch for its hold). The bench's waveforms at fast, 85 °C, 2 kHz show the cause: each edge of dn and dnb kicked the buffer's output vbuf, +150 mV at DN's rise and -140 mV at its fall, and the source's drain node pumpsrc, which follows vbuf while DN is off, carried the kick into vctrl as DN's switch closed. The buffer, on a tail of 2·I_tune (about 210 pA there), brought vbuf back within about 10 µs to 20 µs, after the switch had closed. The loop cell now holds vbuf with a MOS capacitor of 5 µm by 5 µm (the DECOUPLE size of the bias lines), which took q_switch_dn_fc at fast, 85 °C, 2 kHz from 1.02 fC to 0.013 fC and q_zero_fc from 0.97 fC to 0.004 fC, with dn_up_ratio 0.972, the buffer's offset -0.23 mV and ki_step 0.108 (the pump bench, by hand). At the 30 points of commit 1a84a5f (`signoff sim` by hand) dn_up_ratio lies from 0.972 to 1.013, the buffer's offset from -0.53 mV to +0.18 mV, the reset pulse's charge within ±0.016 fC and the current into the held vctrl from -23 fA to +186 fA. Between the table's points, at 60 °C and 31 kHz with vdd at 1.14 V, 1.2 V and 1.26 V (typ, slow and fast), the cell of 1a84a5f gives dn_up_ratio 0.991 to 1.002 and offsets of -0.024 mV to +0.163 mV, and under mismatch (40 fixed-seed samples at typ, 27 °C, 10 kHz) UP's current spreads with σ = 4.03 pA and DN's with 2.82 pA, dn_up_ratio runs from 0.79 to 1.39 (σ = 0.139), the buffer's offset from -12.5 mV to +16.4 mV (σ = 6.41 mV) and the reset pulse's charge with σ = 0.010 fC (`signoff sim` on a clean clone of 40185ed, by hand). The loop cell holds 178 devices. C_loop's own leakage cannot be read from the kit's cap_cmim, which has no leakage element; the current into the held vctrl with C_loop on it, at ff and sf, 85 °C, 2 kHz, is +84 fA and +46 fA at 1a84a5f, against 2.5 % of the smallest pump current, 132 fA (I_tune/16 of the lowest locked I_tune in section 9.9, 84.6 pA at fs, -40 °C, 2 kHz).
+The switches' charge. At 85 °C and 2 kHz the DN pulse put more on vctrl than its current times its length: q_switch_dn_fc was 1.02 fC at fast, 0.44 fC at sf, 0.14 fC at typ, 0.069 fC at fs and 0.035 fC at slow, and the reset pulse's cycle (q_zero_fc) 0.97, 0.41, 0.13, 0.059 and 0.025 fC, all in the DN direction; at 27 °C and at 50 kHz they stay within ±0.06 fC (the pump bench of 93f72b3 on the cells of 7df1f12 at the 20 points of 27 °C and 85 °C, `signoff sim` by hand). Q_1 there is about 3.3 fC, so fast, 85 °C, 2 kHz needed a static phase offset of 0.29 of a cycle for the reset pulse alone; the five corners' order is the order of their 2 kHz, 85 °C phase offsets in section 9.9, and fast, where it is largest, does not lock. The ki_step printed there was off by the same charge (0.234 at fast and 0.156 at sf, against 0.102 to 0.114 elsewhere, the bench's first form with a switch for its hold). The bench's waveforms at fast, 85 °C, 2 kHz show the cause: each edge of dn and dnb kicked the buffer's output vbuf, +150 mV at DN's rise and -140 mV at its fall, and the source's drain node pumpsrc, which follows vbuf while DN is off, carried the kick into vctrl as DN's switch closed. The buffer, on a tail of 2·I_tune (about 210 pA there), brought vbuf back within about 10 µs to 20 µs, after the switch had closed. The loop cell now holds vbuf with a MOS capacitor of 5 µm by 5 µm (the DECOUPLE size of the bias lines), which took q_switch_dn_fc at fast, 85 °C, 2 kHz from 1.02 fC to 0.013 fC and q_zero_fc from 0.97 fC to 0.004 fC, with dn_up_ratio 0.972, the buffer's offset -0.23 mV and ki_step 0.108 (the pump bench, by hand). At the 30 points of commit 1a84a5f (`signoff sim` by hand) dn_up_ratio lies from 0.972 to 1.013, the buffer's offset from -0.53 mV to +0.18 mV, the reset pulse's charge within ±0.016 fC and the current into the held vctrl from -23 fA to +186 fA. Between the table's points, at 60 °C and 31 kHz with vdd at 1.14 V, 1.2 V and 1.26 V (typ, slow and fast), the cell of 1a84a5f gives dn_up_ratio 0.991 to 1.002 and offsets of -0.024 mV to +0.163 mV, and under mismatch (40 fixed-seed samples at typ, 27 °C, 10 kHz) UP's current spreads with σ = 4.03 pA and DN's with 2.82 pA, dn_up_ratio runs from 0.79 to 1.39 (σ = 0.139), the buffer's offset from -12.5 mV to +16.4 mV (σ = 6.41 mV) and the reset pulse's charge with σ = 0.010 fC (`signoff sim` on a clean clone of 022340a, by hand). The loop cell holds 178 devices. C_loop's own leakage cannot be read from the kit's cap_cmim, which has no leakage element; the current into the held vctrl with C_loop on it, at ff and sf, 85 °C, 2 kHz, is +84 fA and +46 fA at 1a84a5f, against 2.5 % of the smallest pump current, 132 fA (I_tune/16 of the lowest locked I_tune in section 9.9, 84.6 pA at fs, -40 °C, 2 kHz).
 
 Between the table's points, at 60 °C and 31 kHz with vdd at 1.14 V, 1.2 V and 1.26 V (typ, slow and fast, `signoff sim` at de24418), the nine runs gave dn_up_ratio 0.994 to 1.001 and offsets of 0.154 mV to 0.168 mV. Under mismatch the pump is far less even. In 40 fixed-seed samples at typ, 27 °C, 10 kHz (`signoff sim` at de24418), UP's current spread with σ = 3.56 pA (11.6 % of its nominal 30.8 pA) and DN's with 2.44 pA (7.9 %), so dn_up_ratio ran from 0.70 to 1.30 with σ = 0.127. The buffer's offset ran from -14.5 mV to +16.0 mV with σ = 7.0 mV. The copies are units of 1.5 µm². By hand, with the plan's A_VT of 4.5 mV·µm for the hv pMOS and 7 mV·µm for the hv nMOS, a unit has σ_VT of 3.7 mV and 5.7 mV, 10 % and 15 % of its current at n = 1.5. Two units in series against eight diode units then give about 7.9 % for DN and 11.9 % for UP, close to the measured 7.9 % and 11.6 %. The buffer's input pair is 2/1 µm. The rows hold the typical devices only. In the loop, a DN-UP imbalance Δ is balanced by a phase of about Δ times the reset pulse's share of the period, so its effect on f_c/f_tune through k_p is small where the reset pulse is short. That effect was not measured, because the phase-offset row and the Monte Carlo of row 3 need the lock bench (quarp:miss:pump_mismatch).
 
