@@ -108,7 +108,7 @@ The following table lists the findings R1 to R20, R22, R23, R24 and R26 of the "
      - high
      - The delay follows t_d/(T/2) = sqrt(2·ΔV·C_d/(G·k·n_t·U_t·C_vc))/ln 1.5 at every f_ref. Six variants reached 5.6 % at best at typ, 27 °C, 50 kHz and 14 % to 23 % at the extremes of f_ref and temperature, and the first core's 9 % to 32 % put 8 of 30 open-loop ratios above the band.
      - The decision starts at its gain stage's switching point on a small node, with starved self-biased stages to logic levels; only a ratio of matched devices may add hysteresis ("QUARP Architecture", section 3).
-     - In part. Five comparators that hold the decision at its switching point were drawn and run and none came near; a sixth line kept the former topology and shrank its decision node from 9.7 fF to 1.9 fF, with a gain-stage source set by replicas and bounded ramp clamps, and the core now uses it ("QUARP TunePLL core", section 2.6). The lengthening reads 2.3 % to 9.2 % at typ and -0.4 % to +13.3 % over the corners (``signoff sim`` of the vco bench at commit 840249b), against 5.2 % to 16.0 % and -4.5 % to +25.3 % before, still beyond the 2 % line, which stands in the pending list under tunepll:spec:vco_delay/schematic. Row vco_edges counts fvco's extra edges at all 45 points (none).
+     - In part. Five comparators that hold the decision at its switching point were drawn and run and none came near; a sixth line kept the former topology and shrank its decision node from 9.7 fF to 1.9 fF, with a gain-stage source set by replicas and bounded ramp clamps, and the core now uses it ("QUARP TunePLL core", section 2.6). The lengthening reads 2.3 % to 9.2 % at typ and -0.4 % to +13.3 % over the corners (``signoff sim`` of the vco bench at commit 840249b), against 5.2 % to 16.0 % and -4.5 % to +25.3 % before, still beyond the 2 % line, which stands in the pending list under tunepll:spec:vco_delay/schematic. Row vco_edges counts fvco's extra edges at all 45 points with nominal devices (none).
    * - R17
      - Acquisition from above is slow at 50 kHz.
      - high

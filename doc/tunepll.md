@@ -75,6 +75,8 @@ The device sizes and the reason for each are given in the following table. Every
 | fast bias-line capacitors | hv | 5/5 | hold nfast and pfast through the VCO's edges |
 | C_vco, C_bias | cap_cmim | 8.11/8.11 | the compact array's unit of 99.96 fF |
 
+The master, the matched copies and the monitor (L = 15 µm) and the bound (L = 50 µm) are longer than the 10 µm up to which the kit states its sg13_hv models valid, so the core's simulated figures rest on the models beyond that range.
+
 ### 2.6 A decision held at its switching point: attempts
 
 The plan ("QUARP Architecture", section 3) and design review R16 ask for a comparator whose decision starts at its gain stage's switching point, on a small node, because the former one lengthened the period by 5 % to 25 %. Five such comparators were drawn and run in this work, each as a tunepll_vco cell in place of the core's in the vco bench's cells (benches/study/comparator/attempt1.sp to attempt5.sp; the ramp, the units and the other cells are the core's at commit 6ab826b, ngspice on the bench deck at the named points). None came near the former comparator. A sixth line of attempts kept the former topology and shrank its decision node (attempt6a.sp to attempt6d.sp). It brought the lengthening at typ down to 2.4 % to 8.7 %, but each version failed somewhere else: extra fvco edges, a VCO that ran without fvco edges at fast, 85 °C, 2 kHz, or more than 100·I_tune at -40 °C. The last version, 6e, mends those failures, and the core now uses it (sections 2.2 and 2.3). It still lengthens the period beyond the 2 % line at most points, so row vco_delay stays a listed miss with its figures (section 5.2). The attempts and their figures are given in the following table.
@@ -202,7 +204,7 @@ V_thvco follows n_t·U_t·ln((1+Y)/(1+1/X)) within -5.5 % to +0.7 % at every poi
 
 f_vco falls short of the hand value I_tune/(2·V_thvco·C_vc), with C_vc the capacitance on vc (the array and the units' gates), by -0.4 % to +13.3 %, and by 2.3 % to 9.2 % at typ (`signoff sim` of the vco bench at commit 840249b, 45 points, all measured), against -4.5 % to +25.3 % and 5.2 % to 16.0 % for the former comparator. The decision node still glides from its rail on a current that grows with the ramp, only on a node of 1.9 fF instead of 9.7 fF. All 9 typ points stay above the 2 % line (row vco_delay, a listed miss), and 33 of 45 points lie above the plan's 4 % for every corner; the largest are at -40 °C and at the slow and sf corners. A decade beyond each reference the error moves by -6 % to +8 % at a tenth of the 2 kHz current, by -7 % to +1 % at ten times the 10 kHz current and by -23 % to -14 % at ten times the 50 kHz current.
 
-fvco gives one rising edge per VCO period at every point: the bench counts fvco's rising edges over the six periods it times and subtracts six (row vco_edges, 0 at all 45 points). The bench also takes the mean supply current of the comparator and logic over the same six periods: the VCO cell's supply less the ramp's copy of I_tune, and the bias cell's less its pMOS master's, so that the fast masters count as the comparator's. In units of I_tune it reads 37 to 55 at every point (row comparator_current, M ≤ 100, met), where the former comparator read 60 to 183. The gain stage's source now copies a master of its own length, so its ratio holds over temperature (section 2.5).
+With nominal devices, fvco gives one rising edge per VCO period at every point: the bench counts fvco's rising edges over the six periods it times and subtracts six (row vco_edges, 0 at all 45 points). Under mismatch the comparator can decide twice at one trip, and fvco then carries a second short pulse in every period. The bench also takes the mean supply current of the comparator and logic over the same six periods: the VCO cell's supply less the ramp's copy of I_tune, and the bias cell's less its pMOS master's, so that the fast masters count as the comparator's. In units of I_tune it reads 37 to 55 at every point (row comparator_current, M ≤ 100, met), where the former comparator read 60 to 183. The gain stage's source now copies a master of its own length, so its ratio holds over temperature (section 2.5).
 
 | Corner | f_ref (kHz) | T (degC) | I_tune (pA) | C on vc (fF) | f_vco (Hz) | Period lengthening (%) | f_vco a decade beyond (Hz) | Its error (%) | Extra fvco edges | Comparator and logic (I_tune) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -548,7 +550,7 @@ The per-cycle acquisition model of quarp/analysis (acquisition()), driven by the
 
 ### 9.3 Lock bench
 
-benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7). A bench parameter qleak, 0 C unless set, takes that charge from vctrl in each reference cycle as a steady current, for the phase offset's test (section 9.10).
+benches/lock.sp follows the plan's section 2. The control sets vdd's dc value to 0 V for the transient's operating point, so every node starts at 0 V, and ramps vdd in 1 µs; fref's first rising edge, cycle 1, comes at T_ref/2, with edges of T_ref/100. It runs in segments of one reference cycle and, at each, finds fvco's rising edge nearest the reference edge, its phase and the VCO period before it, and prints them as a line `edge k phase period itune state`. An XSPICE ripple counter counts fvco's edges for the early end after 50 VCO periods. Cycle n is the lock cycle when, at ten consecutive reference edges from n, the VCO period is within ±0.5 % of T_ref and the phase of fvco's edge moves by less than 0.5 % of T_ref from one edge to the next; a constant phase offset is allowed. Lock, the I_sens step at cycle n + 10, the end one cycle later, f_tune, the supply current, the ripple over windows of T_ref/100 (from the exact charge of i(itune)) and the .ac at vctrl held by a bench source follow the plan's definitions. The largest step is T_ref/100, with Gear's method and a charge tolerance of 1e-15 C: with the trapezoidal rule and the default 1e-14 C, ngspice stopped with "timestep too small" at the VCO's first edges at the cold-start current, at largest steps from 20 ns to 500 ns. Runs at ngspice's default tolerances were tried again in this work and still stop (section 9.7). A bench parameter qleak, 0 C unless set, takes that charge from vctrl in each reference cycle as a steady current, for the phase offset's test (section 9.10).
 
 For the .ac point the bench holds vctrl at its mean over the lock window, the ramp node vc at vdd (above its upper trip) and the detector's outputs up, upb, dn and dnb off, each through a bench resistor altered from 1e15 Ω to 1 Ω, and fref stays at its dc value of 0 V. A free relaxation VCO has no operating point, and the detector's flip-flops have two states each. Where Newton's method finds no point, ngspice's pseudo-transient takes the sources at time 0, so the bench flattens vdd's ramp at vdd and moves the I_sens step out first, and it prints no fc_ratio_ac from a point that is not at vdd. Newton's method, gmin stepping and source stepping missed the point in every run of this work, so the point comes from the pseudo-transient. Its step and length follow T_ref, as the transient's largest step does: T_ref/25 and 20·T_ref, where a fixed step of 20 µs missed the point at typ, 27 °C, 50 kHz. In a deck of the held block alone (the cells of 81b79f3, vctrl held at 0.787 V, 0.72 V and 0.657 V for 2, 10 and 50 kHz, the first and last typ, 27 °C's locked values, at each corner and temperature, the configuration's tolerances, run by hand), T_ref/25 found the point at 29 of the 45 points and 20 µs at 12 of the first 27 points run, where T_ref/25 found 20; at typ, 27 °C, T_ref/25 found it at all three, with I_tune at 108.0 pA, 0.56 nA and 2.713 nA. The missed points are mostly at -40 °C and at 2 kHz. The vctrl of those points is not their locked value, so the sweep shows how often the pseudo-transient stops, not which lock runs lose their .ac figure.
 
