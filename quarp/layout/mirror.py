@@ -86,9 +86,10 @@ def draw(layout, plan):
     margin = 1.0
     inner = (grid(body.left - margin), grid(RAIL_Y[0] - margin), grid(body.right + margin), grid(out_bus[1] + margin))
     inner = (inner[0], min(inner[1], grid(body.bottom - margin)), inner[2], max(inner[3], grid(body.top - margin)))
-    # without a ring, tap bars at both ends of the row still tie the body
+    # without a ring, tap bars at both ends of the row tie the body, and a bar along the bottom
+    # joins them where the row is too long for the kit's latch-up distance
     kind = plan["ring"] if plan["ring"] != "none" else ("ptap" if plan["type"] == "n" else "ntap")
-    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none")
+    outer = tap_ring(canvas, inner, kind, closed=plan["ring"] != "none", strip=True)
     canvas.box("Metal1", outer[0], RAIL_Y[0], outer[2], RAIL_Y[1])
 
     # labels

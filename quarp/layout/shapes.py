@@ -131,24 +131,38 @@ def row_of_cuts(canvas, axis, low, high, across, size, space):
             canvas.box("Cont", side, along, side + size, along + size)
 
 
-def tap_ring(canvas, inner, kind, width=0.5, closed=True):
+def beyond_latchup(layout, cell, kind):
+    """Parts of the cell's device Activ farther than the kit's latch-up distance from every tap of the kind.
+
+    For ptap the parts are N+ Activ outside NWell and the reach is LU_b; for ntap they are P+ Activ
+    inside NWell and the reach is LU_a. The rules speak of every portion of the Activ, so the taps
+    are grown by the reach with octagonal corners and what Activ is left outside them is returned,
+    as merged polygons in database units.
+    """
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"a tap is ptap or ntap, not {kind!r}")
+    found = {}
+    for name in ("Activ", "pSD", "NWell"):
+        index = layout.find_layer(*LAYERS[name])
+        found[name] = pya.Region() if index is None else pya.Region(cell.begin_shapes_rec(index))
+        found[name].merge()
+    active, implant, well = found["Activ"], found["pSD"], found["NWell"]
+    if kind == "ptap":
+        taps, parts, reach = (active & implant) - well, active - implant - well, rule("LU_b")
+    else:
+        taps, parts, reach = (active & well) - implant, active & implant & well, rule("LU_a")
+    return parts - taps.sized(round(reach / layout.dbu), 1)
+
+
+def tap_ring(canvas, inner, kind, width=0.5, closed=True, strip=False):
     """A contacted ptap or ntap ring around the inner box, or its two side bars alone; returns its outer box.
 
     The contacts run at one even pitch along every side and through the corners, so that no
-    stretch of the ring is left with room for a missing contact. Side bars alone must come
-    within the kit's latch-up distance of every Activ already drawn in the cell.
+    stretch of the ring is left with room for a missing contact. Every part of the cell's Activ
+    must lie within the kit's latch-up distance of the taps. Side bars alone that leave a part
+    beyond it are joined by a bar along the bottom when strip is set, and are refused otherwise.
     """
     x1, y1, x2, y2 = inner
-    if not closed:
-        reach = rule("LU_b" if kind == "ptap" else "LU_a")
-        drawn = pya.Region()
-        for box in shapes_of(canvas.layout, canvas.cell, LAYERS["Activ"]):
-            drawn.insert(box.to_itype(canvas.dbu))
-        actives = [polygon.bbox().to_dtype(canvas.dbu) for polygon in drawn.each_merged()]
-        farthest = max((min(box.left - x1, x2 - box.right) for box in actives), default=0.0)
-        if farthest > reach:
-            raise RuntimeError(f"without a ring, a device of the row lies {farthest:.1f} um from the tap bars "
-                               f"at its ends, beyond the kit's {reach:g} um latch-up distance; draw it with a ring")
     outer = (grid(x1 - width), grid(y1 - width), grid(x2 + width), grid(y2 + width))
     ox1, oy1, ox2, oy2 = outer
     if closed:
@@ -157,17 +171,34 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True):
         canvas.frame("Metal1", outer, width)
     else:
         pieces = [(ox1, oy1, ox1 + width, oy2), (ox2 - width, oy1, ox2, oy2)]
-        for piece in pieces:
-            canvas.box("Activ", *piece)
-            canvas.box("Metal1", *piece)
     margin = rule("pSD_c1")
-    for px1, py1, px2, py2 in pieces:
-        if kind == "ptap" and closed:
-            canvas.frame("pSD", (px1 - margin, py1 - margin, px2 + margin, py2 + margin), width + 2 * margin)
-        elif kind == "ptap":
-            canvas.box("pSD", px1 - margin, py1 - margin, px2 + margin, py2 + margin)
+
+    def draw_pieces(chosen):
+        for px1, py1, px2, py2 in chosen:
+            if not closed:
+                canvas.box("Activ", px1, py1, px2, py2)
+                canvas.box("Metal1", px1, py1, px2, py2)
+            if kind == "ptap" and closed:
+                canvas.frame("pSD", (px1 - margin, py1 - margin, px2 + margin, py2 + margin), width + 2 * margin)
+            elif kind == "ptap":
+                canvas.box("pSD", px1 - margin, py1 - margin, px2 + margin, py2 + margin)
+
+    draw_pieces(pieces)
     if kind == "ntap":
         canvas.box("NWell", ox1 - 0.31, oy1 - 0.31, ox2 + 0.31, oy2 + 0.31)
+    bottom = False
+    beyond = beyond_latchup(canvas.layout, canvas.cell, kind)
+    if not beyond.is_empty() and not closed and strip:
+        bottom = True
+        draw_pieces([(ox1, oy1, ox2, oy1 + width)])
+        beyond = beyond_latchup(canvas.layout, canvas.cell, kind)
+    if not beyond.is_empty():
+        box = beyond.bbox().to_dtype(canvas.dbu)
+        reach = rule("LU_b" if kind == "ptap" else "LU_a")
+        shape = "ring" if closed else ("side bars and bottom bar" if bottom else "tap bars at its ends")
+        advice = "" if closed or bottom else "; draw it with a ring"
+        raise RuntimeError(f"{beyond.count()} part(s) of the row's Activ, within x = {box.left:.2f}..{box.right:.2f} um, "
+                           f"lie beyond the kit's {reach:g} um latch-up distance from the {shape}{advice}")
 
     # contacts: full rows along the bottom and top, the side columns between them
     size, space = CUTS["Cont"][:2]
@@ -177,6 +208,9 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True):
         row_of_cuts(canvas, "x", ox1 + edge, ox2 - edge, oy1 + middle, size, space)
         row_of_cuts(canvas, "x", ox1 + edge, ox2 - edge, oy2 - middle, size, space)
         low, high = oy1 + edge + size + space, oy2 - edge - size - space
+    elif bottom:
+        row_of_cuts(canvas, "x", ox1 + edge, ox2 - edge, oy1 + middle, size, space)
+        low, high = oy1 + edge + size + space, oy2 - edge
     else:
         low, high = oy1 + edge, oy2 - edge
     row_of_cuts(canvas, "y", low, high, ox1 + middle, size, space)

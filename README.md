@@ -45,7 +45,7 @@ The options of the mirror are listed in the following table.
 | --device | lv (sg13_lv) or hv (sg13_hv) | lv |
 | --type | n or p | n |
 | --pattern | interdigitated or centroid | interdigitated |
-| --ring | ptap (nMOS), ntap (pMOS) or none (tap bars at the row's ends) | ptap |
+| --ring | ptap (nMOS), ntap (pMOS) or none (tap bars at the row's ends; a long mirror row gets a bar along its bottom too) | ptap |
 | --schematic | auto, hdl21 or spice | auto |
 
 The pair takes the options of the mirror (--w, --l, --dummies, --device, --type, --pattern, --ring, --schematic) and those in the following table. Its ports are da, db, ga, gb and s, with the ring's net (vss or vdd), or a1, a2, b1 and b2 (the two ends of each resistor) and vss for rppd. The interdigitated pattern is ABAB in one row, the centroid pattern ABBA in one row, and two rows make the cross-coupled quad (ABBA over BAAB). Every row has its dummies at both ends, and the a and b buses run the same length between the same neighbours (a rail track on one side, the other net's track on the other).

@@ -2,7 +2,7 @@
 
 ## 1. Cells
 
-The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune, the 15:1 cap_cmim array sets C_vco/C_bias, and a single array of seven units is C_loop. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors and two more pairs exercise the generators at their corners (a common-centroid row with tap bars, and the smallest lv and hv devices). The arrays are drawn once more in the shielded style and at the other units of the C_unit study (50, 65 and 80 fF), so that the study's outlines are those of signed-off cells, and two more compact arrays exercise its corners (the smallest unit, and fillers tied through the edge). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
+The library holds the matched structures that TunePLL is drawn from. The current mirrors copy I_tune, the 15:1 cap_cmim array sets C_vco/C_bias, and a single array of seven units is C_loop. The matched pairs serve as the comparator's input devices and the filter's translinear pair, the rppd pair is a resistor ratio, the guard rings tie the bodies, and the shielded route carries the itune net and C_loop's node. Three more mirrors and two more pairs exercise the generators at their corners (a common-centroid row tied by tap bars without a ring, and the smallest lv and hv devices). The arrays are drawn once more in the shielded style and at the other units of the C_unit study (50, 65 and 80 fF), so that the study's outlines are those of signed-off cells, and two more compact arrays exercise its corners (the smallest unit, and fillers tied through the edge). Every cell is built from source by `make prims` and signed off by `signoff run signoff/prims.toml`.
 
 The cells are listed in the following table. Areas and wiring capacitances are sign-off's figures from the run at commit 5430d1c (2026-12-20).
 
@@ -11,7 +11,7 @@ The cells are listed in the following table. Areas and wiring capacitances are s
 | mir | `quarp prim mirror --ratio 1:4 --w 1.0 --l 4.0 --dummies 2 --ring ptap` | sg13_lv_nmos, 5 units and 4 dummies, ptap ring | 352.9 | 14.8 |
 | mir_hv | `quarp prim mirror --ratio 1:1 --w 5.0 --l 5.5 --dummies 2 --device hv --type p --ring ntap` | sg13_hv_pmos, 2 units and 4 dummies, ntap ring | 522.2 | 13.4 |
 | cvco_cbias | `quarp prim caparray --units 16 --split 15:1 --centroid --style compact --unit-ff 100` | cap_cmim, 16 units of 99.96 fF at MIM spacing, 4 dummy edge strips | 1593.6 | 27.4 |
-| mir_cc | `quarp prim mirror --ratio 2:2 --pattern centroid --device hv --ring none` | sg13_hv_nmos, ABBA row, tap bars | 319.4 | 11.4 |
+| mir_cc | `quarp prim mirror --ratio 2:2 --pattern centroid --device hv --ring none` | sg13_hv_nmos, ABBA row, tap bars and a bottom bar | 319.4 | 11.4 |
 | mir_pmin | `quarp prim mirror --ratio 1:3 --type p --w 0.15 --l 0.13 --ring none` | sg13_lv_pmos at the kit's minimum size | 106.3 | 4.1 |
 | mir_hvmin | `quarp prim mirror --ratio 3:5 --device hv --w 0.3 --l 0.45 --dummies 1` | sg13_hv_nmos at the kit's minimum size | 129.1 | 7.3 |
 | pair | `quarp prim pair --device hv --w 2 --l 1 --fingers 4 --dummies 2 --pattern centroid --rows 2 --ring ptap` | sg13_hv_nmos, cross-coupled quad (ABBA over BAAB), 8 dummies, ptap ring | 328.8 | 43.6 |
@@ -106,7 +106,7 @@ The rppd pair (benches/rppd.sp) measures 1.305 kΩ a side at typ, 27 °C, near a
 
 ## 5. Rings and the shielded route
 
-A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus. Drawn with `--ring none`, they get tap bars at the two ends of the row instead, and a row whose Activ lies farther from both bars than the kit's latch-up distance (20 µm, LU.b) is refused with a message. The smallest ring hole follows the enclosed-area rules of Activ and, for ptap, of the pSD frame (Act.e and pSD.l), which a 0.21 µm hole breaks.
+A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus. Drawn with `--ring none`, they get tap bars at the two ends of the row instead. The kit's latch-up rules (LU.b for N+ Activ and a ptap, LU.a for P+ Activ and an ntap, 20 µm each) speak of every part of the Activ, so the generator grows the taps by that distance, with octagonal corners, and judges whatever Activ is left outside them. Where the end bars leave a part beyond it, the mirror joins them with a bar along the bottom of the row, under the rail, and the pair refuses the row with a message. mir_cc, a row of eight 4.68 µm units, is such a mirror: from end bars whose inner edges lie 44.2 µm apart, the middle 4.2 µm of the row lay beyond the distance, and its bottom bar now lies 1.7 µm below every unit. The kit's own deck, which `signoff run` runs, flags an Activ polygon only when no part of it comes within the distance, so the cell without its bottom bar passed there; the generator's check of every part is the project's own. The bottom bar leaves mir_cc's outline and wiring as they were: `signoff run signoff/prims.toml` on the tree of this change (2026-12-24) gives 319.4 µm² and 11.4 fF, the table's figures. The smallest ring hole follows the enclosed-area rules of Activ and, for ptap, of the pSD frame (Act.e and pSD.l), which a 0.21 µm hole breaks.
 
 The shielded route draws the signal at the layer's minimum width between shield wires at the minimum space, and covers wires and signal with planes on the metals below and above. Each shield wire is tied to both planes by cuts at most 5 µm apart, and the signal leaves the shield only at its two ends. The test cell route_test adds vdd wires at the minimum space outside both shield wires, and a Metal5 wire across the upper plane.
 
