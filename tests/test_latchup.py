@@ -104,3 +104,12 @@ def test_a_short_row_without_a_ring_keeps_its_end_bars_alone(tmp_path):
     layout, cell, plan = built(tmp_path, ["mirror", "--ratio", "1:1", "--w", "1", "--l", "1", "--dummies", "1", "--ring", "none"])
     assert beyond_latchup(layout, cell, "ptap").is_empty()
     assert len(tap_pieces(layout, cell)) == 2
+
+
+def test_a_ring_too_wide_and_tall_for_its_middle_is_refused(tmp_path, capsys):
+    # 45 um units in a row 69 um long: the middle of the row lies over 20 um from every side of the ring
+    gds = tmp_path / "tall.gds"
+    assert main(["prim", "mirror", "--ratio", "1:8", "--w", "45", "--l", "4", "--ring", "ptap",
+                 "--schematic", "spice", "-o", str(gds)]) != 0
+    assert "latch-up distance from the ring" in capsys.readouterr().err
+    assert not [path for path in tmp_path.rglob("*") if path.is_file()]

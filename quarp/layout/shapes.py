@@ -28,6 +28,8 @@ CUTS = {
     "Via3": (rule("Vn_a"), rule("Vn_b"), rule("Vn_c1")),
     "Via4": (rule("Vn_a"), rule("Vn_b"), rule("Vn_c1")),
 }
+# the kit's latch-up distance from a tap to the Activ it ties: N+ Activ for ptap, P+ Activ in NWell for ntap
+LATCHUP = {"ptap": "LU_b", "ntap": "LU_a"}
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5"]
 
 
@@ -139,7 +141,7 @@ def beyond_latchup(layout, cell, kind):
     are grown by the reach with octagonal corners and what Activ is left outside them is returned,
     as merged polygons in database units.
     """
-    if kind not in ("ptap", "ntap"):
+    if kind not in LATCHUP:
         raise ValueError(f"a tap is ptap or ntap, not {kind!r}")
     found = {}
     for name in ("Activ", "pSD", "NWell"):
@@ -148,10 +150,10 @@ def beyond_latchup(layout, cell, kind):
         found[name].merge()
     active, implant, well = found["Activ"], found["pSD"], found["NWell"]
     if kind == "ptap":
-        taps, parts, reach = (active & implant) - well, active - implant - well, rule("LU_b")
+        taps, parts = (active & implant) - well, active - implant - well
     else:
-        taps, parts, reach = (active & well) - implant, active & implant & well, rule("LU_a")
-    return parts - taps.sized(round(reach / layout.dbu), 1)
+        taps, parts = (active & well) - implant, active & implant & well
+    return parts - taps.sized(round(rule(LATCHUP[kind]) / layout.dbu), 1)
 
 
 def tap_ring(canvas, inner, kind, width=0.5, closed=True, strip=False):
@@ -194,7 +196,7 @@ def tap_ring(canvas, inner, kind, width=0.5, closed=True, strip=False):
         beyond = beyond_latchup(canvas.layout, canvas.cell, kind)
     if not beyond.is_empty():
         box = beyond.bbox().to_dtype(canvas.dbu)
-        reach = rule("LU_b" if kind == "ptap" else "LU_a")
+        reach = rule(LATCHUP[kind])
         shape = "ring" if closed else ("side bars and bottom bar" if bottom else "tap bars at its ends")
         advice = "" if closed or bottom else "; draw it with a ring"
         raise RuntimeError(f"{beyond.count()} part(s) of the row's Activ, within x = {box.left:.2f}..{box.right:.2f} um, "
