@@ -106,7 +106,7 @@ The rppd pair (benches/rppd.sp) measures 1.305 kΩ a side at typ, 27 °C, near a
 
 ## 5. Rings and the shielded route
 
-A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus. Drawn with `--ring none`, they get tap bars at the two ends of the row instead. The kit's latch-up rules (LU.b for N+ Activ and a ptap, LU.a for P+ Activ and an ntap, 20 µm each) speak of every part of the Activ, so the generator grows the taps by that distance, with octagonal corners, and judges whatever Activ is left outside them. Where the end bars leave a part beyond it, the mirror joins them with a bar along the bottom of the row, under the rail, and the pair refuses the row with a message. A ring whose middle lies beyond the distance from all four sides is refused too. mir_cc, a row of eight 4.68 µm units, is such a mirror: from end bars whose inner edges lie 44.2 µm apart, the middle 4.2 µm of the row lay beyond the distance, and its bottom bar now lies 1.7 µm below every unit. The kit's own deck, which `signoff run` runs, flags an Activ polygon only when no part of it comes within the distance, so the cell without its bottom bar passed there; the generator's check of every part is the project's own. The bottom bar leaves mir_cc's outline and wiring as they were: `signoff run signoff/prims.toml` on the tree of this change (2026-12-24) gives 319.4 µm² and 11.4 fF, the table's figures. The smallest ring hole follows the enclosed-area rules of Activ and, for ptap, of the pSD frame (Act.e and pSD.l), which a 0.21 µm hole breaks.
+A guard ring is a closed Activ and Metal1 frame, 0.5 µm wide, under pSD for ptap or in its own NWell for ntap. Its contacts run at one even pitch along the bottom and top sides through the corners, and the side columns fill the space between them at no less than the kit's contact spacing. So no stretch of the ring has room for a missing contact. The mirror and the pair draw their rings with the same code, around the dummies and every bus. Drawn with `--ring none`, they get tap bars at the two ends of the row instead. The kit's latch-up rules (LU.b for N+ Activ and a ptap, LU.a for P+ Activ and an ntap, 20 µm each) speak of every part of the Activ, so the generator grows the taps by that distance, with octagonal corners, and judges whatever Activ is left outside them. Where the end bars leave a part beyond it, the mirror joins them with a bar along the bottom of the row, under the rail, and the pair refuses the row with a message. A ring whose middle lies beyond the distance from all four sides is refused too. mir_cc, a row of eight 4.68 µm units, is such a mirror: from end bars whose inner edges lie 44.2 µm apart, the middle 4.2 µm of the row lay beyond the distance, and its bottom bar now lies 1.7 µm below every unit. The kit's own deck, which `signoff run` runs, flags an Activ polygon only when no part of it comes within the distance, so the cell without its bottom bar passed there; the generator's check of every part is the project's own. The bottom bar leaves mir_cc's outline and wiring as they were: `signoff run signoff/prims.toml` at f28138d (2026-12-24) gives 319.4 µm² and 11.4 fF, the table's figures. The smallest ring hole follows the enclosed-area rules of Activ and, for ptap, of the pSD frame (Act.e and pSD.l), which a 0.21 µm hole breaks.
 
 The shielded route draws the signal at the layer's minimum width between shield wires at the minimum space, and covers wires and signal with planes on the metals below and above. Each shield wire is tied to both planes by cuts at most 5 µm apart, and the signal leaves the shield only at its two ends. The test cell route_test adds vdd wires at the minimum space outside both shield wires, and a Metal5 wire across the upper plane.
 
